@@ -1,0 +1,42 @@
+* humtia function: full scale, then power-down again at full scale
+.include fixtures.spice
+.include ../spice/humtia.spice
+
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Xref vref reference
+Ven en_source 0 PWL(0 0 100u 0 100.01u {vdd} 300u {vdd} 300.01u 0)
+Ren en_source en 1k
+Xpd pd photodiode
+Iph pd 0 1u
+Xdut vdd 0 en vref pd out humtia
+Xload out adc_load
+
+.control
+.options num_threads=1
+save v(out) v(vref) v(pd) i(v.xref.vsource) i(vdd)
+* Start from rest with every supply at zero. The operating point at t = 0
+* can otherwise land on a false point of the res_xhigh_po law.
+tran 50n 420u 0 50n uic
+let out_above = v(out) - v(vref)
+let pd_above = v(pd) - v(vref)
+
+* full scale, settled
+meas tran fullscale_v avg out_above from=260u to=290u
+
+* power-down holds: the first after start, the second at full scale
+meas tran out_first avg out_above from=85u to=95u
+meas tran pd_first avg pd_above from=85u to=95u
+meas tran out_second avg out_above from=400u to=420u
+meas tran pd_second avg pd_above from=400u to=420u
+let hold_out = (abs(out_first) + abs(out_second) + abs(abs(out_first) - abs(out_second)))/2
+let hold_pd = (abs(pd_first) + abs(pd_second) + abs(abs(pd_first) - abs(pd_second)))/2
+let hold = 1000*(hold_out + hold_pd + abs(hold_out - hold_pd))/2
+echo "hold_mv = $&hold"
+
+* peak current of the reference at the mode changes
+meas tran vref_most max i(v.xref.vsource) from=90u to=420u
+meas tran vref_least min i(v.xref.vsource) from=90u to=420u
+let peak = 1e6*(abs(vref_most) + abs(vref_least) + abs(abs(vref_most) - abs(vref_least)))/2
+echo "vref_peak_ua = $&peak"
+.endc
+.end

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading it against the
+specification, the locked rows and the kit's model cards, and working
+concrete cases through it by hand. Nothing was simulated in either review.
+Each finding that held is kept here with its failing case, its severity,
+the fix taken and the bench, row or run that covers it. The second review's
+cases were each checked afterwards by the shortest simulation that shows
+them, as given in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At the res-high corners (1.62 V) the THD peak is near 1.45 V while the
+       output PMOS sources about 160 uA with 0.17 V across it, so a device
+       sized for 0.2 V of Vdsat at 130 uA enters triode on every peak. With
+       the silicon temperature coefficient of xhigh_po at -20 C the peak
+       reaches 1.59 V and clips.
+     - serious
+     - R1 uses the same res_xhigh_po unit as Rf and R2 is res_high_po, so the
+       transimpedance temperature coefficient nearly cancels. The output
+       PMOS is sized for Vdsat under 0.12 V at 165 uA.
+     - ``thd`` at ss_cold and ss_hot; the crossing run (pending)
+   * - DR2
+     - An lvt pair at 0.3 V with an NMOS mirror load leaves its output near
+       0.6 V, far below the gate voltage that the output PMOS needs, so the
+       output goes to the top rail.
+     - serious
+     - Stage 1 of out_amp is folded into NMOS sinks with a PMOS load. The
+       output PMOS mirrors a PMOS biased at a known current, and the path to
+       the output NMOS is non-inverting.
+     - ``function`` at every corner; quiescent current in the out_amp block
+       bench
+   * - DR3
+     - A model that keeps the xhigh_po temperature coefficient, compared
+       with a simulator that drops it, misses the 10% bandwidth row at three
+       corners by construction.
+     - serious
+     - The compared model instance uses the simulator's resistor law. The
+       silicon values are printed separately and not compared.
+     - ``model_bandwidth`` (pending, model not built)
+   * - DR4
+     - A pfet_01v8 TIA pair at 0.3 V leaves its tail about 0.2 V at ss_cold
+       and 1.62 V. An lvt pair would leave about 0.14 V over its NMOS mirror
+       at ff_hot.
+     - serious
+     - The TIA pair is pfet_01v8 with its well on the common source and a
+       wide tail. The out_amp pair is lvt and folded.
+     - ``function``, ``tia_loop``, ``out_loop`` at ss_cold and ff_hot; the
+       headroom print at ss_cold and ff_hot
+   * - DR5
+     - With beta of 1/4 and a 1 MHz crossover the out_amp needs more output
+       transconductance than its current gives, so its margin is near 50
+       degrees.
+     - serious
+     - The out_amp crossover moves to about 0.4 MHz.
+     - ``output_phase_margin``
+   * - DR6
+     - With a mirror-set class-AB output the output NMOS current halves at
+       full scale, and the boosted pole with it. A loop bench at zero
+       photocurrent never sees the lower margin.
+     - serious
+     - Both loop benches measure at 0 and at 1 uA and print the lower
+       margin.
+     - ``tia_phase_margin``, ``output_phase_margin``
+   * - DR7
+     - Closing the out hold at once at full scale dumps 0.5 nC from the
+       500 pF load into vref, kicking vref and pd by 0.1 to 0.25 V.
+     - serious
+     - Power-down is sequenced: sleep holds pd and stops the TIA at once,
+       sleep_late stops out_amp and the bias and closes the out hold about
+       20 us later.
+     - ``function`` powers down at full scale; rows ``vref_peak`` and
+       ``hold``
+   * - DR8
+     - A start-up device that never turns off adds the same current after
+       both ramps, so ``idd_ratio`` stays near 1.
+     - minor
+     - The bias bench holds the reference current at 1.98 V within 5% of
+       that at 1.62 V.
+     - row ``bias_line``; planted fault (pending)
+   * - DR9
+     - Cox W L = Cpd/3 needs about 2000 um2 of gate, not 1500, and the white
+       noise term left out en/Rf.
+     - minor
+     - The pair has about 2000 um2 of gate a side.
+     - ``noise``
+   * - DR10
+     - The worst simulated transimpedance was overstated by 0.2 dB.
+     - minor
+     - Budget corrected.
+     - ``transimpedance``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The power-down delay runs on the bias current that sleep_late turns
+       off. Charging stops with the delay node floating at the threshold,
+       and leakage can make sleep_late fall, restart the bias and open the
+       out hold. A start-up that waits for en leaves the delay without
+       current after a supply ramp with en low, so the out hold never closes
+       and the load pulls out to ground.
+     - serious
+     - A keeper pulls the delay node to its rail once sleep_late rises and
+       is released only by en. Start-up is allowed whenever sleep_late is
+       low.
+     - rows ``relapse`` (supply bench, 2 ms power-down) and
+       ``lowen_hold`` (startup bench, 1 ms ramp with en low)
+   * - R2
+     - No row judged that pd and out are held at vref in power-down, nor
+       the 100 uA peak promised to the vref source. A weak out hold switch
+       at ss_cold leaves out 100 mV low while every locked row passes.
+     - serious
+     - Project rows ``hold`` (larger settled deviation of pd or out from
+       vref, both power-downs, at most 10 mV) and ``vref_peak`` (at most
+       100 uA), at every corner.
+     - ``function``
+   * - R3
+     - The out_amp probe between fb and inn treats the Miller loop through
+       Cm as part of the forward path, so an inner loop with 14 degrees of
+       margin still reads 87 degrees outside.
+     - serious
+     - The output end of Cm is a port of out_amp (cm), joined to out in the
+       top. The out_loop bench also breaks cm from out, at 0 and 1 uA, and
+       reports the lowest margin of the four.
+     - ``output_phase_margin``

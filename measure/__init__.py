@@ -1,0 +1,1 @@
+"""Measurements on ngspice records: THD, settling, loop margins, noise and bandwidth."""

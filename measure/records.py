@@ -1,0 +1,77 @@
+"""Reading ngspice wrdata files and printing figures."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a file written with wr_singlescale and wr_vecnames.
+
+    A complex vector is written as two columns under the same name, so it
+    comes back as one complex array.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    if not header:
+        raise RecordError(f"{path} has no header line")
+    if not rows:
+        raise RecordError(f"{path} has no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise RecordError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise RecordError(f"{path}: {len(header)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path} holds nan or inf")
+
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name, path="record"):
+    if name not in columns:
+        raise RecordError(f"{path} has no column {name} (has {', '.join(columns)})")
+    return columns[name]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def print_figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise RecordError(f"{name} could not be measured")
+    print(f"{name} = {value:.6g}")
+
+
+def main_guard(function):
+    """Run a post script's main, turning a record error into exit status 1."""
+    try:
+        function()
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

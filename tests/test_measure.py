@@ -1,0 +1,312 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from measure import bandwidth, loop, noise, settle, thd
+from measure.records import RecordError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_record(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_post(module, folder, *arguments, temperature="27"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# records
+
+def test_complex_columns_are_joined(tmp_path):
+    path = tmp_path / "ac.txt"
+    write_record(path, ["frequency", "t", "t"], [[1.0, 2.0, -3.0], [10.0, 1.0, 0.5]])
+    columns = read_wrdata(path)
+    assert columns["t"][0] == 2.0 - 3.0j
+    assert columns["frequency"][1] == 10.0
+
+
+@pytest.mark.parametrize("text", ["", "time v(out)\n", "time v(out)\n1.0 abc\n",
+                                  "time v(out)\n1.0 2.0 3.0\n", "time v(out)\n1.0 nan\n"])
+def test_garbled_records_fail(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        read_wrdata(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# thd
+
+def uneven_time(stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time * stop / time[-1]
+
+
+def test_thd_of_known_harmonics():
+    time = uneven_time(3e-3, 60000)
+    phase = 2 * np.pi * 1e3 * time
+    signal = 0.8 + 0.5 * np.sin(phase) + 0.005 * np.sin(2 * phase) + 0.0005 * np.cos(3 * phase)
+    expected = 10 * math.log10((0.005**2 + 0.0005**2) / 0.5**2)
+    assert thd.thd_dbc(time, signal, 1e3, 2) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_catches_a_doubled_harmonic():
+    time = np.linspace(0, 3e-3, 30001)
+    phase = 2 * np.pi * 1e3 * time
+    single = thd.thd_dbc(time, np.sin(phase) + 0.01 * np.sin(2 * phase), 1e3, 2)
+    double = thd.thd_dbc(time, np.sin(phase) + 0.02 * np.sin(2 * phase), 1e3, 2)
+    assert single == pytest.approx(-40.0, abs=0.05)
+    assert double - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_thd_needs_enough_record():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(RecordError):
+        thd.thd_dbc(time, np.sin(2 * np.pi * 1e3 * time), 1e3, 2)
+
+
+def test_thd_post_reads_the_run(tmp_path):
+    time = np.linspace(0, 3e-3, 30001)
+    out = 0.8 + 0.5 * np.sin(2 * np.pi * 1e3 * time) + 0.0025 * np.sin(4 * np.pi * 1e3 * time)
+    write_record(tmp_path / "thd.txt", ["time", "v(out)"], np.column_stack([time, out]))
+    result = run_post("measure.thd", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["thd_dbc"] == pytest.approx(-46.02, abs=0.05)
+
+
+def test_thd_post_fails_without_a_record(tmp_path):
+    result = run_post("measure.thd", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# settling
+
+def test_settling_from_below_and_from_above():
+    time = np.linspace(0, 100e-6, 20001)
+    start, tau = 10e-6, 4e-6
+    rise = np.where(time < start, 0.0, 0.3 * (1 - np.exp(-(time - start) / tau)))
+    expected = tau * math.log(0.3 / 3e-3)
+    assert settle.settling_time(time, 0.3 + rise, start, 3e-3) == pytest.approx(expected, rel=2e-3)
+    assert settle.settling_time(time, 0.9 - rise, start, 3e-3) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_the_last_exit():
+    time = np.linspace(0, 100e-6, 10001)
+    signal = np.full_like(time, 0.6)
+    signal[(time > 20e-6) & (time < 30e-6)] = 0.61
+    signal[(time > 50e-6) & (time < 55e-6)] = 0.595
+    assert settle.settling_time(time, signal, 10e-6, 3e-3) == pytest.approx(45e-6, abs=0.02e-6)
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(RecordError):
+        settle.settling_time(time, 0.6 + 0.01 * np.sin(2e6 * time), 10e-6, 3e-3, final=0.6)
+
+
+def test_rising_crossing_ignores_falling_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time < 2e-6, 1.8, 0.0)
+    signal = np.where(time >= 6e-6, 1.8, signal)
+    assert settle.rising_crossing(time, signal, 0.9) == pytest.approx(6e-6, abs=0.011e-6)
+
+
+def test_settle_post_measures_from_the_enable_edge(tmp_path):
+    time = np.linspace(0, 200e-6, 40001)
+    enable = np.where(time < 20e-6, 0.0, 1.8)
+    out = np.where(time < 20e-6, 0.3, 0.6 - 0.3 * np.exp(-(time - 20e-6) / 5e-6))
+    write_record(tmp_path / "wakeup.txt", ["time", "v(out)", "v(en)"], np.column_stack([time, out, enable]))
+    result = run_post("measure.settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_us"] == pytest.approx(5 * math.log(100), rel=5e-3)
+
+
+def test_settle_post_fails_on_a_missing_column(tmp_path):
+    write_record(tmp_path / "wakeup.txt", ["time", "v(out)"], [[0, 0.3], [1e-6, 0.3]])
+    result = run_post("measure.settle", tmp_path)
+    assert result.returncode != 0
+
+
+# loop margins
+
+def two_pole_loop(gain, first, second, frequency):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def two_pole_crossover(gain, first, second):
+    return brentq(lambda f: abs(two_pole_loop(gain, first, second, f)) - 1, first, 1e12)
+
+
+def two_pole_margin(gain, first, second):
+    crossover = two_pole_crossover(gain, first, second)
+    return 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.geomspace(1, 1e9, 1601)
+    gain = two_pole_loop(1e4, 100.0, 2e6, frequency)
+    phase_margin, gain_margin, crossover = loop.margins(frequency, gain)
+    assert phase_margin == pytest.approx(two_pole_margin(1e4, 100.0, 2e6), abs=0.2)
+    assert crossover == pytest.approx(two_pole_crossover(1e4, 100.0, 2e6), rel=0.01)
+    assert gain_margin is None
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    frequency = np.geomspace(1, 1e9, 2001)
+    s = 1j * frequency
+    gain = 100 / (1 + s / 1e3) / (1 + s / 1e6) ** 2
+    phase_margin, gain_margin, _ = loop.margins(frequency, gain)
+    phase_180 = brentq(lambda f: math.atan(f / 1e3) + 2 * math.atan(f / 1e6) - math.pi, 1e5, 1e8)
+    expected = -20 * math.log10(abs(100 / (1 + 1j * phase_180 / 1e3) / (1 + 1j * phase_180 / 1e6) ** 2))
+    assert gain_margin == pytest.approx(expected, abs=0.05)
+    assert 0 < phase_margin < 90
+
+
+def test_a_band_pass_loop_is_judged_at_both_crossings():
+    frequency = np.geomspace(1e2, 1e10, 2001)
+    s = 1j * frequency
+    # open at DC, flat gain of 10 from 10 kHz, then two poles near 10 MHz
+    gain = 10 * (s / 1e4) / (1 + s / 1e4) / (1 + s / 2e7) / (1 + s / 5e7)
+    phase_margin, _, crossover = loop.margins(frequency, gain)
+    upper = [f for f in frequency if f > 1e6 and abs(10 / (1 + 1j * f / 2e7) / (1 + 1j * f / 5e7)) < 1][0]
+    assert crossover == pytest.approx(upper, rel=0.02)
+    assert phase_margin < 90
+
+
+def test_loop_post_takes_the_lower_margin_in_either_order(tmp_path):
+    frequency = np.geomspace(1, 1e9, 1601)
+    weak = two_pole_loop(1e4, 100.0, 1e6, frequency)
+    strong = two_pole_loop(1e4, 100.0, 1e7, frequency)
+    for name, gain in (("a", weak), ("b", strong)):
+        write_record(tmp_path / f"{name}.txt", ["frequency", "t", "t"],
+                     np.column_stack([frequency, gain.real, gain.imag]))
+    expected = two_pole_margin(1e4, 100.0, 1e6)
+    for order in (("a", "b"), ("b", "a")):
+        result = run_post("measure.loop", tmp_path, *order)
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["pm_deg"] == pytest.approx(expected, abs=0.2)
+
+
+def test_loop_post_fails_on_a_missing_record(tmp_path):
+    frequency = np.geomspace(1, 1e9, 101)
+    gain = two_pole_loop(1e4, 100.0, 1e6, frequency)
+    write_record(tmp_path / "a.txt", ["frequency", "t", "t"], np.column_stack([frequency, gain.real, gain.imag]))
+    assert run_post("measure.loop", tmp_path, "a", "b").returncode != 0
+    assert run_post("measure.loop", tmp_path).returncode != 0
+
+
+def test_a_loop_that_never_crosses_fails():
+    frequency = np.geomspace(1, 1e3, 31)
+    with pytest.raises(RecordError):
+        loop.margins(frequency, two_pole_loop(1e4, 1e6, 1e7, frequency))
+
+
+# noise
+
+def test_white_noise_integrates_to_the_root_of_the_band():
+    frequency = np.geomspace(1, 1e6, 61)
+    density = np.full_like(frequency, 1e-12)
+    assert noise.integrate_rms(frequency, density, 10, 40e3) == pytest.approx(1e-12 * math.sqrt(39990), rel=1e-4)
+
+
+def test_flicker_noise_integrates_to_a_logarithm():
+    frequency = np.geomspace(1, 1e6, 61)
+    density = 1e-12 / np.sqrt(frequency)
+    assert noise.integrate_rms(frequency, density, 10, 40e3) == pytest.approx(1e-12 * math.sqrt(math.log(4000)), rel=1e-3)
+
+
+def test_thermal_noise_of_the_feedback_resistor():
+    assert noise.thermal_current_density(250e3, 27) == pytest.approx(0.2575e-12, rel=1e-3)
+    assert noise.thermal_current_density(250e3, 85) / noise.thermal_current_density(250e3, -20) == \
+        pytest.approx(math.sqrt(358.15 / 253.15), rel=1e-9)
+
+
+def test_noise_band_outside_the_record_fails():
+    frequency = np.geomspace(100, 1e6, 41)
+    with pytest.raises(RecordError):
+        noise.integrate_rms(frequency, np.ones_like(frequency), 10, 40e3)
+
+
+def test_noise_post_adds_the_silent_resistors(tmp_path):
+    frequency = np.geomspace(1, 1e6, 61)
+    write_record(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
+                 np.column_stack([frequency, np.full_like(frequency, 0.1e-12)]))
+    write_record(tmp_path / "resistors.txt", ["index", "rf", "r1", "r2"], [[0, 250e3, 20e3, 60e3]])
+    result = run_post("measure.noise", tmp_path, temperature="27")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    rf = noise.thermal_current_density(250e3, 27)
+    r1 = noise.thermal_current_density(20e3, 27) * 60e3 / (250e3 * 4)
+    expected = math.sqrt((0.1e-12**2 + rf**2 + r1**2) * 39990)
+    assert values["in_rms_pa"] == pytest.approx(expected * 1e12, rel=1e-3)
+    assert values["in_sim_pa"] == pytest.approx(0.1 * math.sqrt(39990), rel=1e-3)
+
+
+def test_noise_post_fails_without_the_resistor_values(tmp_path):
+    frequency = np.geomspace(1, 1e6, 61)
+    write_record(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
+                 np.column_stack([frequency, np.full_like(frequency, 0.1e-12)]))
+    assert run_post("measure.noise", tmp_path).returncode != 0
+
+
+# bandwidth
+
+def one_pole(frequency, dc, pole):
+    return dc / (1 + 1j * frequency / pole)
+
+
+def test_bandwidth_of_a_single_pole():
+    frequency = np.geomspace(10, 1e7, 1201)
+    gain = one_pole(frequency, 1e6, 50e3)
+    expected = 50e3 * math.sqrt((1 + (1e3 / 50e3) ** 2) * 10**0.3 - 1)
+    assert bandwidth.bandwidth(frequency, gain) == pytest.approx(expected, rel=2e-3)
+    assert bandwidth.gain_at(frequency, gain, 1e3) == pytest.approx(abs(one_pole(1e3, 1e6, 50e3)), rel=1e-4)
+
+
+def test_bandwidth_ignores_a_peak_below_the_reference():
+    frequency = np.geomspace(10, 1e7, 1201)
+    gain = one_pole(frequency, 1e6, 80e3) * (1 + 1j * frequency / 100) / (1 + 1j * frequency / 50)
+    assert bandwidth.bandwidth(frequency, gain) > 60e3
+
+
+def test_bandwidth_that_never_falls_fails():
+    frequency = np.geomspace(10, 1e4, 31)
+    with pytest.raises(RecordError):
+        bandwidth.bandwidth(frequency, one_pole(frequency, 1.0, 1e6))
+
+
+def test_ac_post_prints_dbohm(tmp_path):
+    frequency = np.geomspace(10, 1e7, 1201)
+    gain = one_pole(frequency, 1e6, 50e3)
+    write_record(tmp_path / "ac.txt", ["frequency", "zt", "zt"], np.column_stack([frequency, gain.real, gain.imag]))
+    result = run_post("measure.bandwidth", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["zt_dbohm"] == pytest.approx(120.0, abs=0.01)
+    assert values["bw_khz"] == pytest.approx(49.9, abs=0.1)
