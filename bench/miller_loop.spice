@@ -2,9 +2,10 @@
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 {vdd}
+* DC values serve the analysis, the ramps the settling transient before it
+Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Xref vref reference
-Ven en_source 0 {vdd}
+Ven en_source 0 DC {vdd} PWL(0 0 10u {vdd})
 Ren en_source en 1k
 Xpd pd photodiode
 Iph pd 0 DC {light}
@@ -29,15 +30,9 @@ Copen inn 0 1
 .options num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Newton only, from the .nodeset values of the transient operating point.
-* The bench script compares this point with that one, because a drift
-* means a false point.
-optran 1 0 0 100n 200u 0
 op
-wrdata op_miller.txt v(out) v(fb) v(pd)
+wrdata operating.txt all
 alter Vinner acmag = 1
-alter Iinner acmag = 0
 ac dec 20 1 1g
 let v1 = v(cm)
 let i1 = i(Vinner)
@@ -46,7 +41,6 @@ alter Vinner acmag = 0
 alter Iinner acmag = 1
 ac dec 20 1 1g
 let t = -1/(1 - 1/(2*({$voltage_run}.i1*v(cm) - {$voltage_run}.v1*i(Vinner)) + {$voltage_run}.v1 + i(Vinner)))
-alter Iinner acmag = 0
-wrdata inner.txt t
+wrdata loop.txt t
 .endc
 .end

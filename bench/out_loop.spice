@@ -1,13 +1,14 @@
-* humtia output amplifier, outer loop by Tian's probe, dark and at full scale
+* humtia output amplifier, outer loop by Tian's probe
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 {vdd}
+* DC values serve the analysis, the ramps the settling transient before it
+Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Xref vref reference
-Ven en_source 0 {vdd}
+Ven en_source 0 DC {vdd} PWL(0 0 10u {vdd})
 Ren en_source en 1k
 Xpd pd photodiode
-Iph pd 0 DC 0
+Iph pd 0 DC {light}
 Xdut vdd 0 en vref pd out tia_out tia_out inn fb cm humtia_open
 Xload out adc_load
 
@@ -19,8 +20,7 @@ Iouter 0 inn_probe DC 0 AC 0
 Vinner cm out DC 0 AC 0
 Iinner 0 cm DC 0 AC 0
 
-* Shorts here. The Miller loop deck opens the outer loop for AC with them
-* and starts Newton from the operating points written below.
+* shorts here; the Miller loop deck opens the outer loop with them
 Lopen inn_probe inn 1f
 Copen inn 0 1f
 
@@ -28,21 +28,9 @@ Copen inn 0 1f
 .options num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Operating points come from a 200 us transient from rest. Newton and its
-* stepping can land on false points where the res_xhigh_po law turns
-* negative at tens of volts.
-optran 0 0 0 100n 200u 0
-
-* dark
 op
-if abs(v(tia_out) - v(vref)) > 0.6 | abs(v(out) - v(vref)) > 1.5 | -i(vdd) < 100u
-  echo "error: false operating point at dark"
-  quit 1
-end
-wrdata op0.txt all
+wrdata operating.txt all
 alter Vouter acmag = 1
-alter Iouter acmag = 0
 ac dec 20 1 1g
 let v1 = v(inn_probe)
 let i1 = i(Vouter)
@@ -51,28 +39,6 @@ alter Vouter acmag = 0
 alter Iouter acmag = 1
 ac dec 20 1 1g
 let t = -1/(1 - 1/(2*({$voltage_run}.i1*v(inn_probe) - {$voltage_run}.v1*i(Vouter)) + {$voltage_run}.v1 + i(Vouter)))
-alter Iouter acmag = 0
-wrdata outer0.txt t
-
-* full scale
-alter Iph dc = 1u
-op
-if abs(v(tia_out) - v(vref)) > 0.6 | abs(v(out) - v(vref)) > 1.5 | -i(vdd) < 100u
-  echo "error: false operating point at full scale"
-  quit 1
-end
-wrdata op1.txt all
-alter Vouter acmag = 1
-alter Iouter acmag = 0
-ac dec 20 1 1g
-let v1 = v(inn_probe)
-let i1 = i(Vouter)
-set voltage_run = $curplot
-alter Vouter acmag = 0
-alter Iouter acmag = 1
-ac dec 20 1 1g
-let t = -1/(1 - 1/(2*({$voltage_run}.i1*v(inn_probe) - {$voltage_run}.v1*i(Vouter)) + {$voltage_run}.v1 + i(Vouter)))
-alter Iouter acmag = 0
-wrdata outer1.txt t
+wrdata loop.txt t
 .endc
 .end

@@ -64,11 +64,10 @@ def margins(frequency, gain):
     return min(phase_margins), gain_margin, crossover
 
 
-def main():
-    names = sys.argv[1:]
+def report(folder, names):
+    """Print the margins of each named loop record and the lowest of them all."""
     if not names:
         raise RecordError("name the loop records, for example: loop0 loop1")
-    folder = run_folder()
     lowest_phase = []
     lowest_gain = []
     for name in names:
@@ -87,6 +86,10 @@ def main():
     print_figure("pm_deg", min(lowest_phase))
     if lowest_gain:
         print_figure("gm_db", min(lowest_gain))
+
+
+def main():
+    report(run_folder(), sys.argv[1:])
 
 
 if __name__ == "__main__":

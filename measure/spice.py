@@ -9,11 +9,12 @@ from .records import RecordError
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def corner_deck(deck, folder, name, extra=""):
+def corner_deck(deck, folder, name, extra="", base=None):
     """Copy `deck` into the run folder behind signoff's header and cells.
 
-    Relative includes are made absolute, because the copy no longer sits
-    beside the files that it names. `extra` lines go after the cells.
+    Relative includes are made absolute (against `base`, by default the
+    deck's folder), because the copy no longer sits beside the files that
+    it names. `extra` lines go after the cells.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -23,7 +24,7 @@ def corner_deck(deck, folder, name, extra=""):
         lines = handle.read().splitlines()
     if not lines:
         raise RecordError(f"{deck} is empty")
-    base = os.path.dirname(os.path.abspath(deck))
+    base = os.path.abspath(base or os.path.dirname(deck))
     body = []
     for line in lines[1:]:
         match = INCLUDE.match(line.strip())

@@ -1,0 +1,92 @@
+"""Operating points from a settled transient, for the AC and noise benches.
+
+Newton, gmin and source stepping, and ngspice's own transient fallback, now
+and then land on false points where the res_xhigh_po law turns negative at
+tens of volts. A transient from rest with the supply ramped never does. So
+each analysis deck is first run as a transient of the same netlist, and its
+final node voltages become the .nodeset start of the analysis, which must
+then stay at that point.
+
+An analysis deck is a plain deck whose netlist uses {light} for the
+photocurrent and a supply written as DC {vdd} PWL(...). Its control block
+starts with op and writes the operating point to operating.txt.
+"""
+
+import os
+
+from . import spice
+from .records import RecordError, read_wrdata
+
+SETTLE = """.control
+.options num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 100n {stop}u {start}u uic
+wrdata settle.txt all
+.endc
+.end
+"""
+
+
+def split_deck(deck):
+    """Title, netlist lines and control lines of a deck."""
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not lines or len(starts) != 1:
+        raise RecordError(f"{deck} needs a title line and one .control block")
+    return lines[0], lines[1:starts[0]], lines[starts[0]:]
+
+
+def write_deck(path, title, netlist, control):
+    with open(path, "w") as handle:
+        handle.write("\n".join([title] + netlist + control) + "\n")
+    return path
+
+
+def node_voltages(path, last=True):
+    """Node voltages of a record, at its last row."""
+    values = read_wrdata(path)
+    row = -1 if last else 0
+    voltages = {name: float(value[row]) for name, value in values.items()
+                if "#" not in name and not name.startswith("i(") and name not in ("time", "index")}
+    if not voltages:
+        raise RecordError(f"{path} holds no node voltages")
+    return voltages
+
+
+def settle(deck, folder, tag, light, stop_us=300):
+    """Final node voltages of a transient from rest of the deck's netlist."""
+    title, netlist, _ = split_deck(deck)
+    netlist = netlist + [f".param light={light}"]
+    control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
+    source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
+    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=os.path.dirname(deck))
+    spice.run(path, folder)
+    record = os.path.join(folder, f"settle_{tag}.txt")
+    os.replace(os.path.join(folder, "settle.txt"), record)
+    return node_voltages(record)
+
+
+def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3):
+    """Run an analysis deck from the settled point and rename its outputs.
+
+    `outputs` maps a file that the deck writes to the name it is kept
+    under. Top-level nodes must stay within `tolerance` of the start.
+    """
+    title, netlist, control = split_deck(deck)
+    nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
+    netlist = netlist + [f".param light={light}"] + nodesets
+    source = write_deck(os.path.join(folder, f"{tag}.source"), title, netlist, control)
+    path = spice.corner_deck(source, folder, f"{tag}.sp", base=os.path.dirname(deck))
+    spice.run(path, folder)
+
+    found = node_voltages(os.path.join(folder, "operating.txt"), last=False)
+    for name, value in found.items():
+        if "." in name or name not in start:
+            continue
+        if abs(value - start[name]) > tolerance:
+            raise RecordError(f"{tag}: the operating point moved {name} from {start[name]:.4g} V "
+                              f"to {value:.4g} V, so Newton found another point")
+    for written, kept in outputs.items():
+        os.replace(os.path.join(folder, written), os.path.join(folder, kept))
