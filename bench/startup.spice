@@ -30,7 +30,9 @@ Xoff vdd_off 0 en_off vref_off pd_off out_off humtia
 Xload_off out_off adc_load
 
 .control
-.options num_threads=1
+* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
+* law during the supply ramp
+.options num_threads=1 reltol=1e-4
 save v(out_slow) v(vref_slow) v(out_off) v(vref_off) i(vdd_slow) i(vdd_fast) i(vdd_off)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.

@@ -12,7 +12,9 @@ Xdut vdd 0 en vref pd out humtia
 Xload out adc_load
 
 .control
-.options num_threads=1
+* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
+* law during the supply ramp
+.options num_threads=1 reltol=1e-4
 save i(vdd) v(vdd) v(xdut.xchannel.sleep_late)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.

@@ -18,7 +18,7 @@ from . import spice
 from .records import RecordError, read_wrdata
 
 SETTLE = """.control
-.options num_threads=1
+.options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 tran 100n {stop}u {start}u uic
