@@ -1,37 +1,18 @@
 """Operating-point headroom: Vds minus Vdsat of every transistor of the channel.
 
-Run as a command bench: it writes a deck around the cells that signoff
-hands over, solves the operating point at a given photocurrent, and prints
-one row a transistor into headroom.txt in the run folder.
+Run as a command bench (with --schematic, so that device names survive): it
+settles the channel at a given photocurrent, solves the operating point from
+there, and writes one row a transistor into headroom.txt in the run folder.
 """
 
 import os
 import re
-import subprocess
 import sys
 
+from . import operating
 from .records import RecordError, main_guard, print_figure, run_folder
 
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
-TOP = """* headroom operating point
-.include {header}
-.include {netlist}
-.include {top}
-.include {fixtures}
-Vdd vdd 0 {{vdd}}
-Xref vref reference
-Ren vdd en 1k
-Xpd pd photodiode
-Iph pd 0 {light}
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
-.control
-.options num_threads=1
-op
-{prints}
-.endc
-.end
-"""
 
 
 def subcircuits(text):
@@ -71,34 +52,28 @@ def transistors(cells, cell, path):
 def main():
     light = sys.argv[1] if len(sys.argv) > 1 else "0"
     folder = run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise RecordError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    if not netlist:
+        raise RecordError("SIGNOFF_NETLIST must be set")
     root = os.getcwd()
-    top_path = os.path.join(root, "spice", "humtia.spice")
+    bench = os.path.join(root, "bench")
     with open(netlist) as handle:
         text = handle.read()
-    with open(top_path) as handle:
+    with open(os.path.join(root, "spice", "humtia.spice")) as handle:
         text += handle.read()
     devices = transistors(subcircuits(text), "humtia", "xdut")
     if not devices:
         raise RecordError("no transistor found under humtia")
 
-    prints = "\n".join(f"print @{name}[vds] @{name}[vdsat] @{name}[id]" for name, _ in devices)
-    deck = os.path.join(folder, "headroom.sp")
-    with open(deck, "w") as handle:
-        handle.write(TOP.format(header=header, netlist=netlist, top=top_path,
-                                fixtures=os.path.join(root, "bench", "fixtures.spice"),
-                                light=light, prints=prints))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "headroom.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise RecordError("ngspice failed, see headroom.log")
+    title, body, control = operating.split_deck(os.path.join(bench, "headroom.spice"))
+    prints = [f"print @{name}[vds] @{name}[vdsat] @{name}[id]" for name, _ in devices]
+    deck = operating.write_deck(os.path.join(folder, "headroom.source"), title, body,
+                                control[:-2] + prints + control[-2:])
+    start = operating.settle(deck, folder, "headroom", light, base=bench)
+    output = operating.analyse(deck, folder, "headroom", light, start, {}, base=bench)
 
     values = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = re.match(r"^@(\S+)\[(vds|vdsat|id)\] = (\S+)$", line.strip())
         if match:
             values[(match.group(1), match.group(2))] = float(match.group(3))

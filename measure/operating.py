@@ -55,20 +55,20 @@ def node_voltages(path, last=True):
     return voltages
 
 
-def settle(deck, folder, tag, light, stop_us=300):
+def settle(deck, folder, tag, light, stop_us=300, base=None):
     """Final node voltages of a transient from rest of the deck's netlist."""
     title, netlist, _ = split_deck(deck)
     netlist = netlist + [f".param light={light}"]
     control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
     source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
-    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=os.path.dirname(deck))
+    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=base or os.path.dirname(deck))
     spice.run(path, folder)
     record = os.path.join(folder, f"settle_{tag}.txt")
     os.replace(os.path.join(folder, "settle.txt"), record)
     return node_voltages(record)
 
 
-def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3):
+def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None):
     """Run an analysis deck from the settled point and rename its outputs.
 
     `outputs` maps a file that the deck writes to the name it is kept
@@ -78,8 +78,8 @@ def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3):
     nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
     netlist = netlist + [f".param light={light}"] + nodesets
     source = write_deck(os.path.join(folder, f"{tag}.source"), title, netlist, control)
-    path = spice.corner_deck(source, folder, f"{tag}.sp", base=os.path.dirname(deck))
-    spice.run(path, folder)
+    path = spice.corner_deck(source, folder, f"{tag}.sp", base=base or os.path.dirname(deck))
+    output = spice.run(path, folder)
 
     found = node_voltages(os.path.join(folder, "operating.txt"), last=False)
     for name, value in found.items():
@@ -90,3 +90,4 @@ def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3):
                               f"to {value:.4g} V, so Newton found another point")
     for written, kept in outputs.items():
         os.replace(os.path.join(folder, written), os.path.join(folder, kept))
+    return output
