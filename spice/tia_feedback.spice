@@ -1,6 +1,9 @@
-* tia_feedback: Rf, Cf and the pd hold switch
+* tia_feedback: Rf and Cf of the transimpedance stage
 
 .subckt tia_feedback pd tia_out vref sleep vss
+
+* vref and sleep are unused. The pd hold sits in tia_opamp, which can tell
+* when the input pair conducts.
 
 * Rf, 25 units in series
 XR1 pd r1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.74 $ 10.0 kOhm at tt, same unit as R1 of out_amp
@@ -34,8 +37,5 @@ XC1 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Rf Cf pole
 XC2 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
 XC3 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
 XC4 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
-
-* pd hold
-XMhold pd sleep vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Ron 140 Ohm at ss_cold and 210 Ohm at ss_hot
 
 .ends tia_feedback

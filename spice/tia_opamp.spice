@@ -1,8 +1,9 @@
-* tia_opamp: two-stage Miller op-amp of the transimpedance stage
+* tia_opamp: two-stage Miller op-amp of the transimpedance stage, with the pd hold
 
 .subckt tia_opamp vdd vss inp inn out vbp vbn sleep wake
 
-* Every current here is mirrored from vbp, so vbn is left unconnected.
+* Every current here is mirrored from vbp. vbn only sets the point at which
+* the pd hold opens.
 
 * tail and stage-2 load
 * mult repeats m on the multi-unit devices so that the kit's mismatch term
@@ -30,10 +31,28 @@ XMdrive out stage1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 mult=8 ad=2.9 as
 XRzero stage1 zero vss sky130_fd_pr__res_high_po_1p41 l=20 $ 4.9 kOhm, LHP zero for 75 deg margin at tt
 XCmiller zero out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, loop crossover 3.5 MHz at tt
 
-* power-down
-XMpass_n vbp wake bias_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives gates only, L 0.5 for leakage
-XMpass_p vbp sleep bias_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives gates only, L 0.5 for leakage
-XMpull_up bias_p wake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the bias gate at vdd
-XMpull_down stage1 sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the stage-2 gate low
+* bias release
+* bias_p moves between vbp and vdd through Rslow rather than in one step. A
+* step swings the common source by about a volt in tens of ns, and the gate
+* capacitance of the pair then pushes up to 310 uA into vref.
+XMpass vbp wake bias_slow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, w 2 keeps its noise out of the load
+XMpull_up bias_slow wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only, Rslow sets the ramp
+XRslow bias_slow bias_p vss sky130_fd_pr__res_high_po_0p35 l=200 $ 0.4 to 0.65 us ramp with the tail and load gates
+XMbypass bias_slow hold_bar bias_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts Rslow once the hold opens, w 2 keeps its noise out of the load
+XMpull_down stage1 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so stage 1 falls with the tail rather than in ns
+
+* pd hold
+* sleep closes the hold within ns, but the hold opens only once the replica
+* conducts, which is after the common source has swung. The charge that the
+* swing puts on the inn gate then flows slowly into vref and never kicks pd.
+XMreplica sense inp common common sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two pair units, 0.6 to 1.1 uA once the pair conducts
+XMsense_sink sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.13 to 0.37 uA, a quarter to a third of the replica current
+XMsense_reset sense sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds sense low in power-down
+XMrelease hold_gate sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the keeper
+XMset hold_gate wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes the hold within ns of sleep
+XMkeep_inv_p hold_bar hold_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the keeper and the bypass
+XMkeep_inv_n hold_bar hold_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the keeper and the bypass
+XMkeeper hold_gate hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L 4, weak enough for XMrelease to win
+XMhold inn hold_gate inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 kOhm at ss_cold for 3 mV at 2 uA, no wider because the out_amp wake-up step on out reaches vref through it
 
 .ends tia_opamp
