@@ -14,9 +14,9 @@ Sbp vddr vbp sleep_late 0 rail_switch
 Sbn vbn 0 sleep_late 0 rail_switch
 .model rail_switch sw vt=0.8 vh=0 ron=1 roff=1e12
 
-* power-down control, asserted at 20 us in the transient
-Vsleep sleep_late 0 PULSE(0 {vdd} 20u 10n 10n 1 2)
-Vwake wake_late 0 PULSE({vdd} 0 20u 10n 10n 1 2)
+* power-down control, asserted from 20 us to 100 us in the transient
+Vsleep sleep_late 0 PULSE(0 {vdd} 20u 10n 10n 80u 1)
+Vwake wake_late 0 PULSE({vdd} 0 20u 10n 10n 80u 1)
 
 * input through the TIA output resistance
 Vin source 0 DC 0.3 AC 0
@@ -40,14 +40,18 @@ Cground inn 0 1e-18
 
 * start values for the Newton operating point of the inner-loop runs, copied
 * from the transient operating point of the same input level
+* The wake-up latch has two states, so its nodes are copied as well.
 .param start_fb=0 start_out=0 start_inn=0 start_cm=0 start_n1=0 start_n2=0
 + start_n3=0 start_boost=0 start_mirror=0 start_fold_p=0 start_fold_n=0
-+ start_tail=0 start_r1_mid=0
++ start_tail=0 start_r1_mid=0 start_arm=0 start_arm_n=0 start_kick_mid=0
++ start_sink_diode=0 start_ra_top=0
 .nodeset v(fb)={start_fb} v(out)={start_out} v(inn)={start_inn} v(cm)={start_cm}
 + v(xdut.n1)={start_n1} v(xdut.n2)={start_n2} v(xdut.n3)={start_n3}
 + v(xdut.boost)={start_boost} v(xdut.mirror)={start_mirror}
 + v(xdut.fold_p)={start_fold_p} v(xdut.fold_n)={start_fold_n}
 + v(xdut.tail)={start_tail} v(xdut.r1_mid)={start_r1_mid}
++ v(xdut.arm)={start_arm} v(xdut.arm_n)={start_arm_n} v(xdut.kick_mid)={start_kick_mid}
++ v(xdut.sink_diode)={start_sink_diode} v(xdut.ra_top)={start_ra_top}
 
 * replicas of the output devices
 * They copy the output PMOS and NMOS sizes and sit at the same gate, drain and
@@ -87,8 +91,8 @@ alter Vin acmag=0
 
 * loop gains at out near 0.3 V (point 0) and near 1.3 V (point 1)
 set levels = ( 0.3 0.55 )
-set start_nodes = ( fb out inn cm xdut.n1 xdut.n2 xdut.n3 xdut.boost xdut.mirror xdut.fold_p xdut.fold_n xdut.tail xdut.r1_mid )
-set start_params = ( start_fb start_out start_inn start_cm start_n1 start_n2 start_n3 start_boost start_mirror start_fold_p start_fold_n start_tail start_r1_mid )
+set start_nodes = ( fb out inn cm xdut.n1 xdut.n2 xdut.n3 xdut.boost xdut.mirror xdut.fold_p xdut.fold_n xdut.tail xdut.r1_mid xdut.arm xdut.arm_n xdut.kick_mid xdut.sink_diode xdut.ra_top )
+set start_params = ( start_fb start_out start_inn start_cm start_n1 start_n2 start_n3 start_boost start_mirror start_fold_p start_fold_n start_tail start_r1_mid start_arm start_arm_n start_kick_mid start_sink_diode start_ra_top )
 set probe_v = ( vouter vinner )
 set probe_i = ( iouter iinner )
 set probe_x = ( inn cm )
@@ -109,7 +113,7 @@ foreach point 1 2
       alter Vin dc=$levels[$point]
       op
       let index = 1
-      while index le 13
+      while index le 18
         set node = $start_nodes[$&index]
         set param = $start_params[$&index]
         let value = v($node)
@@ -185,7 +189,7 @@ foreach point 1 2
     * back to the closed loop, transient operating points and no start values
     if $loop = 2
       let index = 1
-      while index le 13
+      while index le 18
         set param = $start_params[$&index]
         alterparam $param = 0
         let index = index + 1
@@ -196,8 +200,8 @@ foreach point 1 2
   end
 end
 
-* active, then power-down at 20 us
-tran 0.1u 100u
+* active, power-down at 20 us, wake-up at 100 us
+tran 0.1u 130u 0 20n
 let out_error = v(out) - v(vref)
 let supply = -i(Vdd)
 meas tran offset avg out_error from=15u to=19u > /dev/null
@@ -212,6 +216,20 @@ let iout_q_ua = iout_q * 1e6
 let ipmos_q_ua = ipmos_q * 1e6
 let hold_mv = abs(hold) * 1000
 let idd_pd_na = idd_pd * 1e9
+
+* wake-up at out = vref: extremes and settling to 3 mV
+meas tran wake_low min out_error from=100u to=110u > /dev/null
+meas tran wake_high max out_error from=100u to=110u > /dev/null
+meas tran wake_final avg out_error from=125u to=130u > /dev/null
+let awake = time ge 100.01u
+let outside = awake * (abs(out_error - wake_final) gt 3m)
+let wake_settle = vecmax(time * outside) - 100.01u
+let wake_low_mv = wake_low * 1000
+let wake_high_mv = wake_high * 1000
+let wake_settle_us = wake_settle * 1e6
+set wake_low_mv = "$&wake_low_mv"
+set wake_high_mv = "$&wake_high_mv"
+set wake_settle_us = "$&wake_settle_us"
 set offset_mv = "$&offset_mv"
 set idd_ua = "$&idd_ua"
 set iout_q_ua = "$&iout_q_ua"
@@ -256,6 +274,9 @@ echo "iout_q_ua = $iout_q_ua"
 echo "ipmos_q_ua = $ipmos_q_ua"
 echo "hold_mv = $hold_mv"
 echo "idd_pd_na = $idd_pd_na"
+echo "wake_low_mv = $wake_low_mv"
+echo "wake_high_mv = $wake_high_mv"
+echo "wake_settle_us = $wake_settle_us"
 echo "thd_dbc = $&thd"
 .endc
 .end

@@ -134,7 +134,10 @@ Second review
      - serious
      - Project rows ``hold`` (larger settled deviation of pd or out from
        vref, both power-downs, at most 10 mV) and ``vref_peak`` (at most
-       100 uA), at every corner.
+       100 uA), at every corner. The first cut drew up to 359 uA from vref
+       at wake-up; a slow TIA bias release with a pd hold that waits for
+       the input pair, and in out_amp a slowed hold gate and a wake-up
+       latch, bring it within the limit (see the design failures).
      - ``function``
    * - R3
      - The out_amp probe between fb and inn treats the Miller loop through

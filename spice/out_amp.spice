@@ -15,7 +15,8 @@ XR2f r2_5 fb vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ 10 kOhm unit
 * stage 1 bias
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 6 P units, 30 uA tail for pair noise
 XMsb_p sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ P unit, 5 uA
-XMsb_n sink_bias sink_bias sink_bias_deg vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 sink fingers at 5 uA, sets the 3.5 sink ratio
+XSsd sink_bias wake_late sink_diode vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the diode in power-down, 10 mV at 5 uA
+XMsb_n sink_diode sink_bias sink_bias_deg vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 sink fingers at 5 uA, sets the 3.5 sink ratio
 XRsb_a sink_bias_deg rsb_1 vss sky130_fd_pr__res_high_po_1p41 l=17.4 $ 4.3 kOhm unit, 30 kOhm for 0.15 V
 XRsb_b rsb_1 rsb_2 vss sky130_fd_pr__res_high_po_1p41 l=17.4 $ 4.3 kOhm unit
 XRsb_c rsb_2 rsb_3 vss sky130_fd_pr__res_high_po_1p41 l=17.4 $ 4.3 kOhm unit
@@ -59,7 +60,8 @@ XMl2b n3 vbp load_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 
 * AC boost path
 XMa boost n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gma, copy of the diode, 10 uA
-XMra boost boost vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ra near 11 kOhm, A_h near 3
+XSra ra_top arm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 kOhm in series with Ra, opens Ra while arm is set
+XMra boost boost ra_top vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ra near 11 kOhm, A_h near 3
 XCa boost n3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, keeps the gm2 integrator below the inner crossover
 
 * output stage
@@ -70,13 +72,36 @@ XMn out n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58
 XCm n1 cm sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, GBW near 1.2 MHz with gm1 0.25 mS
 
 * power-down
+* The sink gates are parked at vdd, not at vss. At wake-up the sinks are
+* then on before the tail current arrives and the diode pulls them down to
+* 17.5 uA, so the fold nodes never charge up to vdd.
+* The hold switch gate goes through XRhold because its channel charge,
+* released in the 2 ns edge of sleep_late, otherwise drew about 90 uA from
+* vref at ff_hot.
 XSn1 n1 wake_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output PMOS gate only, L 0.5 for leakage
 XSmir mirror wake_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror gates only
-XSboo boost wake_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the Ra gate only
 XSn2 n2 sleep_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stage 2 and gma gates only
-XSn3 n3 sleep_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output NMOS gate only
 XScas casc_bias sleep_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode gates only
-XSsnk sink_bias sleep_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink gates only
-XShold out sleep_late vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 Ohm at ss_cold, 2 mV at 30 uA
+XSsnk sink_bias wake_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates only, slower than XScas so the cascodes close first
+XRhold sleep_late hold_gate vss sky130_fd_pr__res_high_po_0p35 l=43 $ 40 kOhm, spreads the hold charge over about 20 ns
+XShold out hold_gate vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 70 Ohm at ss_cold, 2 mV at 30 uA
+
+* wake-up latch
+* arm is set in power-down. At wake-up it lets the kick pull n1 down to the
+* output PMOS threshold while n3 and boost are held at vss, and it is cleared
+* for good once the inverter current shows at n2. The kick runs from n1 to
+* out, so the charge it takes off Cm goes into out and the output stays put.
+* n3 and boost are released together with Ca empty, which puts the output
+* NMOS near its quiescent gate voltage at once.
+XSarm arm wake_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets arm in tens of ns against the keeper
+XMkeep_high arm arm_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.4 uA, clears arm with the output PMOS near 20 uA
+XMkeep_low arm arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so XSarm wins at power-down
+XMarm_p arm_n arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two keeper gates
+XMarm_n arm_n arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two keeper gates
+XMclear arm n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 N units, 5 uA at the quiescent n2
+XMkick n1 arm kick_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 120 uA, n1 down in about 0.3 us
+XSkick kick_mid wake_late out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the kick in power-down, wide so it does not limit it
+XSn3 n3 arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output NMOS gate against the 2.5 uA load
+XSboo boost arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the Ra gate, no current with XSra open
 
 .ends out_amp

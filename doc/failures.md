@@ -105,5 +105,41 @@ Above a few kHz the second loop has no gain, so the margin read at the
 0.3 MHz crossover is close to that of out_amp alone (73.8 degrees in
 `out_loop`, 75.6 in `out_block`, both at tt).
 
-**vref peak of 167 uA at wake-up** (`function`, tt). See the open item
-below.
+**Output dipping towards 0 V at wake-up** (`function`, tt). At wake-up
+stage 2 turned the output NMOS on while n1, held at vdd through power-down,
+still had the output PMOS off, and the folded stage slews n1 down at about
+5 uA into 34 pF. Fix: a wake-up latch in out_amp (see the vref peak below)
+kicks n1 to the PMOS threshold with the NMOS gate held, then releases it.
+`out_block` at tt now shows -18 mV at out and 2.3 us to settle.
+
+## vref peak at wake-up and power-down
+
+The project's limit is 100 uA from the vref source at any instant. Each
+attempt below was run with `function` at all five corners.
+
+**Attempt 1, first cut: 116 to 359 uA** (167 uA at tt). The TIA input pair
+switched on at full current within the 10 ns wake edge and pulled the
+inverting input and the 50 pF photodiode through the hold switch, while
+out_amp's hold opened at once. Fix tried: a slow release of the TIA bias
+(200 um `res_high_po` in series with the gates) and a pd hold from the
+inverting to the non-inverting input that opens only once a replica senses
+the pair conducting.
+
+**Attempt 2: 78.1 to 126.7 uA** (103.3 at tt, worst ff_cold). The TIA no
+longer drew from vref; what was left came from out_amp: the channel charge
+of its hold switch (4 x 10 / 0.5) released by the 2 ns edge of sleep_late
+(78 to 125 uA alone), and the folded stage charging its fold nodes at
+turn-on, which pulled out and so vref through the hold and R1 (47 to
+113 uA). At ff_hot the power-down edge alone drew 47 uA.
+
+**Attempt 3: 36.4 to 70.7 uA, met** (50.0 at tt, worst ff_cold). In
+out_amp: the hold switch gate is fed through 40 kOhm of `res_high_po`, which
+spreads its charge over about 20 ns; the sink gates are parked at vdd in
+power-down, so the sinks are on before the tail current arrives and the
+fold nodes never charge to vdd; and a wake-up latch (arm, set in power-down,
+cleared once the inverter current shows at n2) kicks n1 to the output PMOS
+threshold through a path that returns its charge to out, with n3 and the
+boost node held, then releases both with Ca empty. The same runs give
+wake-up settling of 9.8 to 18.3 us, against 11.1 to 20.4 us before, and
+leave hold (1.3 to 3.1 mV), supply, start-up, `out_loop` (56.8 to 71.9
+degrees) and THD (-75.4 to -81.4 dBc) within their limits.
