@@ -1,4 +1,8 @@
 * humtia function: full scale, then power-down again at full scale
+* The channel wakes at 100 us with no photocurrent, which draws a slightly
+* larger vref peak than waking at full scale (see the design failures), then
+* takes a 1 uA step at 150 us and powers down at full scale at 300 us, the
+* worse case for the power-down edge and for the pd hold.
 .include fixtures.spice
 .include ../spice/humtia.spice
 
@@ -7,7 +11,7 @@ Xref vref reference
 Ven en_source 0 PWL(0 0 100u 0 100.01u {vdd} 300u {vdd} 300.01u 0)
 Ren en_source en 1k
 Xpd pd photodiode
-Iph pd 0 1u
+Iph pd 0 PWL(0 0 150u 0 150.01u 1u)
 Xdut vdd 0 en vref pd out humtia
 Xload out adc_load
 

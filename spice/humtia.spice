@@ -14,16 +14,18 @@ xtia vdd vss vref pd tia_drive vbp vbn sleep wake tia_opamp
 xfeedback pd tia_out vref sleep vss tia_feedback
 xout vdd vss tia_out inn fb out cm vref vbp vbn sleep_late wake_late out_amp
 
-* estimated wire loads between blocks
-Cw_pd pd vss 0.3p
-Cw_tia_out tia_out vss 0.2p
-Cw_out out vss 0.3p
-Cw_vref vref vss 0.3p
-Cw_vbp vbp vss 0.2p
-Cw_vbn vbn vss 0.2p
-Cw_sleep sleep vss 0.1p
-Cw_wake wake vss 0.1p
-Cw_sleep_late sleep_late vss 0.15p
-Cw_wake_late wake_late vss 0.15p
+* estimated wire loads between blocks, taken as about 0.15 fF a micron of
+* 1 um wide metal over the substrate, area and fringe together, and a
+* generous route length; they go when the blocks are drawn and extracted
+Cw_pd pd vss 0.3p $ pin to the TIA input and Rf, about 2 mm with the pad route
+Cw_tia_out tia_out vss 0.2p $ TIA output to Rf, Cf and the out_amp input, about 1.3 mm
+Cw_out out vss 0.3p $ out_amp output to R2 and the pin, about 2 mm with the pad route
+Cw_vref vref vss 0.3p $ pin to the TIA, both holds and R1, about 2 mm
+Cw_vbp vbp vss 0.2p $ bias line to both amplifiers, about 1.3 mm
+Cw_vbn vbn vss 0.2p $ bias line to both amplifiers, about 1.3 mm
+Cw_sleep sleep vss 0.1p $ bias to the TIA only, about 0.7 mm
+Cw_wake wake vss 0.1p $ bias to the TIA only, about 0.7 mm
+Cw_sleep_late sleep_late vss 0.15p $ bias to out_amp, about 1 mm
+Cw_wake_late wake_late vss 0.15p $ bias to out_amp, about 1 mm
 
 .ends humtia_open

@@ -143,3 +143,13 @@ boost node held, then releases both with Ca empty. The same runs give
 wake-up settling of 9.8 to 18.3 us, against 11.1 to 20.4 us before, and
 leave hold (1.3 to 3.1 mV), supply, start-up, `out_loop` (56.8 to 71.9
 degrees) and THD (-75.4 to -81.4 dBc) within their limits.
+
+**Bench condition of the vref peak.** The `function` bench first woke the
+channel with 1 uA already flowing. The function deck of the sign-off run on
+commit e2c3a93, run again with ngspice and the photocurrent changed, gave
+at ff_cold 71.7 uA with no photocurrent, 71.4 uA at 0.3 uA and 70.7 uA at
+1 uA; at ff_hot 66.3 against 65.3 uA, at tt 51.0 against 50.0 uA. The same
+deck with a 5 ns largest time step gave 70.7 uA at 1 uA, as with 50 ns, so
+the step does not hide a peak. The bench now wakes with no photocurrent,
+steps to 1 uA at 150 us and powers down at full scale: 71.7 uA at ff_cold
+(`signoff sim signoff/humtia.toml function --corner ff_cold`).
