@@ -48,7 +48,7 @@ source sees a large step.
 ## Results
 
 All figures below come from one run, `signoff run signoff/humtia.toml` on
-commit e2c3a93 (2026-12-20): schematic netlists, the five corners tt,
+commit 1ce86cc (2026-12-20): schematic netlists, the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot at the corner's supply, and 8 mismatch
 samples at tt. The table is that run's `spec/table.md` with the typical
 value added from its `spec/values.csv`. The last five rows are the
@@ -75,15 +75,16 @@ stays on the pending list.
 | Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | (8 samples at tt) | 289.19 | uA | tt sample 5 | met on the schematic |
 | THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | (8 samples at tt) | -76.091 | dBc | tt vdd=1.62 sample 2 | met on the schematic |
 | Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 |  |  | % |  | not measured |
-| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | 49.96 | 70.705 | uA | ff_cold | met on the schematic |
-| Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | 1.924 | 3.0634 | mV | ss_hot | met on the schematic |
+| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | 50.98 | 71.714 | uA | ff_cold | met on the schematic |
+| Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | 1.925 | 3.0649 | mV | ss_hot | met on the schematic |
 | Bias current at 1.98 V over that at 1.62 V (`bias_line`) | at least 0.95, at most 1.05 | 1.013 | 1.0141 |  | ss_cold | met on the schematic |
 | Largest sag of sleep_late below vdd over 2 ms of power-down (`relapse`) | at most 100 | 0.003194 | 0.003363 | mV | ff_hot | met on the schematic |
 | Output deviation from vref after a 1 ms supply ramp with en low (`lowen_hold`) | at most 10 | 1.924 | 3.0644 | mV | ss_hot | met on the schematic |
 
 ### Runs outside CI
 
-These were run by hand with `signoff sim` on the tree of commit e2c3a93;
+These were run one at a time with `signoff sim` on the tree of commit
+e2c3a93, whose circuits 1ce86cc leaves unchanged;
 their benches are in `signoff/humtia.toml` under the runs outside CI.
 
 - `xhigh_noise --corner tt`: a 10 kOhm `res_xhigh_po` unit gives

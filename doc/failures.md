@@ -132,7 +132,8 @@ of its hold switch (4 x 10 / 0.5) released by the 2 ns edge of sleep_late
 turn-on, which pulled out and so vref through the hold and R1 (47 to
 113 uA). At ff_hot the power-down edge alone drew 47 uA.
 
-**Attempt 3: 36.4 to 70.7 uA, met** (50.0 at tt, worst ff_cold). In
+**Attempt 3: 36.4 to 70.7 uA, met** (50.0 at tt, worst ff_cold; `function`
+at 1 uA wake-up, before the bench change below). In
 out_amp: the hold switch gate is fed through 40 kOhm of `res_high_po`, which
 spreads its charge over about 20 ns; the sink gates are parked at vdd in
 power-down, so the sinks are on before the tail current arrives and the
