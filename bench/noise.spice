@@ -15,8 +15,7 @@ Xload out adc_load
 * a spare feedback network with 50 mV across it gives Rf at this corner
 Vrf_pd rf_pd 0 0.3
 Vrf_out rf_out 0 0.35
-Vrf_ref rf_ref 0 0.3
-Xrf rf_pd rf_out rf_ref 0 0 tia_feedback
+Xrf rf_pd rf_out 0 tia_feedback
 
 .control
 * KLU breaks .noise

@@ -22,7 +22,7 @@ Xref vref reference
 
 * transimpedance stage, out_amp input and wire as 1.2 pF
 Xamp vdd_amp 0 vref pd amp_out vbp vbn sleep wake tia_opamp
-Xfeedback pd tia_out vref sleep 0 tia_feedback
+Xfeedback pd tia_out 0 tia_feedback
 Cload tia_out 0 1.2p
 
 * Tian probe between the op-amp and its loads
@@ -30,7 +30,7 @@ Vprobe tia_out amp_out DC 0 AC 0
 Iprobe 0 tia_out DC 0 AC 0
 
 * second feedback network, alone, for the Rf noise check
-Xrf_check rf_node 0 0 0 0 tia_feedback
+Xrf_check rf_node 0 0 tia_feedback
 Irf_check 0 rf_node DC 1u AC 0
 
 Btemp kelvin 0 V=temper+273.15

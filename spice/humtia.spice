@@ -11,7 +11,7 @@ xchannel vdd vss en vref pd out tia_out tia_out fb fb out humtia_open
 
 xbias vdd vss en vbp vbn sleep wake sleep_late wake_late bias
 xtia vdd vss vref pd tia_drive vbp vbn sleep wake tia_opamp
-xfeedback pd tia_out vref sleep vss tia_feedback
+xfeedback pd tia_out vss tia_feedback
 xout vdd vss tia_out inn fb out cm vref vbp vbn sleep_late wake_late out_amp
 
 * estimated wire loads between blocks, taken as about 0.15 fF a micron of

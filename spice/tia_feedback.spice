@@ -1,9 +1,6 @@
 * tia_feedback: Rf and Cf of the transimpedance stage
 
-.subckt tia_feedback pd tia_out vref sleep vss
-
-* vref and sleep are unused. The pd hold sits in tia_opamp, which can tell
-* when the input pair conducts.
+.subckt tia_feedback pd tia_out vss
 
 * Rf, 25 units in series
 XR1 pd r1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.74 $ 10.0 kOhm at tt, same unit as R1 of out_amp
