@@ -5,15 +5,24 @@ CHANNEL_BENCHES := function ac noise tia_loop out_loop startup bias wakeup suppl
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all tools run sim test pytest pending signoff clean
+CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
+GDS := build/gds/out_amp.gds
 
-all: tools
+.PHONY: all tools run sim test pytest pending signoff crossings plots clean
+
+all: tools $(GDS)
+
+# the drawn core, written from its script
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/$*.py $@
 
 tools:
 	@for tool in ngspice signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, scipy" || { echo "numpy and scipy are needed" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, klayout.db" || { echo "numpy, scipy and klayout are needed" >&2; exit 1; }
 
 # the channel at one corner, bench by bench
 run: all
@@ -38,6 +47,20 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# once, outside CI: block benches and channel rows at the crossing corners
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner-$$bench.txt 2>&1; \
+	    echo "$$corner $$bench: exit $$?"; \
+	  done; \
+	done
+
+plots: $(GDS)
+	$(PYTHON) doc/plots/out_amp_layout.py $(GDS) doc/plots/out_amp_layout.png
 
 clean:
 	rm -rf build

@@ -43,7 +43,17 @@ def out_loop(folder):
     loop.report(folder, ["outer0", "outer1", "inner0", "inner1"])
 
 
-BENCHES = {"ac": transimpedance, "noise": input_noise, "tia_loop": tia_loop, "out_loop": out_loop}
+def out_amp_loop(folder):
+    deck = bench("out_amp_loop")
+    for index, level in enumerate(("0", "0.25")):
+        start = operating.settle(deck, folder, f"level{index}", level, parameter="level")
+        operating.analyse(deck, folder, f"loop{index}", level, start, {"loop.txt": f"loop{index}.txt"},
+                          parameter="level")
+    loop.report(folder, ["loop0", "loop1"])
+
+
+BENCHES = {"ac": transimpedance, "noise": input_noise, "tia_loop": tia_loop, "out_loop": out_loop,
+           "out_amp_loop": out_amp_loop}
 
 
 def main():

@@ -7,8 +7,9 @@ each analysis deck is first run as a transient of the same netlist, and its
 final node voltages become the .nodeset start of the analysis, which must
 then stay at that point.
 
-An analysis deck is a plain deck whose netlist uses {light} for the
-photocurrent and a supply written as DC {vdd} PWL(...). Its control block
+An analysis deck is a plain deck whose netlist uses one parameter for its
+input ({light} for the photocurrent, unless another name is given) and a
+supply written as DC {vdd} PWL(...). Its control block
 starts with op and writes the operating point to operating.txt.
 """
 
@@ -55,10 +56,10 @@ def node_voltages(path, last=True):
     return voltages
 
 
-def settle(deck, folder, tag, light, stop_us=300, base=None):
+def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light"):
     """Final node voltages of a transient from rest of the deck's netlist."""
     title, netlist, _ = split_deck(deck)
-    netlist = netlist + [f".param light={light}"]
+    netlist = netlist + [f".param {parameter}={light}"]
     control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
     source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=base or os.path.dirname(deck))
@@ -68,7 +69,7 @@ def settle(deck, folder, tag, light, stop_us=300, base=None):
     return node_voltages(record)
 
 
-def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None):
+def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None, parameter="light"):
     """Run an analysis deck from the settled point and rename its outputs.
 
     `outputs` maps a file that the deck writes to the name it is kept
@@ -76,7 +77,7 @@ def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None)
     """
     title, netlist, control = split_deck(deck)
     nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
-    netlist = netlist + [f".param light={light}"] + nodesets
+    netlist = netlist + [f".param {parameter}={light}"] + nodesets
     source = write_deck(os.path.join(folder, f"{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"{tag}.sp", base=base or os.path.dirname(deck))
     output = spice.run(path, folder)

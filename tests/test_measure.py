@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure import bandwidth, loop, noise, settle, thd
+from measure import bandwidth, loop, noise, settle, step, thd
 from measure.records import RecordError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -150,6 +150,68 @@ def test_settle_post_fails_on_a_missing_column(tmp_path):
     write_record(tmp_path / "wakeup.txt", ["time", "v(out)"], [[0, 0.3], [1e-6, 0.3]])
     result = run_post("measure.settle", tmp_path)
     assert result.returncode != 0
+
+
+# steps
+
+def stepped_record(taus, levels=(0.0, 1e-6, 0.0, 2e-6, 0.0), edges=(100e-6, 200e-6, 300e-6, 400e-6)):
+    """Photocurrent steps and an output that settles exponentially after each."""
+    time = np.linspace(0, 500e-6, 100001)
+    light = np.full_like(time, levels[0])
+    out = np.full_like(time, 0.3 + 1e6 * levels[0])
+    for edge, tau, before, after in zip(edges, taus, levels[:-1], levels[1:]):
+        later = time >= edge
+        light[later] = after
+        out[later] = 0.3 + 1e6 * after + 1e6 * (before - after) * np.exp(-(time[later] - edge) / tau)
+    return time, out, light
+
+
+def test_step_edges_in_both_directions():
+    time, _, light = stepped_record((2e-6, 2e-6, 2e-6, 2e-6))
+    edges = step.step_edges(time, light, 0.5e-6)
+    assert edges == pytest.approx([100e-6, 200e-6, 300e-6, 400e-6], abs=0.01e-6)
+
+
+def test_step_edges_skip_small_wander():
+    time = np.linspace(0, 100e-6, 10001)
+    light = 1e-6 + 0.1e-6 * np.sin(2e5 * time)
+    assert step.step_edges(time, light, 0.5e-6) == []
+
+
+def test_step_settling_of_each_edge():
+    taus = (2e-6, 3e-6, 4e-6, 6e-6)
+    time, out, light = stepped_record(taus)
+    times = step.step_settling(time, out, step.step_edges(time, light, 0.5e-6), 3e-3, 5e-6)
+    swings = (1.0, 1.0, 2.0, 2.0)
+    expected = [tau * math.log(swing / 3e-3) for tau, swing in zip(taus, swings)]
+    assert times == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 2e-6, 2e-6, 6e-6), (6e-6, 2e-6, 2e-6, 2e-6)])
+def test_step_post_takes_the_slowest_edge_in_either_order(tmp_path, taus):
+    time, out, light = stepped_record(taus)
+    write_record(tmp_path / "step.txt", ["time", "v(out)", "light"], np.column_stack([time, out, light]))
+    result = run_post("measure.step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    slowest = max(tau * math.log(swing / 3e-3) for tau, swing in zip(taus, (1.0, 1.0, 2.0, 2.0)))
+    assert figures(result.stdout)["settle_us"] == pytest.approx(slowest * 1e6, rel=5e-3)
+
+
+def test_step_post_fails_when_an_edge_is_missing(tmp_path):
+    time, out, light = stepped_record((2e-6, 2e-6, 2e-6, 2e-6))
+    light[time >= 300e-6] = 0.0
+    write_record(tmp_path / "step.txt", ["time", "v(out)", "light"], np.column_stack([time, out, light]))
+    assert run_post("measure.step", tmp_path).returncode != 0
+
+
+def test_step_post_fails_without_a_record(tmp_path):
+    assert run_post("measure.step", tmp_path).returncode != 0
+
+
+def test_step_that_never_settles_fails():
+    time, out, light = stepped_record((2e-6, 2e-6, 2e-6, 200e-6))
+    with pytest.raises(RecordError):
+        step.step_settling(time, out, step.step_edges(time, light, 0.5e-6), 3e-3, 5e-6)
 
 
 # loop margins

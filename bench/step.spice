@@ -1,0 +1,30 @@
+* humtia step: photocurrent steps of 1 uA and of a 2 uA overload, each way
+.include fixtures.spice
+.include ../spice/humtia.spice
+
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Xref vref reference
+Ven en_source 0 PWL(0 0 10u {vdd})
+Ren en_source en 1k
+Xpd pd photodiode
+Xdut vdd 0 en vref pd out humtia
+Xload out adc_load
+
+* photocurrent through a sense source, so the record holds the edges
+Iph light 0 PWL(0 0 150u 0 150.01u 1u 250u 1u 250.01u 0 350u 0 350.01u 2u 450u 2u 450.01u 0)
+Vlight pd light 0
+
+.control
+* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
+* law during the supply ramp
+.options num_threads=1 reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vlight)
+* Start from rest with every supply at zero. The operating point at t = 0
+* can otherwise land on a false point of the res_xhigh_po law.
+tran 20n 550u 0 20n uic
+let light = i(vlight)
+wrdata step.txt v(out) light
+.endc
+.end
