@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading it against the
-specification, the locked rows and the kit's model cards, and working
-concrete cases through it by hand. Nothing was simulated in either review.
+The plan was reviewed before design work, and its later parts again once
+the first cut met every row, by reading it against the specification, the
+locked rows and the kit's model cards, and working concrete cases through
+it by hand. Nothing was simulated in the reviews themselves.
 Each finding that held is kept here with its failing case, its severity,
 the fix taken and the bench, row or run that covers it. The second review's
 cases were each checked afterwards by the shortest simulation that shows
@@ -148,3 +149,87 @@ Second review
        top. The out_loop bench also breaks cm from out, at 0 and 1 uA, and
        reports the lowest margin of the four.
      - ``output_phase_margin``
+
+Review of the drawn core, faults, crossings and model
+-----------------------------------------------------
+
+This review read the later parts of the plan (drawn core, planted faults,
+crossings and model) against the specification, the locked rows, the
+netlists as built and the sign-off command's manual, again by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - A strap across one R1 unit leaves one 6.74 um unit where the
+       schematic has two in series, and raises the gain from 4 to 7. The
+       out_amp margin row cannot catch it, because beta falls and the
+       margin rises. A bench that probes unlabelled internal nets would
+       stop with an ngspice error under a layout fault, and a crash is no
+       catch.
+     - serious
+     - The layout fault is aimed at ``lvs``, with a build step that writes
+       the GDS again in the copy. Every pin and every internal net that a
+       bench probes is labelled on metal in the top cell, and
+       ``out_amp_loop`` probes ports only.
+     - the layout ``[[fault]]`` of the out_amp configuration
+   * - DR12
+     - ``res_xhigh_po`` is silent in ``.noise``, so a model fitted to the
+       raw spectrum reads about 40% below the ``noise`` row.
+     - serious
+     - The model's Rf and R1 make their own thermal noise, and only the
+       amplifier's white and 1/f terms are fitted, after the same 4kT/R
+       addition that the ``noise`` bench makes.
+     - the model bench (pending, model not built)
+   * - DR13
+     - A linear model cannot show THD, and at 2 uA it would put out above
+       the supply with no recovery. No bench stepped the input.
+     - serious
+     - A ``step`` bench steps the photocurrent by 1 uA and by a 2 uA
+       overload, each way, on transistors. The model gets smooth output
+       limits, and THD against level stays on transistors.
+     - row ``step`` at every corner; the THD and overload records (pending,
+       with the model)
+   * - DR14
+     - With every Cf unit doubled, the fitted model follows the faulted
+       circuit, so ``model_bandwidth`` still passes.
+     - serious
+     - That fault names ``spec:bandwidth``, and the model bench prints its
+       own bandwidth, held by a project row of at least 40 kHz.
+     - the model-figure ``[[fault]]`` (pending, with the model)
+   * - Minor
+     - ``at`` sets supply and temperature but not res or cap, so the
+       crossings cannot be rows of the sign-off configuration.
+     - minor
+     - The crossing corners are a configuration outside ``signoff/``
+       (``bench/crossings.toml``), run by ``make crossings``.
+     - the crossing run, recorded in ``doc/crossings.md``
+   * - Minor
+     - The model's comparison must not reuse the block runs that it was
+       fitted to.
+     - minor
+     - The model bench runs the whole channel's AC itself.
+     - the model bench (pending)
+   * - Minor
+     - LVS drops a dummy only if all of its terminals are on one net.
+     - minor
+     - Every dummy of the drawn out_amp has all of its terminals on vdd or
+       on vss.
+     - ``lvs`` of the out_amp configuration
+   * - Minor
+     - tia_feedback kept two ports, vref and sleep, that nothing used.
+     - minor
+     - Its ports are now pd, tia_out and vss.
+     - every channel bench
+   * - Minor
+     - The README gave the ``res_xhigh_po`` noise check as a 10 kOhm unit,
+       while the deck compares 250 kOhm of each resistor.
+     - minor
+     - Wording corrected.
+     - ``xhigh_noise``

@@ -87,9 +87,9 @@ These were run one at a time with `signoff sim` on the tree of commit
 e2c3a93, whose circuits 1ce86cc leaves unchanged;
 their benches are in `signoff/humtia.toml` under the runs outside CI.
 
-- `xhigh_noise --corner tt`: a 10 kOhm `res_xhigh_po` unit gives
-  1.50 nV/rtHz in `.noise`, against 64.4 nV/rtHz for `res_high_po` and for
-  an ideal resistor of the same value. The kit's `res_xhigh_po` makes no
+- `xhigh_noise --corner tt`: 250 kOhm of `res_xhigh_po` gives
+  1.50 nV/rtHz in `.noise`, against 64.4 nV/rtHz for 250 kOhm of
+  `res_high_po` and for an ideal 250 kOhm resistor. The kit's `res_xhigh_po` makes no
   thermal noise in ngspice, so the `noise` bench adds 4kT/R for Rf and R1.
 - `supply` at ff_hot: 0.928 nA in power-down (the `supply_powerdown` row
   above, from the same sign-off run).
