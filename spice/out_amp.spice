@@ -26,7 +26,12 @@ XRsb_f rsb_5 rsb_6 vss sky130_fd_pr__res_high_po_1p41 l=17.4 $ 4.3 kOhm unit
 XRsb_g rsb_6 vss vss sky130_fd_pr__res_high_po_1p41 l=17.4 $ 4.3 kOhm unit
 XMcb_p casc_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ P unit, 5 uA
 XMcb_n casc_bias casc_bias casc_bias_deg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ N unit, tracks the cascode Vgs
-XRcb casc_bias_deg vss vss sky130_fd_pr__res_high_po_1p41 l=259.3 $ 60 kOhm, fold nodes near 0.33 V
+XRcb_a casc_bias_deg rcb_1 vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit, 60 kOhm for fold nodes near 0.33 V
+XRcb_b rcb_1 rcb_2 vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit
+XRcb_c rcb_2 rcb_3 vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit
+XRcb_d rcb_3 rcb_4 vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit
+XRcb_e rcb_4 rcb_5 vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit
+XRcb_f rcb_5 vss vss sky130_fd_pr__res_high_po_1p41 l=42.15 $ R2 unit
 
 * input pair, well on the common source
 XM1pa fold_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 600 um2 a side for 1/f noise, gm 0.25 mS at 15 uA
@@ -62,14 +67,14 @@ XMl2b n3 vbp load_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 XMa boost n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gma, copy of the diode, 10 uA
 XSra ra_top arm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 kOhm in series with Ra, opens Ra while arm is set
 XMra boost boost ra_top vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ra near 11 kOhm, A_h near 3
-XCa boost n3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, keeps the gm2 integrator below the inner crossover
+XCa boost n3 sky130_fd_pr__cap_mim_m3_1 w=25 l=50 m=2 $ 5 pF in two units, keeps the gm2 integrator below the inner crossover
 
 * output stage
 * Above about 0.73 V at out the load needs more than the pinned 80 uA, so stage
 * 2 saturates low, the output NMOS turns off and the loop runs on the PMOS alone.
 XMp out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 inverter fingers, 80 uA, Vdsat under 0.12 V at 165 uA
 XMn out n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near 0.9 mS at 50 uA
-XCm n1 cm sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, GBW near 1.2 MHz with gm1 0.25 mS
+XCm n1 cm sky130_fd_pr__cap_mim_m3_1 w=32.5 l=130 m=4 $ 34 pF in four strips, GBW near 1.2 MHz with gm1 0.25 mS
 
 * power-down
 * The sink gates are parked at vdd, not at vss. At wake-up the sinks are
