@@ -48,16 +48,19 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# once, outside CI: block benches and channel rows at the crossing corners
+# once, outside CI: block benches and channel rows at the crossing corners,
+# the three corners side by side
+# --samples 0 leaves out the mismatch rows, which belong at tt and would
+# otherwise run 8 samples on every core at each crossing corner.
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim bench/crossings.toml $$bench --corner $$corner \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner-$$bench.txt 2>&1; \
 	    echo "$$corner $$bench: exit $$?"; \
-	  done; \
-	done
+	  done & \
+	done; wait
 
 plots: $(GDS)
 	$(PYTHON) doc/plots/out_amp_layout.py $(GDS) doc/plots/out_amp_layout.png

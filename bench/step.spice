@@ -23,7 +23,7 @@ set wr_vecnames
 save v(out) i(vlight)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 20n 550u 0 20n uic
+tran 50n 550u 0 50n uic
 let light = i(vlight)
 wrdata step.txt v(out) light
 .endc

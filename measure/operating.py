@@ -22,7 +22,7 @@ SETTLE = """.control
 .options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-tran 100n {stop}u {start}u uic
+tran 100n {stop}u {start}u 100n uic
 wrdata settle.txt all
 .endc
 .end

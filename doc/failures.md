@@ -154,3 +154,41 @@ deck with a 5 ns largest time step gave 70.7 uA at 1 uA, as with 50 ns, so
 the step does not hide a peak. The bench now wakes with no photocurrent,
 steps to 1 uA at 150 us and powers down at full scale: 71.7 uA at ff_cold
 (`signoff sim signoff/humtia.toml function --corner ff_cold`).
+
+## Drawn core
+
+**MIM over the devices refused** (KLayout deck, rule capm.10). The plan put
+Cm and Ca over the transistors, but the deck allows no poly, diffusion, li
+or met1 edge under capm. The capacitors now sit in a column of their own
+beside the device rows, which makes the block 258.3 x 178.0 um instead of
+nearly square.
+
+**MIM larger than 40 um each way** (KLayout deck, rule capm.6). Cm of
+130 x 130 um and Ca of 50 x 50 um were flagged. Cm is now four strips of
+32.5 x 130 um and Ca two units of 25 x 50 um, with the same area, written
+as `m` in the schematic. The longer perimeter adds about 0.4% by the kit's
+fringe figure.
+
+**Rows too tall for the latch-up rules** (Magic's full rules, LU.2 and
+LU.3). Diffusion more than 15 um from a tap of its kind was flagged in
+every device row, because each row had its tap strip only under its rail.
+Each row now has a second tap strip above it, joined to its rail in li.
+
+**Cascode bias resistor 2% low after the split.** The single 259.3 um
+`res_high_po` unit had no drawable shape, so it was split into six series
+units. The first split shortened each unit to 41.37 um to make up for
+510 Ohm of end resistance a unit, but ngspice on the kit's card gives
+58.8 kOhm for the six against 60.0 kOhm for the single unit (a deck of
+both at tt), because the card's end resistance is nearer 310 Ohm. The
+units are now the 42.15 um R2 unit, 59.9 kOhm for the six.
+
+**Sign-off run of 37 minutes with the extracted core** (`signoff run
+signoff/humtia.toml -j 5`, with a crossing run beside it). Magic extracts
+every finger as a device, so out_amp went from 55 instances to 160 and
+every channel run slowed by about 2.5 times. The command benches (ac, noise
+and both loops) took 6,200 of the 10,900 seconds of simulation, because
+their settling transient asked for the last 0.5 us of 300 us only, and
+ngspice then limits its time step to a fiftieth of that window, 10 ns. The
+settling transient now sets its largest step to 100 ns, and ac at tt took
+32 s instead of 188 s with the same 81.0 kHz. The step bench takes 50 ns
+steps, as the function bench does, instead of 20 ns.
