@@ -9,14 +9,14 @@ it returns from enable to a settled output in a defined time.
 
 ```
                          +---------------------------+
-                         | tia_feedback              |
+                         | tia_feedback (pd, tia_out)|
                          | Rf 250k xhigh_po || Cf    |
                          +---------------------------+
                            |                       |
   pd   o-------------------+----(-)\               |
  (50 pF || 1 G, Iph)            tia_opamp >--------+-- tia_out --(+)\
   vref o------------------------(+)/ (with pd hold)                 out_amp x4 >--o out
-                                                     vref -- R1/R2 -(-)/             (500 pF || 10 k)
+                                                     vref -- R1/R2 -(-)/ (drawn core) (500 pF || 10 k)
   en   o--> bias (constant-gm, start-up, power-down sequence) --> vbp, vbn, sleep, wake, sleep_late, wake_late
 ```
 
@@ -45,54 +45,116 @@ source sees a large step.
 | pd | analog input | 0.3 V | Photodiode cathode; photocurrent flows out of this pin |
 | out | analog output | 0.3 to 1.3 V | To the ADC pin and filter |
 
+## Drawn core
+
+out_amp is the drawn core. `layout/out_amp.py` draws it with `klayout.db`
+into `build/gds/out_amp.gds` (`make all` writes it, and it is never
+committed), as 258.3 x 178.0 um of device rows with the MIM capacitors in a
+column beside them. The KLayout deck allows no device edge under a MIM
+plate, so the capacitors cannot sit over the transistors.
+
+![out_amp layout](doc/plots/out_amp_layout.png)
+
+| Group | Drawn as |
+|---|---|
+| Input pair XM1pa, XM1na, XM1nb, XM1pb | 40 fingers of 15/2 um on one diffusion, common centroid ABBA with a dummy at each end, in an n-well of its own on `tail` |
+| Sinks XMsink_p, XMsink_n and diode XMsb_n | One finger an island, interleaved as PNPNPNP BB NPNPNPN with a dummy at each end |
+| Load mirror XMld_d, XMld_o | Side by side, same orientation |
+| R1, R2 and the other resistors | Rows of equal units, with a dummy unit at each end of R1 and of R2 |
+| Cm, Ca | Four MIM strips of 32.5 x 130 um (top plate on `n1`) and two units of 25 x 50 um (top plate on `boost`) |
+| Output devices XMp, XMn and the hold XShold | Next to the 3 um `out` trunk on met3 |
+
+Every dummy has all of its terminals on one net. Every pin and every
+internal net that a bench probes is labelled on metal in the top cell, and
+`vss` is the one net on the substrate. `signoff run signoff/out_amp.toml`
+runs the kit's KLayout deck and Magic's full rules, matches the layout to
+`spice/out_amp.spice` with netgen, extracts it with capacitance only, and
+holds its loop on the block alone (`out_amp_loop`: the amplifier at a gain
+of 4 fed by the bias block and from 100 Ohm like `tia_out`, into 500 pF and
+10 kOhm, with Tian's probe between `fb` and `inn` at 0 and at 0.25 V of
+input above `vref`). In the channel configuration out_amp has its layout
+key, so every channel row simulates the extracted core while the other
+blocks stay schematics with estimated wire loads between them. Each finger
+is a device in the extracted netlist, so out_amp has 160 transistors there
+against 55 instances in its schematic.
+
 ## Results
 
-All figures below come from one run, `signoff run signoff/humtia.toml` on
-commit 1ce86cc (2026-12-20): schematic netlists, the five corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot at the corner's supply, and 8 mismatch
-samples at tt. The table is that run's `spec/table.md` with the typical
-value added from its `spec/values.csv`. The last five rows are the
-project's own. No layout is drawn yet, so no figure is of an extracted
-netlist. The Verilog-A model is not built, so its row is not measured and
-stays on the pending list.
+Each channel row has two figures. The schematic ones come from
+`signoff sim signoff/humtia.toml function ac noise tia_loop out_loop
+startup bias wakeup supply thd step --schematic` on the tree of commit
+22b918a (2026-12-21), every block a schematic. The extracted ones come
+from `.ci/run` on a clean clone of the same commit with an empty HOME
+(2026-12-21, 13 min 7 s on 8 cores), whose `signoff run
+signoff/humtia.toml` simulates out_amp as its extracted netlist and ended
+SIGNOFF OPEN with only the model row open. signoff marks a row "on the
+schematic" whenever any block of the run is a schematic, so its own status
+column says so for both runs. Worst figures are over the five corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot at each corner's supply, and the
+mismatch rows are over 8 fixed-seed samples at tt. The rows from
+`vref_peak` on are the project's own. The Verilog-A model is not built, so
+its row is not measured and stays on the pending list.
 
-| Row | Limit | Typical (tt) | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|---|
-| Output above the reference for 1 uA full scale, at typical (`function_typical`) | at least 0.708, at most 1.4125 | 0.9951 | 0.99507 | V | tt | met on the schematic |
-| Output above the reference for 1 uA full scale (`function`) | at least 0.708, at most 1.4125 | 0.9951 | 0.83998 | V | ff_cold | met on the schematic |
-| Transimpedance at 1 kHz, untrimmed (`transimpedance`) | at least 117, at most 123 | 120 | 118.53 | dBOhm | ff_cold | met on the schematic |
-| -3 dB bandwidth into 500 pF and 10 kOhm (`bandwidth`) | at least 40 | 80.95 | 59.928 | kHz | ss_cold | met on the schematic |
-| Input-referred noise from 10 Hz to 40 kHz (`noise`) | at most 120 | 65.57 | 75.682 | pA | ff_hot | met on the schematic |
-| Phase margin of the transimpedance loop (`tia_phase_margin`) | at least 50 | 74.81 | 73.188 | deg | ff_hot | met on the schematic |
-| Phase margin of the output amplifier loop (`output_phase_margin`) | at least 50 | 65.22 | 56.788 | deg | ff_hot | met on the schematic |
-| Output above the reference for 0.3 uA after a slow supply ramp (`startup_output`) | at least 212.4, at most 423.7 | 295.9 | 249.93 | mV | ff_cold | met on the schematic |
-| Supply current after a slow supply ramp over that after a fast one (`startup_bias`) | at least 0.95, at most 1.05 | 1 | 1 |  | tt | met on the schematic |
-| Enable to within 3 mV of final output, 0.3 uA input (`wakeup`) | at most 50 | 14.28 | 18.295 | us | ss_cold | met on the schematic |
-| Supply current, active, no photocurrent (`supply_active`) | at most 450 | 276.6 | 276.56 | uA | tt | met on the schematic |
-| Supply current in power-down (`supply_powerdown`) | at most 500 | 0.1497 | 0.92803 | nA | ff_hot | met on the schematic |
-| THD, 0.5 uA DC plus 0.5 uA 1 kHz sine, 1.62 V supply (`thd`) | at most -55 | -77.28 | -75.375 | dBc | ss_hot vdd=1.62 | met on the schematic |
-| THD stretch goal, same conditions (`thd_stretch`) | at most -70 | -77.28 | -75.375 | dBc | ss_hot vdd=1.62 | met on the schematic (stretch) |
-| Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | (8 samples at tt) | 289.19 | uA | tt sample 5 | met on the schematic |
-| THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | (8 samples at tt) | -76.091 | dBc | tt vdd=1.62 sample 2 | met on the schematic |
-| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 |  |  | % |  | not measured |
-| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | 50.98 | 71.714 | uA | ff_cold | met on the schematic |
-| Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | 1.925 | 3.0649 | mV | ss_hot | met on the schematic |
-| Bias current at 1.98 V over that at 1.62 V (`bias_line`) | at least 0.95, at most 1.05 | 1.013 | 1.0141 |  | ss_cold | met on the schematic |
-| Largest sag of sleep_late below vdd over 2 ms of power-down (`relapse`) | at most 100 | 0.003194 | 0.003363 | mV | ff_hot | met on the schematic |
-| Output deviation from vref after a 1 ms supply ramp with en low (`lowen_hold`) | at most 10 | 1.924 | 3.0644 | mV | ss_hot | met on the schematic |
+| Row | Limit | Unit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |
+|---|---|---|---|---|---|---|---|
+| Output above the reference for 1 uA full scale, at typical (`function_typical`) | 0.708 to 1.4125 | V | 0.9951 | 0.9951 (tt) | 0.9951 | 0.9951 (tt) | met |
+| Output above the reference for 1 uA full scale (`function`) | 0.708 to 1.4125 | V | 0.9951 | 0.8400 (ff_cold) | 0.9951 | 0.8400 (ff_cold) | met |
+| Transimpedance at 1 kHz, untrimmed (`transimpedance`) | 117 to 123 | dBOhm | 120.0 | 118.53 (ff_cold) | 120.0 | 118.53 (ff_cold) | met |
+| -3 dB bandwidth into 500 pF and 10 kOhm (`bandwidth`) | at least 40 | kHz | 80.92 | 59.90 (ss_cold) | 81.00 | 59.97 (ss_cold) | met |
+| Input-referred noise from 10 Hz to 40 kHz (`noise`) | at most 120 | pA | 65.57 | 75.68 (ff_hot) | 65.53 | 75.70 (ff_hot) | met |
+| Phase margin of the transimpedance loop (`tia_phase_margin`) | at least 50 | deg | 74.81 | 73.19 (ff_hot) | 74.62 | 73.00 (ff_hot) | met |
+| Phase margin of the output amplifier loop (`output_phase_margin`) | at least 50 | deg | 65.28 | 56.81 (ff_hot) | 65.08 | 56.81 (ff_hot) | met |
+| Output above the reference for 0.3 uA after a slow supply ramp (`startup_output`) | 212.4 to 423.7 | mV | 295.9 | 249.9 (ff_cold) | 295.9 | 249.9 (ff_cold) | met |
+| Supply current after a slow supply ramp over that after a fast one (`startup_bias`) | 0.95 to 1.05 | | 1.000 | 1.000 (all) | 1.000 | 1.000 (all) | met |
+| Enable to within 3 mV of final output, 0.3 uA input (`wakeup`) | at most 50 | us | 14.29 | 18.30 (ss_cold) | 14.42 | 18.29 (ss_cold) | met |
+| Supply current, active, no photocurrent (`supply_active`) | at most 450 | uA | 276.6 | 276.6 (tt only) | 282.6 | 282.6 (tt only) | met |
+| Supply current in power-down (`supply_powerdown`) | at most 500 | nA | 0.151 | 0.927 (ff_hot) | 0.207 | 0.839 (ff_hot) | met |
+| THD, 0.5 uA DC plus 0.5 uA 1 kHz sine, 1.62 V supply (`thd`) | at most -55 | dBc | -77.25 | -75.32 (ss_hot) | -77.25 | -75.17 (ss_hot) | met |
+| THD stretch goal, same conditions (`thd_stretch`) | at most -70 | dBc | -77.25 | -75.32 (ss_hot) | -77.25 | -75.17 (ss_hot) | met (stretch) |
+| Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | uA | 8 samples | 290.8 (sample 5) | 8 samples | 291.3 (sample 4) | met |
+| THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | dBc | 8 samples | -75.97 (sample 2) | 8 samples | -76.32 (sample 2) | met |
+| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 | % | | | | | not measured, pending |
+| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | uA | 50.98 | 71.64 (ff_cold) | 52.45 | 74.31 (ff_cold) | met |
+| Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | mV | 1.925 | 3.065 (ss_hot) | 1.925 | 3.065 (ss_hot) | met |
+| Bias current at 1.98 V over that at 1.62 V (`bias_line`) | 0.95 to 1.05 | | 1.013 | 1.014 (ss_cold) | 1.013 | 1.014 (ss_cold) | met |
+| Largest sag of sleep_late below vdd over 2 ms of power-down (`relapse`) | at most 100 | mV | 0.006 | 0.008 (ss_cold) | 0.003 | 0.015 (ff_hot) | met |
+| Output deviation from vref after a 1 ms supply ramp with en low (`lowen_hold`) | at most 10 | mV | 1.924 | 3.064 (ss_hot) | 1.924 | 3.064 (ss_hot) | met |
+| Longest settling to 3 mV over steps of 1 uA and of a 2 uA overload, each way (`step`) | at most 50 | us | 15.20 | 18.29 (ss_cold) | 15.18 | 18.12 (ss_cold) | met |
+| Wake-up settling over mismatch (`wakeup_mismatch`) | at most 50 | us | 8 samples | 14.45 (sample 4) | 8 samples | 14.49 (sample 6) | met |
+| Hold deviation over mismatch (`hold_mismatch`) | at most 10 | mV | 8 samples | 1.930 (sample 5) | 8 samples | 1.929 (sample 1) | met |
+| vref peak over mismatch (`vref_peak_mismatch`) | at most 100 | uA | 8 samples | 51.07 (sample 1) | 8 samples | 52.77 (sample 5) | met |
+
+The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp.toml`, SIGNOFF PASS):
+
+| Check of `signoff/out_amp.toml` | Result |
+|---|---|
+| KLayout deck and Magic's full rules (`drc`) | no error in either |
+| LVS against `spice/out_amp.spice` (`lvs`) | match |
+| Extraction, capacitance only (`pex`) | 3,342.5 fF of wiring capacitance, 45,977 um2 |
+| Phase margin of out_amp alone at a gain of 4 (`out_amp_phase_margin`, at least 50 deg) | 66.82 deg at tt, worst 60.78 deg at ff_hot, best 71.86 deg at ss_cold |
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `fault_startup_left_on` | The bias cell's start-up sense device has its gate on vss instead of vbn, so the start-up pull-down on vbp never turns off | `spec:bias_line` (2.03 at tt against at most 1.05, `signoff sim` of the patched copy) |
+| `r1_dummy_tie` | The tie of R1's left dummy is drawn on the wrong side, so its vss riser crosses both pads of XR1a | `lvs` of out_amp (fb shorted to vss) |
 
 ### Runs outside CI
 
-These were run one at a time with `signoff sim` on the tree of commit
-e2c3a93, whose circuits 1ce86cc leaves unchanged;
-their benches are in `signoff/humtia.toml` under the runs outside CI.
+The crossing corners (fast and hot at 1.62 V, and the passives against the
+transistors both ways) are in `doc/crossings.md`, with every figure of
+`make crossings` on the extracted core. Every row is met there. The runs
+below were made one at a time with `signoff sim` on the tree of commit
+e2c3a93, whose circuits differ from today's only in the drawn form of
+out_amp's Rcb, Cm and Ca and in tia_feedback's ports; their benches are in
+`signoff/humtia.toml` under the runs outside CI.
 
 - `xhigh_noise --corner tt`: 250 kOhm of `res_xhigh_po` gives
   1.50 nV/rtHz in `.noise`, against 64.4 nV/rtHz for 250 kOhm of
-  `res_high_po` and for an ideal 250 kOhm resistor. The kit's `res_xhigh_po` makes no
-  thermal noise in ngspice, so the `noise` bench adds 4kT/R for Rf and R1.
-- `supply` at ff_hot: 0.928 nA in power-down (the `supply_powerdown` row
-  above, from the same sign-off run).
+  `res_high_po` and for an ideal 250 kOhm resistor. The kit's
+  `res_xhigh_po` makes no thermal noise in ngspice, so the `noise` bench
+  adds 4kT/R for Rf and R1.
 - `headroom` (no photocurrent) and `headroom_full_scale` (1 uA), both with
   `--schematic`, at ss_cold and ff_hot: Vds minus Vdsat of every
   transistor. Of the devices that carry more than 0.5 uA and are not
@@ -111,13 +173,19 @@ and judged by `signoff`, the sign-off command that this project needs and
 does not contain. Only a run that ends in `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 The measurement code in `measure/` needs Python 3 with numpy and scipy, and
-its tests need pytest.
+its tests need pytest. The layout script and its picture need the `klayout`
+Python module, and `signoff` runs Magic, netgen and KLayout on the drawn
+core.
 
 | Command | What it does |
 |---|---|
+| `make all` | Checks the tools and writes the out_amp GDS from `layout/out_amp.py` |
 | `make run` | Simulates the channel at the typical corner and prints its figures (`CORNER=ss_cold` for another) |
-| `make test` | pytest, then prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing |
+| `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
+| `make plots` | Redraws `doc/plots/out_amp_layout.png` from the GDS |
+| `signoff extract signoff/out_amp.toml out_amp` | The LVS match of the drawn core in seconds, while drawing |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -126,11 +194,12 @@ its tests need pytest.
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block (`bias`, `tia_opamp`, `tia_feedback`, `out_amp`) and the top, `humtia` |
-| `bench/` | One ngspice deck a bench, and `fixtures.spice` with the photodiode, ADC load and reference |
-| `measure/` | THD, settling, loop margins, noise and bandwidth, and the bench scripts that settle operating points |
-| `signoff/` | `humtia.toml`, the locked limits and the pending list |
-| `tests/` | pytest cases of the measurement code |
-| `doc/` | The design review and the design failures met |
+| `layout/` | `out_amp.py`, the drawn core |
+| `bench/` | One ngspice deck a bench, `fixtures.spice` with the photodiode, ADC load and reference, and the crossing configuration |
+| `measure/` | THD, settling, steps, loop margins, noise and bandwidth, and the bench scripts that settle operating points |
+| `signoff/` | `humtia.toml` (the channel), `out_amp.toml` (the drawn core), the locked limits and the pending list |
+| `tests/` | pytest cases of the measurement code, and the planted faults in `faults/` |
+| `doc/` | The design review, the design failures met, the crossing run and the layout picture with its script |
 
 ## Simulator traps
 
