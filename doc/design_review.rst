@@ -32,7 +32,9 @@ First review
      - R1 uses the same res_xhigh_po unit as Rf and R2 is res_high_po, so the
        transimpedance temperature coefficient nearly cancels. The output
        PMOS is sized for Vdsat under 0.12 V at 165 uA.
-     - ``thd`` at ss_cold and ss_hot; the crossing run (pending)
+     - ``thd`` at ss_cold and ss_hot, and at the crossing corners (Crossing
+       corners, section Channel rows); the silicon temperature coefficient
+       with the model (pending)
    * - DR2
      - An lvt pair at 0.3 V with an NMOS mirror load leaves its output near
        0.6 V, far below the gate voltage that the output PMOS needs, so the
@@ -90,7 +92,7 @@ First review
      - minor
      - The bias bench holds the reference current at 1.98 V within 5% of
        that at 1.62 V.
-     - row ``bias_line``; planted fault (pending)
+     - row ``bias_line``; planted fault ``fault_startup_left_on``
    * - DR9
      - Cox W L = Cpd/3 needs about 2000 um2 of gate, not 1500, and the white
        noise term left out en/Rf.
@@ -209,7 +211,7 @@ netlists as built and the sign-off command's manual, again by hand.
      - minor
      - The crossing corners are a configuration outside ``signoff/``
        (``bench/crossings.toml``), run by ``make crossings``.
-     - the crossing run, recorded in ``doc/crossings.md``
+     - the crossing run (Crossing corners)
    * - Minor
      - The model's comparison must not reuse the block runs that it was
        fitted to.
