@@ -75,8 +75,9 @@ of 4 fed by the bias block and from 100 Ohm like `tia_out`, into 500 pF and
 input above `vref`). In the channel configuration out_amp has its layout
 key, so every channel row simulates the extracted core while the other
 blocks stay schematics with estimated wire loads between them. Each finger
-is a device in the extracted netlist, so out_amp has 160 transistors there
-against 55 instances in its schematic.
+is a device in the extracted netlist, so out_amp has 160 transistors there,
+dummies included, against 42 transistor instances (80 counting `m`) in its
+schematic.
 
 ## Results
 

@@ -184,7 +184,8 @@ units are now the 42.15 um R2 unit, 59.9 kOhm for the six.
 
 **Sign-off run of 37 minutes with the extracted core** (`signoff run
 signoff/humtia.toml -j 5`, with a crossing run beside it). Magic extracts
-every finger as a device, so out_amp went from 55 instances to 160 and
+every finger as a device, so out_amp went from 42 transistor instances
+(80 counting `m`) to 160 and
 every channel run slowed by about 2.5 times. The command benches (ac, noise
 and both loops) took 6,200 of the 10,900 seconds of simulation, because
 their settling transient asked for the last 0.5 us of 300 us only, and
