@@ -190,9 +190,10 @@ noise and both loops) took 6,200 of the 10,900 seconds of simulation,
 because their settling transient asked for the last 0.5 us of 300 us only,
 and ngspice then limits its time step to a fiftieth of that window, 10 ns.
 The settling transient now sets its largest step to 100 ns, and ac at tt
-took 32 s alone, against 188 s in that loaded run, with the same 81.0 kHz.
-The step bench takes 50 ns steps, as the function bench does, instead of 20
-ns. After the fix, the channel benches with every block a schematic took 43
-minutes of processor time (`signoff sim ... --schematic` on 22b918a), and
-the whole of `.ci/run` on the same commit, with the extracted core and the
-drawn core's own checks, 93 minutes, or 13 minutes on 8 cores.
+took 32 s on its own, beside the crossing run, against 188 s in that run,
+with the same 81.0 kHz. The step bench takes 50 ns steps, as the function
+bench does, instead of 20 ns. After the fix, the channel benches with every
+block a schematic took 43 minutes of processor time (`signoff sim ...
+--schematic` on 22b918a), and the whole of `.ci/run` on the same commit,
+with the extracted core and the drawn core's own checks, 93 minutes, or 13
+minutes on 8 cores.
