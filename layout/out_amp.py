@@ -275,6 +275,12 @@ def strap(first, second, end):
     box("met1", first.cx, pad[0], second.cx, pad[1])
 
 
+def series(units):
+    # straps alternate between the bottom and top pads, first at the bottom
+    for index, (first, second) in enumerate(zip(units, units[1:])):
+        strap(first, second, "bottom" if index % 2 == 0 else "top")
+
+
 def riser(unit, end, x, y):
     # from one pad sideways, then along the unit to height y
     pad = getattr(unit, end)
@@ -335,15 +341,13 @@ r2 = resistor_row(5.0, 3.0, [42.15] * 8)
 for unit, side in ((r2[0], -1.2), (r2[7], 1.2)):
     res_vss(unit, side)
     res_vss(unit)
-for k in range(1, 6):
-    strap(r2[k], r2[k + 1], "bottom" if k % 2 else "top")
+series(r2[1:7])
 res_out(r2[1], "out")
 res_out(r2[6], "fb")
 
 # cascode bias resistor
 rcb = resistor_row(21.83, 3.0, [42.15] * 6)
-for k in range(5):
-    strap(rcb[k], rcb[k + 1], "bottom" if k % 2 == 0 else "top")
+series(rcb)
 res_out(rcb[0], "casc_bias_deg")
 res_vss(rcb[5], 1.2)
 
@@ -366,13 +370,12 @@ res_out(r1[2], "vref")
 
 # sink degeneration
 rsb = resistor_row(47.5, 3.0, [17.4] * 7)
-for k in range(6):
-    strap(rsb[k], rsb[k + 1], "bottom" if k % 2 == 0 else "top")
+series(rsb)
 res_out(rsb[0], "sink_bias_deg")
 res_vss(rsb[6])
 for x, net in ((62.0, "sink_p_deg"), (67.5, "sink_n_deg")):
     units = resistor_row(x, 3.0, [17.4] * 2)
-    strap(units[0], units[1], "bottom")
+    series(units)
     res_out(units[0], net)
     res_vss(units[1], 1.2)
 
