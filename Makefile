@@ -3,23 +3,30 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := function ac noise tia_loop out_loop startup bias wakeup supply thd
 CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
 
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
 GDS := build/gds/out_amp.gds
+OSDI := build/humtia.osdi
 
-.PHONY: all tools run sim test pytest pending signoff crossings plots clean
+.PHONY: all tools run sim test pytest pending signoff crossings sweeps plots clean
 
-all: tools $(GDS)
+all: tools $(GDS) $(OSDI)
 
 # the drawn core, written from its script
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/$*.py $@
 
+# the channel's model, compiled from source
+$(OSDI): model/humtia.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 tools:
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice openvaf signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c "import numpy, scipy, klayout.db" || { echo "numpy, scipy and klayout are needed" >&2; exit 1; }
@@ -62,8 +69,31 @@ crossings: all
 	  done & \
 	done; wait
 
+# once, outside CI: the model at every corner with its long records, THD
+# against level, the overload step, and the wake-up and power-on waveforms,
+# three runs at a time
+# A failed run is listed at the end and fails the target, the others go on.
+sweeps: all
+	@mkdir -p build/records
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/records/tree.txt
+	@{ for corner in $(CORNERS); do echo model $$corner; done; \
+	  for corner in $(CORNERS); do echo thd_level $$corner --at vdd=1.62; done; \
+	  for corner in $(CORNERS); do echo step $$corner; done; \
+	  for corner in tt ss_cold ff_hot; do echo wakeup $$corner; echo startup $$corner; done; } | \
+	xargs -P 3 -L 1 sh -c 'bench=$$0 corner=$$1; shift; out=build/records/$$bench/$$corner; \
+	  rm -rf $$out $$out.txt; mkdir -p build/records/$$bench; \
+	  signoff sim signoff/humtia.toml $$bench --corner $$corner "$$@" --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
+	  code=$$?; echo "$$bench $$corner: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
+	status=$$?; date -u >> build/records/tree.txt; \
+	$(PYTHON) -m model.records build/records/model $(CORNERS) > build/records/model.md || status=1; \
+	[ $$status -eq 0 ] || { echo "sweeps: a run failed, see build/records/*/*.txt" >&2; exit 1; }
+
+# the curves of doc/datasheet.md, from the runs of sweeps
 plots: $(GDS)
 	$(PYTHON) doc/plots/out_amp_layout.py $(GDS) doc/plots/out_amp_layout.png
+	$(PYTHON) doc/plots/thd.py
+	$(PYTHON) doc/plots/transients.py
+	$(PYTHON) doc/plots/response.py
 
 clean:
 	rm -rf build

@@ -33,10 +33,15 @@ Xload_off out_off adc_load
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
 * law during the supply ramp
 .options num_threads=1 reltol=1e-4
-save v(out_slow) v(vref_slow) v(out_off) v(vref_off) i(vdd_slow) i(vdd_fast) i(vdd_off)
+save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off) i(vdd_slow) i(vdd_fast) i(vdd_off)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
 tran 100n 1.4m 0 200n uic
+
+* the power-on record, en low
+set wr_singlescale
+set wr_vecnames
+wrdata power_on.txt v(vdd_off) v(out_off) v(vref_off)
 let slow_above = v(out_slow) - v(vref_slow)
 let off_above = v(out_off) - v(vref_off)
 

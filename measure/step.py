@@ -54,6 +54,30 @@ def step_settling(time, signal, edges, band, hold):
     return times
 
 
+def overload(time, signal, rise, fall, hold, fraction=0.1):
+    """Highest level of `signal` between the edges `rise` and `fall`, and the
+    time after `fall` until it has come `fraction` of the way from there to
+    the mean of the last `hold` seconds of the record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= rise < fall < time[-1] - hold:
+        raise RecordError("the overload edges lie outside the record")
+    clip = float(np.max(signal[(time >= rise) & (time <= fall)]))
+    final = float(np.mean(signal[time >= time[-1] - hold]))
+    if clip <= final:
+        raise RecordError("the output does not fall after the overload")
+    threshold = clip - fraction * (clip - final)
+    below = np.nonzero((time > fall) & (signal < threshold))[0]
+    if below.size == 0:
+        raise RecordError("the output never leaves its overload level")
+    index = below[0]
+    low, high = signal[index - 1], signal[index]
+    if low < threshold:
+        return clip, 0.0
+    share = (low - threshold) / (low - high)
+    return clip, max(time[index - 1] + share * (time[index] - time[index - 1]) - fall, 0.0)
+
+
 def main():
     path = os.path.join(run_folder(), "step.txt")
     columns = read_wrdata(path)
@@ -67,6 +91,10 @@ def main():
     for name, value in zip(("rise_1u", "fall_1u", "rise_2u", "fall_2u"), times):
         print_figure(f"settle_{name}_us", value * 1e6)
     print_figure("settle_us", max(times) * 1e6)
+
+    clip, release = overload(time, out, edges[2], edges[3], hold=5e-6)
+    print_figure("clip_2u_v", clip)
+    print_figure("release_2u_us", release * 1e6)
 
 
 if __name__ == "__main__":
