@@ -8,17 +8,7 @@ import numpy as np
 from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
-def gain_at(frequency, gain, at):
-    """|gain| at one frequency, interpolated in log frequency and dB."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude_db = 20 * np.log10(np.abs(np.asarray(gain)))
-    if not frequency[0] <= at <= frequency[-1]:
-        raise RecordError(f"{at:g} Hz is outside the sweep")
-    return 10 ** (np.interp(math.log10(at), np.log10(frequency), magnitude_db) / 20)
-
-
-def bandwidth(frequency, gain, reference=1e3, drop_db=3.0):
-    """First frequency above `reference` where |gain| falls drop_db below its value there."""
+def _check(frequency, gain):
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain)
     if frequency.size < 3 or frequency.size != gain.size:
@@ -27,6 +17,21 @@ def bandwidth(frequency, gain, reference=1e3, drop_db=3.0):
         raise RecordError("the frequencies do not rise from above zero")
     if np.any(gain == 0):
         raise RecordError("the gain is zero at some frequency")
+    return frequency, gain
+
+
+def gain_at(frequency, gain, at):
+    """|gain| at one frequency, interpolated in log frequency and dB."""
+    frequency, gain = _check(frequency, gain)
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise RecordError(f"{at:g} Hz is outside the sweep")
+    return 10 ** (np.interp(math.log10(at), np.log10(frequency), magnitude_db) / 20)
+
+
+def bandwidth(frequency, gain, reference=1e3, drop_db=3.0):
+    """First frequency above `reference` where |gain| falls drop_db below its value there."""
+    frequency, gain = _check(frequency, gain)
     level_db = 20 * math.log10(gain_at(frequency, gain, reference)) - drop_db
     magnitude_db = 20 * np.log10(np.abs(gain))
     log_frequency = np.log10(frequency)

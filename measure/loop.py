@@ -73,8 +73,10 @@ def report(folder, names):
     for name in names:
         path = os.path.join(folder, f"{name}.txt")
         columns = read_wrdata(path)
-        phase_margin, gain_margin, crossover = margins(
-            column(columns, "frequency", path), column(columns, "t", path))
+        gain = column(columns, "t", path)
+        if not np.iscomplexobj(gain):
+            raise RecordError(f"{path} holds the magnitude of t alone, with no phase")
+        phase_margin, gain_margin, crossover = margins(column(columns, "frequency", path), gain)
         print_figure(f"pm_{name}_deg", phase_margin)
         print_figure(f"fc_{name}_mhz", crossover / 1e6)
         lowest_phase.append(phase_margin)

@@ -35,6 +35,8 @@ def thermal_current_density(resistance, temperature_c):
     """Current noise density of a resistor, sqrt(4 k T / R), in A per root hertz."""
     if resistance <= 0:
         raise RecordError("a resistance is not positive")
+    if temperature_c <= -273.15:
+        raise RecordError("the temperature is at or below absolute zero")
     return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) / resistance)
 
 

@@ -35,6 +35,9 @@ def read_wrdata(path):
         raise RecordError(f"{path}: {len(header)} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds nan or inf")
+    # two runs appended to one file start their scale again
+    if header[0] in ("time", "frequency") and np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: {header[0]} does not rise from row to row")
 
     columns = {}
     index = 0

@@ -11,6 +11,8 @@ def rising_crossing(time, signal, level):
     """First time that `signal` rises through `level`, interpolated."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise RecordError("time and signal differ in length or are too short")
     above = signal >= level
     edges = np.nonzero(~above[:-1] & above[1:])[0]
     if edges.size == 0:

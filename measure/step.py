@@ -41,6 +41,8 @@ def step_settling(time, signal, edges, band, hold):
     last `hold` seconds before the next edge or the end of the record."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise RecordError("time and signal differ in length or are too short")
     if not edges:
         raise RecordError("the record holds no edge")
     ends = list(edges[1:]) + [time[-1]]
