@@ -57,6 +57,17 @@ def settling_time(time, signal, start, band, final=None, hold=None):
     return exit_time - start
 
 
+def overshoot(time, signal, start, final):
+    """Largest excursion of `signal` above `final` after `start`, zero if it never passes it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise RecordError("time and signal differ in length or are too short")
+    if not time[0] <= start < time[-1]:
+        raise RecordError("the start lies outside the record")
+    return max(float(np.max(signal[time >= start])) - final, 0.0)
+
+
 def main():
     path = os.path.join(run_folder(), "wakeup.txt")
     columns = read_wrdata(path)
@@ -66,6 +77,8 @@ def main():
     start = rising_crossing(time, enable, 0.5 * float(np.max(enable)))
     settle = settling_time(time, out, start, band=3e-3, hold=5e-6)
     print_figure("settle_us", settle * 1e6)
+    final = float(np.mean(out[time >= time[-1] - 5e-6]))
+    print_figure("overshoot_mv", overshoot(time, out, start, final) * 1e3)
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ module humtia(vdd, vss, en, vref, pd, out);
     // res_xhigh_po temperature law; zero for the simulator's own law
     parameter real tc1 = 0;
     parameter real tc2 = 0;
-    parameter real tnom = 27;
+    parameter real tnom = 25;
 
     real heat, rf_t, r1_t, gain, error, swing, lift, low, high, enable, target;
 
@@ -58,7 +58,7 @@ module humtia(vdd, vss, en, vref, pd, out);
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
-    // slope 1 between low and high, falling as tanh outside
+    // its slope is 1 between low and high and falls away outside as a tanh
     analog function real clamp;
         input x, low, high, knee;
         real x, low, high, knee;
@@ -92,15 +92,16 @@ module humtia(vdd, vss, en, vref, pd, out);
         I(amp_noise) <+ white_noise(en_white, "amplifier_white");
         I(amp_noise) <+ flicker_noise(en_flicker, 1, "amplifier_flicker");
 
-        // TIA op-amp: two poles, the first limited to the slew rate
+        // TIA op-amp: two poles, the first limited to the slew rate, resting at vref when off
         error = V(vref, pd) + V(amp_noise);
         swing = slew_rate / (`M_TWO_PI * f1);
-        I(stage1) <+ V(stage1) - enable * swing * tanh(a0 * error / swing);
-        I(stage1) <+ ddt(V(stage1)) / (`M_TWO_PI * f1);
+        I(stage1) <+ V(stage1) - enable * swing * tanh(a0 * error / swing) - (1 - enable) * V(vref, vss);
+        // the first pole goes with the bias, so stage 1 rests at vref as soon as the amplifier is off
+        I(stage1) <+ enable * ddt(V(stage1)) / (`M_TWO_PI * f1);
         I(stage2) <+ V(stage2) - V(stage1);
         I(stage2) <+ ddt(V(stage2)) / (`M_TWO_PI * f2);
-        // the TIA output swings to within 10 mV of either rail, and rests at vref when off
-        V(tia_out, vss) <+ clamp(V(stage2) + (1 - enable) * V(vref, vss), 0, V(vdd, vss), knee);
+        // the TIA output swings to within 10 mV of either rail
+        V(tia_out, vss) <+ clamp(V(stage2), 0, V(vdd, vss), knee);
 
         // R1 noise current into the gain network, seen at out as R2 times it
         I(r1_noise) <+ V(r1_noise) / r1_t;
@@ -112,7 +113,7 @@ module humtia(vdd, vss, en, vref, pd, out);
         I(out_slope) <+ ddt(V(out_slope)) / (`M_TWO_PI * fo) + V(out_slope) / q + V(out_pole) - lift;
         low = out_floor;
         high = V(vdd, vss) - out_headroom;
-        I(out) <+ (V(out, vss) - clamp(V(vref, vss) + enable * V(out_pole), low, high, knee)) / rout;
+        I(out, vss) <+ (V(out, vss) - clamp(V(vref, vss) + enable * V(out_pole), low, high, knee)) / rout;
         I(out, vref) <+ V(out, vref) / (r1_t + r2);
     end
 endmodule

@@ -21,8 +21,8 @@ def run_folder(top, corner):
     return folder
 
 
-def printed(top, corner):
-    path = os.path.join(top, f"{corner}.txt")
+def printed(folder, corner):
+    path = os.path.join(folder, "command.log")
     try:
         with open(path) as handle:
             text = handle.read()
@@ -30,7 +30,7 @@ def printed(top, corner):
         raise RecordError(f"{path} is missing") from None
     values = {}
     for name in FIGURES:
-        match = re.search(rf"\b{name}\s*=\s*(\S+)", text)
+        match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if not match:
             raise RecordError(f"{path} holds no {name}, so the model bench failed at {corner}")
         values[name] = float(match.group(1))
@@ -54,8 +54,10 @@ def model_figures(folder):
     columns = read_wrdata(record)
     frequency, density = column(columns, "frequency", record), column(columns, "inoise_spectrum", record)
     figures["noise_pa"] = noise.integrate_rms(frequency, density, 10, 40e3) * 1e12
-    figures["noise_wide_pa"] = noise.integrate_rms(frequency, density, 1, 1e6) * 1e12
-    figures["density_1k_fa"] = float(np.interp(3.0, np.log10(frequency), density)) * 1e15
+    for tag, at in (("10", 10.0), ("1k", 1e3), ("100k", 1e5), ("1meg", 1e6)):
+        if not frequency[0] <= at <= frequency[-1]:
+            raise RecordError(f"{record} does not reach {at:g} Hz")
+        figures[f"density_{tag}_fa"] = float(np.interp(math.log10(at), np.log10(frequency), density)) * 1e15
 
     record = os.path.join(folder, "model_wakeup.txt")
     columns = read_wrdata(record)
@@ -78,8 +80,10 @@ ROWS = [
     ("Input noise 10 Hz to 40 kHz, model (pA)", "noise_pa", "{:.2f}"),
     ("Input noise 10 Hz to 40 kHz, transistors (pA)", "reference_noise_pa", "{:.2f}"),
     ("Noise error (%)", "noise_error_pct", "{:.2f}"),
-    ("Input noise 1 Hz to 1 MHz, model (pA)", "noise_wide_pa", "{:.1f}"),
-    ("Input noise density at 1 kHz, model (fA/rtHz)", "density_1k_fa", "{:.1f}"),
+    ("Input noise density at 10 Hz, model (fA/rtHz)", "density_10_fa", "{:.0f}"),
+    ("Input noise density at 1 kHz, model (fA/rtHz)", "density_1k_fa", "{:.0f}"),
+    ("Input noise density at 100 kHz, model (fA/rtHz)", "density_100k_fa", "{:.0f}"),
+    ("Input noise density at 1 MHz, model (fA/rtHz)", "density_1meg_fa", "{:.0f}"),
     ("Wake-up to 3 mV, model (us)", "wakeup_us", "{:.2f}"),
     ("Wake-up to 3 mV, transistors (us)", "reference_wakeup_us", "{:.2f}"),
     ("Wake-up overshoot, model (mV)", "wakeup_overshoot_mv", "{:.1f}"),
@@ -97,8 +101,9 @@ def main():
 
     table = {}
     for corner in arguments.corners:
-        figures = printed(arguments.top, corner)
-        figures.update(model_figures(run_folder(arguments.top, corner)))
+        folder = run_folder(arguments.top, corner)
+        figures = printed(folder, corner)
+        figures.update(model_figures(folder))
         table[corner] = figures
 
     print("| Figure | " + " | ".join(arguments.corners) + " |")

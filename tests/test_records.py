@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure import step, thd_level
+from measure import power_on, settle, step, thd_level
 from measure.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -148,3 +148,55 @@ def test_thd_level_fails_without_the_corner_netlist(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+# wake-up overshoot
+
+def test_overshoot_of_a_damped_wake_up():
+    tau, omega = 5e-6, 2 * math.pi / 20e-6
+    time = np.linspace(0, 60e-6, 60001)
+    out = 0.6 - 0.3 * np.exp(-time / tau) * np.cos(omega * time)
+    peak_time = (math.pi - math.atan(1 / (omega * tau))) / omega
+    peak = -0.3 * math.exp(-peak_time / tau) * math.cos(omega * peak_time)
+    assert settle.overshoot(time, out, 0.0, 0.6) == pytest.approx(peak, rel=1e-6)
+
+
+def test_a_wake_up_from_below_has_no_overshoot():
+    time = np.linspace(0, 60e-6, 601)
+    out = 0.6 - 0.3 * np.exp(-time / 5e-6)
+    assert settle.overshoot(time, out, 0.0, 0.6) == 0.0
+
+
+def test_overshoot_counts_only_after_the_start():
+    time = np.linspace(0, 10e-6, 101)
+    out = np.where(time < 2e-6, 0.9, 0.61)
+    assert settle.overshoot(time, out, 5e-6, 0.6) == pytest.approx(0.01)
+
+
+# power-on hold
+
+def test_held_from_is_the_supply_after_the_last_exit():
+    supply = np.linspace(0, 1.8, 181)
+    reference = np.full(supply.size, 0.3)
+    out = np.where(supply < 1.0, 0.03, 0.299)
+    out[120] = 0.25
+    assert power_on.held_from(supply, out, reference, 10e-3) == pytest.approx(supply[121])
+
+
+def test_held_from_when_always_held():
+    supply = np.linspace(0, 1.8, 19)
+    assert power_on.held_from(supply, np.full(19, 0.3), np.full(19, 0.3), 10e-3) == 0.0
+
+
+@pytest.mark.parametrize("spoil", ["ends_outside", "ragged", "band"])
+def test_held_from_refuses_garbled_input(spoil):
+    supply = np.linspace(0, 1.8, 19)
+    out, reference, band = np.full(19, 0.3), np.full(19, 0.3), 10e-3
+    if spoil == "ends_outside":
+        out[-1] = 0.2
+    elif spoil == "ragged":
+        out = out[:-1]
+    else:
+        band = 0
+    with pytest.raises(RecordError):
+        power_on.held_from(supply, out, reference, band)
