@@ -79,6 +79,23 @@ is a device in the extracted netlist, so out_amp has 160 transistors there,
 dummies included, against 42 transistor instances (80 counting `m`) in its
 schematic.
 
+## Model
+
+`model/humtia.va` is a Verilog-A model of the whole channel, with the same
+six pins and no events, compiled by OpenVAF. It holds Rf and Cf with Rf's
+thermal noise, the input capacitance, the TIA op-amp as a gain and two
+poles, out_amp as a gain with its closed-loop pole pair and R1's thermal
+noise, the output limits and resistance, the supply currents, and an enable
+state that follows `en` through a first-order lag. The `model` bench
+(`model/characterise.py`) fits it at each corner from block runs of the
+TIA, of out_amp at the TIA's output level, of the supply and wake-up, and
+of the channel's noise, then runs the whole channel's AC itself and the
+model beside it. It prints `bw_error_pct`, the model's noise against the
+transistors', and the model's own bandwidth, wake-up and its figures with
+the kit's `res_xhigh_po` temperature law restored. The datasheet
+(`doc/datasheet.md`) has its parameters, and `doc/records.md` the long
+records that it carries.
+
 ## Results
 
 Each channel row has two figures. The schematic ones come from
@@ -93,8 +110,10 @@ schematic" whenever any block of the run is a schematic, so its own status
 column says so for both runs. Worst figures are over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot at each corner's supply, and the
 mismatch rows are over 8 fixed-seed samples at tt. The rows from
-`vref_peak` on are the project's own. The Verilog-A model is not built, so
-its row is not measured and stays on the pending list.
+`vref_peak` on are the project's own. The three model rows come from the
+`model` bench (see Model), which simulates the same netlists, as it ran
+at each corner on commit b531233 (the model records in `doc/records.md`),
+so they have no schematic column.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +133,7 @@ its row is not measured and stays on the pending list.
 | THD stretch goal, same conditions (`thd_stretch`) | at most -70 | dBc | -77.25 | -75.32 (ss_hot) | -77.25 | -75.17 (ss_hot) | met (stretch) |
 | Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | uA | 8 samples | 290.8 (sample 5) | 8 samples | 291.3 (sample 4) | met |
 | THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | dBc | 8 samples | -75.97 (sample 2) | 8 samples | -76.32 (sample 2) | met |
-| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 | % | | | | | not measured, pending |
+| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 | % | | | 0.72 | 3.62 (ff_cold) | met |
 | Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | uA | 50.98 | 71.64 (ff_cold) | 52.45 | 74.31 (ff_cold) | met |
 | Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | mV | 1.925 | 3.065 (ss_hot) | 1.925 | 3.065 (ss_hot) | met |
 | Bias current at 1.98 V over that at 1.62 V (`bias_line`) | 0.95 to 1.05 | | 1.013 | 1.014 (ss_cold) | 1.013 | 1.014 (ss_cold) | met |
@@ -124,6 +143,8 @@ its row is not measured and stays on the pending list.
 | Wake-up settling over mismatch (`wakeup_mismatch`) | at most 50 | us | 8 samples | 14.45 (sample 4) | 8 samples | 14.49 (sample 6) | met |
 | Hold deviation over mismatch (`hold_mismatch`) | at most 10 | mV | 8 samples | 1.930 (sample 5) | 8 samples | 1.929 (sample 1) | met |
 | vref peak over mismatch (`vref_peak_mismatch`) | at most 100 | uA | 8 samples | 51.07 (sample 1) | 8 samples | 52.77 (sample 5) | met |
+| Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added (`model_noise`) | at most 10 | % | | | 1.22 | 1.66 (ss_cold) | met |
+| The model's own -3 dB bandwidth (`model_own_bandwidth`) | at least 40 | kHz | | | 81.59 | 60.22 (ss_cold) | met |
 
 The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp.toml`, SIGNOFF PASS):
 
@@ -140,12 +161,17 @@ The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp
 |---|---|---|
 | `fault_startup_left_on` | The bias cell's start-up sense device has its gate on vss instead of vbn, so the start-up pull-down on vbp never turns off | `spec:bias_line` (2.03 at tt against at most 1.05, `signoff sim` of the patched copy) |
 | `r1_dummy_tie` | The tie of R1's left dummy is drawn on the wrong side, so its vss riser crosses both pads of XR1a | `lvs` of out_amp (fb shorted to vss) |
+| `fault_model_circuit` | Every Cf unit is drawn at twice its area, so Cf is 17 pF | `spec:bandwidth` (the transistors give 38.52 kHz at tt and 29.56 kHz at ss_cold). The model is fitted to the faulted circuit and moves with it, to 38.55 and 29.57 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too. Both from the `model` bench of a patched copy of 16cae08 |
 
 ### Runs outside CI
 
-The crossing corners (fast and hot at 1.62 V, and the passives against the
-transistors both ways) are in `doc/crossings.md`, with every figure of
-`make crossings` on the extracted core. Every row is met there. The runs
+The long records of `make sweeps` (the model's spectra, response and
+wake-up at every corner, THD against level, the overload step, and the
+wake-up and power-on waveforms) are in `doc/records.md`, each with its
+command, commit and date. The crossing corners (fast and hot at 1.62 V,
+and the passives against the transistors both ways) are in
+`doc/crossings.md`, with every figure of `make crossings` on the extracted
+core. Every row is met there. The runs
 below were made one at a time with `signoff sim` on the tree of commit
 e2c3a93, whose circuits differ from today's only in the drawn form of
 out_amp's Rcb, Cm and Ca and in tia_feedback's ports; their benches are in
@@ -174,18 +200,20 @@ and judged by `signoff`, the sign-off command that this project needs and
 does not contain. Only a run that ends in `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 The measurement code in `measure/` needs Python 3 with numpy and scipy, and
-its tests need pytest. The layout script and its picture need the `klayout`
+its tests need pytest. OpenVAF compiles the model, and the plots need
+matplotlib, which CI does not install because it draws no plot. The layout script and its picture need the `klayout`
 Python module, and `signoff` runs Magic, netgen and KLayout on the drawn
 core.
 
 | Command | What it does |
 |---|---|
-| `make all` | Checks the tools and writes the out_amp GDS from `layout/out_amp.py` |
+| `make all` | Checks the tools, writes the out_amp GDS from `layout/out_amp.py` and compiles the model into `build/humtia.osdi` |
 | `make run` | Simulates the channel at the typical corner and prints its figures (`CORNER=ss_cold` for another) |
 | `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing |
 | `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
-| `make plots` | Redraws `doc/plots/out_amp_layout.png` from the GDS |
+| `make sweeps` | The long records outside CI: the model bench at every corner with its spectra, response and wake-up, THD against level, the overload step, and the wake-up and power-on waveforms, three runs at a time into `build/records/` |
+| `make plots` | Redraws the plots in `doc/plots/` from the GDS and the runs of `make sweeps` (needs matplotlib) |
 | `signoff extract signoff/out_amp.toml out_amp` | The LVS match of the drawn core in seconds, while drawing |
 
 `.ci/run` installs the Python packages and runs `make test`.
@@ -197,10 +225,11 @@ core.
 | `spice/` | One subcircuit a block (`bias`, `tia_opamp`, `tia_feedback`, `out_amp`) and the top, `humtia` |
 | `layout/` | `out_amp.py`, the drawn core |
 | `bench/` | One ngspice deck a bench, `fixtures.spice` with the photodiode, ADC load and reference, and the crossing configuration |
-| `measure/` | THD, settling, steps, loop margins, noise and bandwidth, and the bench scripts that settle operating points |
+| `model/` | The Verilog-A model, its characterisation bench with the block decks it runs, and the table of its long records |
+| `measure/` | THD, settling, steps, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
 | `signoff/` | `humtia.toml` (the channel), `out_amp.toml` (the drawn core), the locked limits and the pending list |
-| `tests/` | pytest cases of the measurement code, and the planted faults in `faults/` |
-| `doc/` | The design review, the design failures met, the crossing run and the layout picture with its script |
+| `tests/` | pytest cases of the measurement code, their records in `cases/` with the script that writes them, and the planted faults in `faults/` |
+| `doc/` | The datasheet, the long records, the design review, the design failures met, the crossing run, and the plots with their scripts |
 
 ## Simulator traps
 

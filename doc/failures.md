@@ -197,3 +197,36 @@ block a schematic took 43 minutes of processor time (`signoff sim ...
 --schematic` on 22b918a), and the whole of `.ci/run` on the same commit,
 with the extracted core and the drawn core's own checks, 93 minutes, or 13
 minutes on 8 cores.
+
+## Model
+
+**out_amp as one pole left the model 6.4% narrow at tt.** The first model
+gave out_amp its -3 dB frequency alone (379 kHz at tt), and the model's
+bandwidth came out at 75.8 kHz against the channel's 81.0. Into 500 pF and
+10 kOhm the amplifier is a damped pole pair (Q near 0.8) whose gain rises
+to 4.06 at 100 kHz, where one pole already gives 3.91. out_amp is now a pole pair fitted to its block run up to
+300 kHz, and the model came within 0.7% at tt.
+
+**out_amp run at the wrong output level left the model 8% wide at
+ff_cold.** The out_amp block ran at 0.125 V of input above vref, which is
+0.5 uA on 250 kOhm. At ff_cold Rf is 212.6 kOhm, the TIA gives 0.106 V,
+and the class-AB output stage at 0.72 V of out answers differently from
+0.8 V (3.92 against 4.04 at 100 kHz, block runs at both levels). The
+block now runs at the level that the TIA block reads at 0.5 uA, and the
+error at ff_cold fell to 3.6%.
+
+**DC sweeps for the output swing landed on false points.** A DC sweep of
+the TIA's photocurrent overflowed in the `res_xhigh_po` law at ss_cold,
+and one of out_amp's input gave outputs of -0.48 and 2.64 V at 1.62 V.
+out_amp's swing now comes from a transient that overdrives it both ways
+from rest, as every transient bench starts. The TIA swings to within 10 mV
+of either rail in its block runs at tt, so the model limits `tia_out` at
+the rails.
+
+**The vref source is part of the loop.** With R1 returned to `vref` and
+the bench's 100 Ohm behind it, `vref` carries 0.15% of the output signal,
+and the TIA amplifies it by its noise gain. The channel's own bandwidth at
+ff_cold is 104.3 kHz with the 100 Ohm and 99.1 kHz with 1 mOhm (the `ac`
+deck on the ff_cold corner files, run by hand). The model carries the same
+path, R1 and R2 between `out` and `vref`, so it agrees with the channel
+only when both see the same reference.
