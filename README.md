@@ -102,18 +102,20 @@ Each channel row has two figures. The schematic ones come from
 `signoff sim signoff/humtia.toml function ac noise tia_loop out_loop
 startup bias wakeup supply thd step --schematic` on the tree of commit
 22b918a (2026-12-21), every block a schematic. The extracted ones come
-from `.ci/run` on a clean clone of the same commit with an empty HOME
-(2026-12-21, 13 min 7 s on 8 cores), whose `signoff run
+from `.ci/run` on a clean clone of commit 01c93b7 with an empty HOME
+(2026-12-21, 17 min 49 s on 8 cores), whose `signoff run
 signoff/humtia.toml` simulates out_amp as its extracted netlist and ended
-SIGNOFF OPEN with only the model row open. signoff marks a row "on the
+SIGNOFF PASS, as did `signoff run signoff/out_amp.toml`. The circuits of
+the two commits are the same, and so are the extracted figures of an
+earlier CI run on 22b918a. signoff marks a row "on the
 schematic" whenever any block of the run is a schematic, so its own status
 column says so for both runs. Worst figures are over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot at each corner's supply, and the
 mismatch rows are over 8 fixed-seed samples at tt. The rows from
 `vref_peak` on are the project's own. The three model rows come from the
-`model` bench (see Model), which simulates the same netlists, as it ran
-at each corner on commit b531233 (the model records in `doc/records.md`),
-so they have no schematic column.
+`model` bench (see Model) in the same CI run, which simulates the same
+netlists, so they have no schematic column. Its figures equal those of the
+model records in `doc/records.md`.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |
 |---|---|---|---|---|---|---|---|
@@ -159,9 +161,9 @@ The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `fault_startup_left_on` | The bias cell's start-up sense device has its gate on vss instead of vbn, so the start-up pull-down on vbp never turns off | `spec:bias_line` (2.03 at tt against at most 1.05, `signoff sim` of the patched copy) |
+| `fault_startup_left_on` | The bias cell's start-up sense device has its gate on vss instead of vbn, so the start-up pull-down on vbp never turns off | `spec:bias_line` (2.03 at tt against at most 1.05, `signoff sim` of the patched copy, and 1.86 to 2.24 over the corners in the CI run) |
 | `r1_dummy_tie` | The tie of R1's left dummy is drawn on the wrong side, so its vss riser crosses both pads of XR1a | `lvs` of out_amp (fb shorted to vss) |
-| `fault_model_circuit` | Every Cf unit is drawn at twice its area, so Cf is 17 pF | `spec:bandwidth` (the transistors give 38.52 kHz at tt and 29.56 kHz at ss_cold). The model is fitted to the faulted circuit and moves with it, to 38.55 and 29.57 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too. Both from the `model` bench of a patched copy of 16cae08 |
+| `fault_model_circuit` | Every Cf unit is drawn at twice its area, so Cf is 17 pF | `spec:bandwidth` (29.56 kHz at ss_cold, and 3 of the 5 corners under 40 kHz, in the CI run). The model is fitted to the faulted circuit and moves with it: the `model` bench on a patched copy of 16cae08 gives 38.55 kHz at tt and 29.57 kHz at ss_cold against the transistors' 38.52 and 29.56 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too |
 
 ### Runs outside CI
 

@@ -60,12 +60,11 @@ Every figure below was simulated under these conditions.
 ## Electrical characteristics
 
 The transistor figures come from `.ci/run` on a clean clone of commit
-22b918a (2026-12-21), in which every channel row simulates out_amp as its
+01c93b7 (2026-12-21), in which every channel row simulates out_amp as its
 extracted netlist (capacitance only) and the other three blocks as
 schematics with estimated wire loads. The model figures come from the
-`model` bench run at each corner on commit b531233 (2026-12-21, the model
-records). It fits the model at each corner on the same netlists and runs
-the whole channel's AC itself as its reference.
+`model` bench in the same run, which fits the model at each corner on the
+same netlists and runs the whole channel's AC itself as its reference.
 Worst is over the five corners, each at its own supply.
 
 | Figure | Condition | Typical | Worst | Limit | Source |
