@@ -12,27 +12,14 @@ from scipy.optimize import brentq
 from measure import bandwidth, loop, noise, settle, step, thd
 from measure.records import RecordError, print_figure, read_wrdata
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from helpers import ROOT, figures, run_post
+
 CASES = os.path.join(ROOT, "tests", "cases")
 BOLTZMANN = 1.380649e-23
 
 
 def record(name):
     return read_wrdata(os.path.join(CASES, name))
-
-
-def run_post(module, folder, *arguments, temperature="27", timeout=60):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
-    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=timeout)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def case_without(tmp_path, case, name):

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -10,28 +7,7 @@ from scipy.optimize import brentq
 from measure import bandwidth, loop, noise, settle, step, thd
 from measure.records import RecordError, read_wrdata
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def write_record(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def run_post(module, folder, *arguments, temperature="27"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
-    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+from helpers import figures, run_post, write_record
 
 
 # records

@@ -9,23 +9,9 @@ import pytest
 from measure import power_on, settle, step, thd_level
 from measure.records import RecordError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from helpers import ROOT, figures, write_record
+
 THD_DECK = os.path.join(ROOT, "bench", "thd.spice")
-
-
-def write_record(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 # overload step
