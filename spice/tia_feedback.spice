@@ -1,6 +1,6 @@
-* tia_feedback: Rf and Cf of the transimpedance stage
+* tia_feedback: Rf and Cf of the transimpedance stage, with the range switches
 
-.subckt tia_feedback pd tia_out vss
+.subckt tia_feedback pd tia_out vdd vss vref rng0 rng1
 
 * Rf, 25 units in series
 XR1 pd r1 vss sky130_fd_pr__res_xhigh_po_1p41 l=6.74 $ 10.0 kOhm at tt, same unit as R1 of out_amp
@@ -34,5 +34,33 @@ XC1 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Rf Cf pole
 XC2 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
 XC3 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
 XC4 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
+
+* range switches
+* Each one shorts the units between its tap and tia_out, so it sits at the
+* output end of the string and never on pd. It carries the photocurrent of
+* its own range, and its resistance adds to Rf and moves with the output
+* level, which sets the THD of the range.
+XSrange1 r5 rng0 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 fingers, about 27 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
+XSrange2 r1 rng1 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 fingers, about 14 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
+
+* extra Cf of the lower ranges
+* Each group is switched at its tia_out end. While it is out, its free plate
+* is held at vref, the level of pd, so switching it in puts no charge onto pd.
+XCrange1 pd cf1 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XCrange2a pd cf2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XCrange2b pd cf2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XCrange2c pd cf2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XCrange2d pd cf2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XCrange2e pd cf2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF, Cf unit
+XScf1 cf1 rng0 tia_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.3 kOhm against 75 kOhm of 2.1 pF at 1 MHz
+XScf2 cf2 rng1 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.15 kOhm against 15 kOhm of 10.6 pF at 1 MHz
+XHcf1 cf1 rng0_n vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate at DC only, limits the overlap current at a change
+XHcf2 cf2 rng1_n vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate at DC only, limits the overlap current at a change
+
+* range pin inverters for the plate holds
+XIrng0_n rng0_n rng0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the pin
+XIrng0_p rng0_n rng0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the pin
+XIrng1_n rng1_n rng1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the pin
+XIrng1_p rng1_n rng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the pin
 
 .ends tia_feedback

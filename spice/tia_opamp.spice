@@ -1,6 +1,6 @@
 * tia_opamp: two-stage Miller op-amp of the transimpedance stage, with the pd hold
 
-.subckt tia_opamp vdd vss inp inn out vbp vbn sleep wake
+.subckt tia_opamp vdd vss inp inn out vbp vbn sleep wake rng0 rng1
 
 * Every current here is mirrored from vbp. vbn only sets the point at which
 * the pd hold opens.
@@ -54,5 +54,32 @@ XMkeep_inv_p hold_bar hold_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 XMkeep_inv_n hold_bar hold_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the keeper and the bypass
 XMkeeper hold_gate hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L 4, weak enough for XMrelease to win
 XMhold inn hold_gate inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 kOhm at ss_cold for 3 mV at 2 uA, no wider because the out_amp wake-up step on out reaches vref through it
+
+* lower ranges
+* rng1 adds stage-2 load so that the drive device keeps its gm while the
+* output sources 25 uA into Rf, and Miller capacitance against the larger
+* Cf that range 2 adds at the output. rng0 adds a second pd hold.
+XIrng1_n rng1_n rng1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the pin
+XIrng1_p rng1_n rng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the pin
+
+XSload2 load2_source rng1_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch only, about 10 mV at 60 uA
+XMload2 out bias_p load2_source vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12 P units, 60 uA, so 75 uA is left in the drive at 25 uA out
+
+* Both plates of the extra Miller capacitor are switched and held at vref
+* while it is out. One plate held alone would load stage 1 or the output
+* with 8 pF in range 0.
+XCmiller2a miller2_top miller2_bottom sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, Miller unit
+XCmiller2b miller2_top miller2_bottom sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF, Miller unit
+XSmiller2_top zero rng1 miller2_top vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 kOhm, under the 4.9 kOhm nulling resistor
+XSmiller2_bottom out rng1 miller2_bottom vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 kOhm, zero above 90 MHz with 8.2 pF
+XHmiller2_top miller2_top rng1_n inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds DC only
+XHmiller2_bottom miller2_bottom rng1_n inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds DC only
+
+* second pd hold, for the photocurrent of ranges 1 and 2
+* It is gated by sleep rather than the hold gate, so it opens as soon as en
+* rises. The wake-up charge of the TIA then still reaches vref through the
+* narrow hold alone, as in range 0.
+XMhold2 inn sleep hold2_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 100 Ohm at ss_hot
+XShold2 hold2_mid rng0 inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 100 Ohm at ss_hot, so 5 mV at 25 uA
 
 .ends tia_opamp
