@@ -31,11 +31,19 @@ tools:
 	done
 	@$(PYTHON) -c "import numpy, scipy, klayout.db" || { echo "numpy, scipy and klayout are needed" >&2; exit 1; }
 
-# the channel at one corner, bench by bench
+# the channel at one corner, its benches side by side, printed in order
+# --samples 0 leaves out the mismatch samples, which signoff sim would
+# otherwise run for every bench that a mismatch row reads.
 run: all
+	@mkdir -p build/run
 	@for bench in $(CHANNEL_BENCHES); do \
-	  signoff sim signoff/humtia.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
-	done
+	  { signoff sim signoff/humtia.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
+	      > build/run/$$bench.txt 2>&1; echo $$? > build/run/$$bench.status; } & \
+	done; wait; status=0; \
+	for bench in $(CHANNEL_BENCHES); do \
+	  grep -v '^Not a sign-off' build/run/$$bench.txt; \
+	  [ "$$(cat build/run/$$bench.status)" = 0 ] || { echo "$$bench: failed" >&2; status=1; }; \
+	done; exit $$status
 
 # one bench while designing: make sim BENCH=ac CORNER=ss_cold
 sim: all

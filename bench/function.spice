@@ -1,25 +1,21 @@
 * humtia function: full scale, then power-down again at full scale
 * The channel wakes at 100 us with no photocurrent, which draws a slightly
 * larger vref peak than waking at full scale (see the design failures), then
-* takes a 1 uA step at 150 us and powers down at full scale at 300 us, the
+* takes a full-scale step at 150 us and powers down at full scale at 300 us, the
 * worse case for the power-down edge and for the pd hold.
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 PWL(0 0 100u 0 100.01u {vdd} 300u {vdd} 300.01u 0)
-Ren en_source en 1k
-Xpd pd photodiode
-Iph pd 0 PWL(0 0 150u 0 150.01u 1u)
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
+.param range = 0
+
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} on=100u off=300u
+Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 
 .control
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
 * law during the supply ramp
 .options num_threads=1 reltol=1e-4
-save v(out) v(vref) v(pd) i(v.xref.vsource) i(vdd)
+save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
 tran 50n 420u 0 50n uic
@@ -40,8 +36,8 @@ let hold = 1000*(hold_out + hold_pd + abs(hold_out - hold_pd))/2
 echo "hold_mv = $&hold"
 
 * peak current of the reference at the mode changes
-meas tran vref_most max i(v.xref.vsource) from=90u to=420u
-meas tran vref_least min i(v.xref.vsource) from=90u to=420u
+meas tran vref_most max i(v.xchannel.xpins.vreference) from=90u to=420u
+meas tran vref_least min i(v.xchannel.xpins.vreference) from=90u to=420u
 let peak = 1e6*(abs(vref_most) + abs(vref_least) + abs(abs(vref_most) - abs(vref_least)))/2
 echo "vref_peak_ua = $&peak"
 .endc

@@ -2,15 +2,11 @@
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-* DC values serve the analysis, the ramps the settling transient before it
-Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 DC {vdd} PWL(0 0 10u {vdd})
-Ren en_source en 1k
-Xpd pd photodiode
-Iph pd 0 DC {light}
-Xdut vdd 0 en vref pd out tia_out tia_out inn fb cm humtia_open
-Xload out adc_load
+.param range = 0
+
+* light is a share of full scale, set by the bench script
+Xchannel vdd en vref pd out tia_out tia_out inn fb cm channel range={range}
+Iph pd 0 DC {light*full_scale}
 
 * outer loop, between the gain network and the inverting input
 Vouter inn_probe fb DC 0 AC 0

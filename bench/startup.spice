@@ -2,38 +2,30 @@
 .include fixtures.spice
 .include ../spice/humtia.spice
 
+.param range = 0
+
 * 1 ms ramp, enabled
-Vdd_slow vdd_slow 0 PWL(0 0 1m {vdd})
-Xref_slow vref_slow reference
-Ren_slow vdd_slow en_slow 1k
-Xpd_slow pd_slow photodiode
-Iph_slow pd_slow 0 0.3u
-Xslow vdd_slow 0 en_slow vref_slow pd_slow out_slow humtia
-Xload_slow out_slow adc_load
+Xslow vdd_slow en_slow vref_slow pd_slow out_slow tia_out_slow tia_out_slow fb_slow fb_slow out_slow
++ channel range={range} ramp=1m
+Iph_slow pd_slow 0 {0.3*full_scale}
 
 * 1 us ramp, enabled
-Vdd_fast vdd_fast 0 PWL(0 0 1u {vdd})
-Xref_fast vref_fast reference
-Ren_fast vdd_fast en_fast 1k
-Xpd_fast pd_fast photodiode
-Iph_fast pd_fast 0 0.3u
-Xfast vdd_fast 0 en_fast vref_fast pd_fast out_fast humtia
-Xload_fast out_fast adc_load
+Xfast vdd_fast en_fast vref_fast pd_fast out_fast tia_out_fast tia_out_fast fb_fast fb_fast out_fast
++ channel range={range} ramp=1u
+Iph_fast pd_fast 0 {0.3*full_scale}
 
 * 1 ms ramp with en low: the delay must still run and close the holds
-Vdd_off vdd_off 0 PWL(0 0 1m {vdd})
-Xref_off vref_off reference
-Ren_off 0 en_off 1k
-Xpd_off pd_off photodiode
-Iph_off pd_off 0 0.3u
-Xoff vdd_off 0 en_off vref_off pd_off out_off humtia
-Xload_off out_off adc_load
+* en would rise only at 1 s, long after the run.
+Xoff vdd_off en_off vref_off pd_off out_off tia_out_off tia_out_off fb_off fb_off out_off
++ channel range={range} ramp=1m on=1
+Iph_off pd_off 0 {0.3*full_scale}
 
 .control
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
 * law during the supply ramp
 .options num_threads=1 reltol=1e-4
-save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off) i(vdd_slow) i(vdd_fast) i(vdd_off)
+save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off)
+save i(v.xslow.xpins.vsupply) i(v.xfast.xpins.vsupply) i(v.xoff.xpins.vsupply)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
 tran 100n 1.4m 0 200n uic
@@ -49,13 +41,13 @@ meas tran out_slow avg slow_above from=1.35m to=1.4m
 let out_mv = 1000*out_slow
 echo "out_mv = $&out_mv"
 
-meas tran idd_slow avg i(vdd_slow) from=1.35m to=1.4m
-meas tran idd_fast avg i(vdd_fast) from=1.35m to=1.4m
+meas tran idd_slow avg i(v.xslow.xpins.vsupply) from=1.35m to=1.4m
+meas tran idd_fast avg i(v.xfast.xpins.vsupply) from=1.35m to=1.4m
 let idd_ratio = idd_slow/idd_fast
 echo "idd_ratio = $&idd_ratio"
 
 meas tran off_hold avg off_above from=1.35m to=1.4m
-meas tran idd_off avg i(vdd_off) from=1.35m to=1.4m
+meas tran idd_off avg i(v.xoff.xpins.vsupply) from=1.35m to=1.4m
 let off_hold_mv = 1000*abs(off_hold)
 let off_idd_na = -1e9*idd_off
 echo "off_hold_mv = $&off_hold_mv"

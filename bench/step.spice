@@ -1,17 +1,14 @@
-* humtia step: photocurrent steps of 1 uA and of a 2 uA overload, each way
+* humtia step: photocurrent steps of full scale and of a twice full-scale overload, each way
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 PWL(0 0 10u {vdd})
-Ren en_source en 1k
-Xpd pd photodiode
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
+.param range = 0
+
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range}
 
 * photocurrent through a sense source, so the record holds the edges
-Iph light 0 PWL(0 0 150u 0 150.01u 1u 250u 1u 250.01u 0 350u 0 350.01u 2u 450u 2u 450.01u 0)
+Iph light 0 PWL(0 0 150u 0 150.01u {full_scale} 250u {full_scale} 250.01u 0
++ 350u 0 350.01u {2*full_scale} 450u {2*full_scale} 450.01u 0)
 Vlight pd light 0
 
 .control

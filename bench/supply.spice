@@ -2,34 +2,30 @@
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 PWL(0 {vdd} 150u {vdd} 150.01u 0)
-Ren en_source en 1k
-Xpd pd photodiode
+.param range = 0
+
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} off=150u
 Iph pd 0 0
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
 
 .control
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
 * law during the supply ramp
 .options num_threads=1 reltol=1e-4
-save i(vdd) v(vdd) v(xdut.xchannel.sleep_late)
+save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
 tran 100n 2.2m 0 500n uic
 
-meas tran idd_active avg i(vdd) from=120u to=150u
+meas tran idd_active avg i(v.xchannel.xpins.vsupply) from=120u to=150u
 let active_ua = -1e6*idd_active
 echo "active_ua = $&active_ua"
 
-meas tran idd_down avg i(vdd) from=2.1m to=2.2m
+meas tran idd_down avg i(v.xchannel.xpins.vsupply) from=2.1m to=2.2m
 let powerdown_na = -1e9*idd_down
 echo "powerdown_na = $&powerdown_na"
 
 * power-down must last: sleep_late may never sag once it has risen
-let late_gap_wave = v(vdd) - v(xdut.xchannel.sleep_late)
+let late_gap_wave = v(vdd) - v(xchannel.xpins.xdut.sleep_late)
 meas tran late_gap max late_gap_wave from=250u to=2.2m
 let relapse_mv = 1000*late_gap
 echo "relapse_mv = $&relapse_mv"

@@ -1,15 +1,11 @@
-* humtia THD: 0.5 uA plus a 0.5 uA sine at 1 kHz
+* humtia THD: a 1 kHz sine of half of full scale on a DC level of half of full scale
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 PWL(0 0 10u {vdd})
-Ren en_source en 1k
-Xpd pd photodiode
-Iph pd 0 SIN(0.5u 0.5u 1k 0.5m)
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
+.param range = 0
+
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range}
+Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.5m)
 
 .control
 * tighter tolerance, so the simulator's own error stays below -80 dBc

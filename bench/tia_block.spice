@@ -20,9 +20,14 @@ Xpd pd photodiode
 Iph pd 0 DC 0 AC 0 PWL(0 0 40u 0 41u 1u)
 Xref vref reference
 
+* range 0: both range pins low through 1 kOhm
+Vrange range_low 0 0
+Rrange0 range_low rng0 1k
+Rrange1 range_low rng1 1k
+
 * transimpedance stage, out_amp input and wire as 1.2 pF
-Xamp vdd_amp 0 vref pd amp_out vbp vbn sleep wake tia_opamp
-Xfeedback pd tia_out 0 tia_feedback
+Xamp vdd_amp 0 vref pd amp_out vbp vbn sleep wake rng0 rng1 tia_opamp
+Xfeedback pd tia_out vdd_amp 0 vref rng0 rng1 tia_feedback
 Cload tia_out 0 1.2p
 
 * Tian probe between the op-amp and its loads
@@ -30,7 +35,7 @@ Vprobe tia_out amp_out DC 0 AC 0
 Iprobe 0 tia_out DC 0 AC 0
 
 * second feedback network, alone, for the Rf noise check
-Xrf_check rf_node 0 0 tia_feedback
+Xrf_check rf_node 0 vdd_bench 0 0 rng0 rng1 tia_feedback
 Irf_check 0 rf_node DC 1u AC 0
 
 Btemp kelvin 0 V=temper+273.15

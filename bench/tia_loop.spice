@@ -2,15 +2,12 @@
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-* DC values serve the analysis, the ramps the settling transient before it
-Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 DC {vdd} PWL(0 0 10u {vdd})
-Ren en_source en 1k
-Xpd pd photodiode
-Iph pd 0 DC {light}
-Xdut vdd 0 en vref pd out tia_drive tia_out fb fb out humtia_open
-Xload out adc_load
+.param range = 0
+.param code = -1
+
+* light is a share of full scale, set by the bench script
+Xchannel vdd en vref pd out tia_drive tia_out fb fb out channel range={range} code={code}
+Iph pd 0 DC {light*full_scale}
 
 * probe between the op-amp output and everything that it drives
 Vprobe tia_out tia_drive DC 0 AC 0

@@ -1,15 +1,11 @@
-* humtia wake-up from power-down with 0.3 uA of photocurrent
+* humtia wake-up from power-down at 0.3 of full scale
 .include fixtures.spice
 .include ../spice/humtia.spice
 
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Xref vref reference
-Ven en_source 0 PWL(0 0 100u 0 100.01u {vdd})
-Ren en_source en 1k
-Xpd pd photodiode
-Iph pd 0 0.3u
-Xdut vdd 0 en vref pd out humtia
-Xload out adc_load
+.param range = 0
+
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} on=100u
+Iph pd 0 {0.3*full_scale}
 
 .control
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from .records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 
 def _check(frequency, gain):
@@ -44,12 +44,20 @@ def bandwidth(frequency, gain, reference=1e3, drop_db=3.0):
     raise RecordError(f"the gain never falls {drop_db:g} dB below its value at {reference:g} Hz")
 
 
+def nominal_dbohm(index):
+    """Transimpedance of a range by design: 1 V at out above vref at its full scale of 1, 5 or 25 uA."""
+    return 20 * math.log10(1e6 / 5**index)
+
+
 def main():
     path = os.path.join(run_folder(), "ac.txt")
+    nominal = nominal_dbohm(range_index())
     columns = read_wrdata(path)
     frequency = column(columns, "frequency", path)
     transimpedance = column(columns, "zt", path)
-    print_figure("zt_dbohm", 20 * math.log10(gain_at(frequency, transimpedance, 1e3)))
+    zt_dbohm = 20 * math.log10(gain_at(frequency, transimpedance, 1e3))
+    print_figure("zt_dbohm", zt_dbohm)
+    print_figure("zt_error_db", zt_dbohm - nominal)
     print_figure("bw_khz", bandwidth(frequency, transimpedance) / 1e3)
 
 

@@ -3,6 +3,8 @@
 Run as a command bench (with --schematic, so that device names survive): it
 settles the channel at a given photocurrent, solves the operating point from
 there, and writes one row a transistor into headroom.txt in the run folder.
+The photocurrent is given as in range 0 (0 or 1u) and scaled to the full
+scale of the range that signoff asks for.
 """
 
 import os
@@ -10,7 +12,7 @@ import re
 import sys
 
 from . import operating
-from .records import RecordError, main_guard, print_figure, run_folder
+from .records import RecordError, main_guard, print_figure, range_index, run_folder
 
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
@@ -49,8 +51,17 @@ def transistors(cells, cell, path):
     return found
 
 
+def share_of_full_scale(text):
+    """A photocurrent in range 0 (1u is full scale) as a share of full scale."""
+    try:
+        return float(text[:-1]) if text.endswith("u") else float(text) * 1e6
+    except ValueError:
+        raise RecordError(f"{text!r} is not a photocurrent such as 0 or 1u") from None
+
+
 def main():
-    light = sys.argv[1] if len(sys.argv) > 1 else "0"
+    light = f"{share_of_full_scale(sys.argv[1] if len(sys.argv) > 1 else '0'):g}"
+    setting = range_index()
     folder = run_folder()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
@@ -61,16 +72,16 @@ def main():
         text = handle.read()
     with open(os.path.join(root, "spice", "humtia.spice")) as handle:
         text += handle.read()
-    devices = transistors(subcircuits(text), "humtia", "xdut")
+    devices = transistors(subcircuits(text), "humtia_open", "xchannel.xpins.xdut")
     if not devices:
-        raise RecordError("no transistor found under humtia")
+        raise RecordError("no transistor found under humtia_open")
 
     title, body, control = operating.split_deck(os.path.join(bench, "headroom.spice"))
     prints = [f"print @{name}[vds] @{name}[vdsat] @{name}[id]" for name, _ in devices]
     deck = operating.write_deck(os.path.join(folder, "headroom.source"), title, body,
                                 control[:-2] + prints + control[-2:])
-    start = operating.settle(deck, folder, "headroom", light, base=bench)
-    output = operating.analyse(deck, folder, "headroom", light, start, {}, base=bench)
+    start = operating.settle(deck, folder, "headroom", light, base=bench, range_index=setting)
+    output = operating.analyse(deck, folder, "headroom", light, start, {}, base=bench, range_index=setting)
 
     values = {}
     for line in output.splitlines():

@@ -5,9 +5,14 @@ import os
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from .records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 BOLTZMANN = 1.380649e-23
+
+# Rf of range 0 by design; each range down has a fifth as many units
+RF_RANGE0 = 250e3
+# the kit's sheet spread is 15%, so an Rf outside this is another range's
+RF_SPREAD = 0.3
 
 
 def integrate_rms(frequency, density, low, high):
@@ -52,6 +57,9 @@ def main():
     rf = float(column(values, "rf", values_path)[0])
     r1 = float(column(values, "r1", values_path)[0])
     r2 = float(column(values, "r2", values_path)[0])
+    nominal = RF_RANGE0 / 5 ** range_index()
+    if abs(rf / nominal - 1) > RF_SPREAD:
+        raise RecordError(f"Rf is {rf:.4g} Ohm, not near the {nominal:.4g} Ohm of range {range_index()}")
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise RecordError("SIGNOFF_TEMP is not set")

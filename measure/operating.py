@@ -11,6 +11,10 @@ An analysis deck is a plain deck whose netlist uses one parameter for its
 input ({light} for the photocurrent, unless another name is given) and a
 supply written as DC {vdd} PWL(...). Its control block
 starts with op and writes the operating point to operating.txt.
+
+A channel deck also takes {range}. signoff's header sets it before the
+deck's own default, and ngspice keeps the last .param of a name, so the
+range is written again after the netlist.
 """
 
 import os
@@ -56,10 +60,20 @@ def node_voltages(path, last=True):
     return voltages
 
 
-def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light"):
+def settings(parameter, value, range_index, code=None):
+    lines = [f".param {parameter}={value}"]
+    if range_index is not None:
+        lines.append(f".param range={range_index}")
+    if code is not None:
+        lines.append(f".param code={code}")
+    return lines
+
+
+def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
+           code=None):
     """Final node voltages of a transient from rest of the deck's netlist."""
     title, netlist, _ = split_deck(deck)
-    netlist = netlist + [f".param {parameter}={light}"]
+    netlist = netlist + settings(parameter, light, range_index, code)
     control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
     source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=base or os.path.dirname(deck))
@@ -69,7 +83,8 @@ def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light"):
     return node_voltages(record)
 
 
-def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None, parameter="light"):
+def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None, parameter="light",
+            range_index=None, code=None):
     """Run an analysis deck from the settled point and rename its outputs.
 
     `outputs` maps a file that the deck writes to the name it is kept
@@ -77,7 +92,7 @@ def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None,
     """
     title, netlist, control = split_deck(deck)
     nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
-    netlist = netlist + [f".param {parameter}={light}"] + nodesets
+    netlist = netlist + settings(parameter, light, range_index, code) + nodesets
     source = write_deck(os.path.join(folder, f"{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"{tag}.sp", base=base or os.path.dirname(deck))
     output = spice.run(path, folder)

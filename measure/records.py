@@ -65,6 +65,20 @@ def run_folder():
     return folder
 
 
+def range_index():
+    """The range that signoff asks for (SIGNOFF_RANGE), 0 when it names none."""
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"SIGNOFF_RANGE is {text!r}, not a number") from None
+    if value not in (0, 1, 2):
+        raise RecordError(f"SIGNOFF_RANGE is {text}, and the ranges are 0, 1 and 2")
+    return int(value)
+
+
 def print_figure(name, value):
     if value is None or not math.isfinite(value):
         raise RecordError(f"{name} could not be measured")

@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from measure import bandwidth, fit, noise, operating, settle, spice
-from measure.records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from measure.records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 ROOT = os.getcwd()
 BAND = (10.0, 40e3)
@@ -137,8 +137,8 @@ def channel_noise(folder):
 
 def channel_ac(folder):
     path = deck("bench", "ac.spice")
-    start = operating.settle(path, folder, "ac", "0.5u")
-    operating.analyse(path, folder, "ac", "0.5u", start, {"ac.txt": "channel_ac.txt"})
+    start = operating.settle(path, folder, "ac", "0.5")
+    operating.analyse(path, folder, "ac", "0.5", start, {"ac.txt": "channel_ac.txt"})
     record = os.path.join(folder, "channel_ac.txt")
     columns = read_wrdata(record)
     return column(columns, "frequency", record), column(columns, "zt", record)
@@ -239,13 +239,16 @@ def silicon_law(parameters, sheet):
 
 def characterise(folder):
     temperature = float(environment("SIGNOFF_TEMP"))
+    # The model has no range pins yet, and its channel runs are the benches' defaults.
+    if range_index() != 0:
+        raise RecordError("the model is fitted in range 0 only")
 
-    # block runs
-    parameters, level = tia_block(folder)
-    parameters.update(out_amp_block(folder, parameters["rf"] * 2 / 25, level))
-    parameters.update(supply(folder))
+    # block runs, with R1 from the noise bench's spare units
     frequency, density, resistors = channel_noise(folder)
     added = added_thermal(resistors, temperature)
+    parameters, level = tia_block(folder)
+    parameters.update(out_amp_block(folder, resistors["r1"], level))
+    parameters.update(supply(folder))
     admittance = (1 / parameters["rf"] + 1 / PHOTODIODE["shunt"]
                   + 2j * math.pi * frequency * (PHOTODIODE["capacitance"] + parameters["cin"] + parameters["cf"]))
     white, flicker, current = fit.fit_input_noise(frequency, density, admittance, 1.0, 1e5)

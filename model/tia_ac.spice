@@ -10,10 +10,15 @@ Xbias vdd 0 en vbp vbn sleep wake sleep_late wake_late bias
 Xpd pd photodiode
 Iph pd 0 DC {light} AC 1
 
+* range 0: both range pins low through 1 kOhm
+Vrange range_low 0 0
+Rrange0 range_low rng0 1k
+Rrange1 range_low rng1 1k
+
 * the op-amp input current flows through Vsense
 Vsense pd inn 0
-Xtia vdd 0 vref inn tia_out vbp vbn sleep wake tia_opamp
-Xfeedback pd tia_out 0 tia_feedback
+Xtia vdd 0 vref inn tia_out vbp vbn sleep wake rng0 rng1 tia_opamp
+Xfeedback pd tia_out vdd 0 vref rng0 rng1 tia_feedback
 
 * out_amp input as 1 pF, and the channel's wire loads
 Cout_amp tia_out 0 1p
@@ -24,11 +29,16 @@ Cw_vbp vbp 0 0.2p
 Cw_vbn vbn 0 0.2p
 Cw_sleep sleep 0 0.1p
 Cw_wake wake 0 0.1p
+Cw_rng0 rng0 0 0.1p
+Cw_rng1 rng1 0 0.15p
 
 * a spare feedback network, 50 mV across it, driven from its pd end
+* Its idle Cf plates are held at a quiet 0.3 V of their own, so that their
+* current counts in shunt as it would load pd, and never reaches vref.
 Vrf_pd rf_pd 0 DC 0.3 AC 1
 Vrf_out rf_out 0 0.35
-Xrf rf_pd rf_out 0 tia_feedback
+Vrf_ref rf_ref 0 0.3
+Xrf rf_pd rf_out vdd 0 rf_ref rng0 rng1 tia_feedback
 
 .control
 .options num_threads=1

@@ -14,8 +14,11 @@ def write_record(path, names, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_post(module, folder, *arguments, temperature="27", timeout=60):
+def run_post(module, folder, *arguments, temperature="27", timeout=60, setting=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature)
+    environment.pop("SIGNOFF_RANGE", None)
+    if setting is not None:
+        environment["SIGNOFF_RANGE"] = setting
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=timeout)
 

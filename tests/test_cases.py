@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure import bandwidth, loop, noise, settle, step, thd
+from measure import bandwidth, loop, noise, range_change, settle, step, thd
 from measure.records import RecordError, print_figure, read_wrdata
 
 from helpers import ROOT, figures, run_post
@@ -68,7 +68,7 @@ def test_a_figure_that_is_not_a_number_fails(value, capsys):
 
 
 @pytest.mark.parametrize("module", ["measure.noise", "measure.bandwidth", "measure.settle",
-                                    "measure.step", "measure.thd", "measure.loop"])
+                                    "measure.step", "measure.thd", "measure.loop", "measure.range_change"])
 def test_posts_fail_without_a_run_folder(module):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
@@ -284,7 +284,25 @@ def test_ac_post_of_two_poles():
     values = figures(result.stdout)
     zt = 250e3 / abs((1 + 1j * 1e3 / 20e3) * (1 + 1j * 1e3 / 200e3))
     assert values["zt_dbohm"] == pytest.approx(20 * math.log10(zt), abs=1e-3)
+    assert values["zt_error_db"] == pytest.approx(20 * math.log10(zt / 1e6), abs=1e-3)
     assert values["bw_khz"] == pytest.approx(two_pole_bandwidth(20e3, 200e3) / 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("setting, nominal", [("0", 1e6), ("1.0", 200e3), ("2.0", 40e3)])
+def test_ac_post_measures_against_the_nominal_of_its_range(setting, nominal):
+    result = run_post("measure.bandwidth", os.path.join(CASES, "ac_two_pole"), setting=setting)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    zt = 250e3 / abs((1 + 1j * 1e3 / 20e3) * (1 + 1j * 1e3 / 200e3))
+    assert values["zt_error_db"] == pytest.approx(20 * math.log10(zt / nominal), abs=1e-3)
+    assert values["zt_dbohm"] - values["zt_error_db"] == pytest.approx(20 * math.log10(nominal), abs=1e-3)
+
+
+@pytest.mark.parametrize("setting", ["3", "", "high"])
+def test_ac_post_in_a_range_that_does_not_exist_fails(setting):
+    result = run_post("measure.bandwidth", os.path.join(CASES, "ac_two_pole"), setting=setting)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_ac_post_fails_without_a_record(tmp_path):
@@ -466,6 +484,65 @@ def test_step_post_fails_on_a_garbled_record(case):
 
 def test_step_post_fails_when_time_starts_again():
     assert run_post("measure.step", os.path.join(CASES, "step_restart"), timeout=5).returncode != 0
+
+
+# code_changes
+
+def test_code_changes_are_timed_where_the_pin_crosses_half_the_supply():
+    run = record("range_change_run/range_change.txt")
+    changes = range_change.code_changes(run["time"], run["v(vdd)"], run["v(rng0)"], run["v(rng1)"])
+    assert [(old, new) for _, old, new in changes] == [(1, 0), (0, 1), (1, 3), (3, 1)]
+    assert [start for start, _, _ in changes] == pytest.approx(
+        [150.005e-6, 250.005e-6, 450.005e-6, 550.005e-6], abs=1e-12)
+
+
+def test_swapped_range_pins_read_code_10_and_fail():
+    run = record("range_change_run/range_change.txt")
+    with pytest.raises(RecordError):
+        range_change.code_changes(run["time"], run["v(vdd)"], run["v(rng1)"], run["v(rng0)"])
+
+
+def test_code_changes_without_a_supply_fail():
+    run = record("range_change_run/range_change.txt")
+    with pytest.raises(RecordError):
+        range_change.code_changes(run["time"], np.zeros_like(run["time"]), run["v(rng0)"], run["v(rng1)"])
+
+
+# range_change post
+
+# time constant and swing of each change in the run record
+RANGE_CHANGES = {"01_00": (2.0e-6, 0.64), "00_01": (1.0e-6, 0.64), "01_11": (2.5e-6, 0.62),
+                 "11_01": (1.5e-6, 0.62)}
+
+
+def test_range_change_post_names_each_change():
+    result = run_post("measure.range_change", os.path.join(CASES, "range_change_run"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = {name: tau * math.log(swing / 3e-3) * 1e6 for name, (tau, swing) in RANGE_CHANGES.items()}
+    for name, value in expected.items():
+        assert values[f"settle_{name}_us"] == pytest.approx(value, rel=5e-3), name
+    assert values["settle_us"] == pytest.approx(expected["01_11"], rel=5e-3)
+
+
+def test_range_change_vref_peak_counts_the_changes_alone():
+    # 55 uA at the third change; the light step (75 uA) and power-up (95 uA) lie outside
+    result = run_post("measure.range_change", os.path.join(CASES, "range_change_run"))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vref_peak_ua"] == pytest.approx(55.0, rel=1e-6)
+
+
+def test_range_change_post_fails_without_a_record(tmp_path):
+    result = run_post("measure.range_change", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["range_change_garbled", "range_change_no_reference"])
+def test_range_change_post_fails_on_a_garbled_record(case):
+    result = run_post("measure.range_change", os.path.join(CASES, case))
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 # thd_dbc

@@ -1,33 +1,78 @@
 import pytest
 
 from measure import headroom, operating
-from measure.records import RecordError
+from measure.records import RecordError, range_index
+from model import characterise
 
-NETLIST = """* two cells
+NETLIST = """* two cells under the open channel, and the top that wraps it
 .subckt inner a b vss
 XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 $ unit
 XR1 a b vss sky130_fd_pr__res_high_po_1p41 l=10
 .ends inner
-.subckt humtia vdd vss en vref pd out
+.subckt humtia vdd vss en rng0 rng1 vref pd out
+xchannel vdd vss en rng0 rng1 vref pd out tia_out tia_out fb fb out humtia_open
+.ends humtia
+.subckt humtia_open vdd vss en rng0 rng1 vref pd out tia_drive tia_out inn fb cm
 XMp out en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+XSrange tia_out rng0 pd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15
 xcore out pd vss inner
 xspare pd out vss inner
-.ends humtia
+.ends humtia_open
 """
 
 
 def test_transistors_are_found_through_the_hierarchy():
-    devices = headroom.transistors(headroom.subcircuits(NETLIST), "humtia", "xdut")
+    devices = headroom.transistors(headroom.subcircuits(NETLIST), "humtia_open", "xchannel.xpins.xdut")
     assert sorted(name for name, _ in devices) == [
-        "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8",
-        "m.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt",
-        "m.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8",
+        "m.xchannel.xpins.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8",
+        "m.xchannel.xpins.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xchannel.xpins.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8",
+        "m.xchannel.xpins.xdut.xsrange.msky130_fd_pr__nfet_01v8",
     ]
+
+
+def test_the_top_reaches_the_same_transistors():
+    cells = headroom.subcircuits(NETLIST)
+    top = headroom.transistors(cells, "humtia", "xdut")
+    assert len(top) == 4
+    assert all(name.startswith("m.xdut.xchannel.") for name, _ in top)
 
 
 def test_a_missing_cell_fails():
     with pytest.raises(RecordError):
         headroom.transistors(headroom.subcircuits(NETLIST), "nothere", "xdut")
+
+
+@pytest.mark.parametrize("text, share", [("0", 0.0), ("1u", 1.0), ("0.3u", 0.3), ("1e-6", 1.0)])
+def test_headroom_light_is_a_share_of_full_scale(text, share):
+    assert headroom.share_of_full_scale(text) == pytest.approx(share)
+
+
+def test_headroom_light_that_is_not_a_current_fails():
+    with pytest.raises(RecordError):
+        headroom.share_of_full_scale("full")
+
+
+# range
+
+@pytest.mark.parametrize("text, index", [(None, 0), ("0", 0), ("1.0", 1), ("2.0", 2)])
+def test_range_comes_from_signoff(monkeypatch, text, index):
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_RANGE", text)
+    assert range_index() == index
+
+
+@pytest.mark.parametrize("text", ["", "two", "3", "1.5", "-1"])
+def test_a_range_that_does_not_exist_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    with pytest.raises(RecordError):
+        range_index()
+
+
+def test_settings_write_the_range_after_the_light():
+    assert operating.settings("light", "0.5", 2) == [".param light=0.5", ".param range=2"]
+    assert operating.settings("level", "0.25", None) == [".param level=0.25"]
 
 
 def test_deck_splits_at_its_control_block(tmp_path):
@@ -51,3 +96,13 @@ def test_node_voltages_skip_branches_and_device_nodes(tmp_path):
     record.write_text("time out vdd#branch m.x1.m1#body pd\n0 0 0 0 0\n1e-6 0.8 -1e-4 0.1 0.3\n")
     assert operating.node_voltages(record) == {"out": 0.8, "pd": 0.3}
     assert operating.node_voltages(record, last=False) == {"out": 0.0, "pd": 0.0}
+
+
+# model
+
+def test_the_model_refuses_a_range_it_has_no_pins_for(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_RANGE", "1.0")
+    with pytest.raises(RecordError, match="range 0"):
+        characterise.characterise(str(tmp_path))
+    assert list(tmp_path.iterdir()) == []

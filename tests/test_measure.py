@@ -306,6 +306,30 @@ def test_noise_post_adds_the_silent_resistors(tmp_path):
     assert values["in_sim_pa"] == pytest.approx(0.1 * math.sqrt(39990), rel=1e-3)
 
 
+def test_noise_post_uses_the_rf_of_its_range(tmp_path):
+    frequency = np.geomspace(1, 1e6, 61)
+    write_record(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
+                 np.column_stack([frequency, np.full_like(frequency, 0.1e-12)]))
+    write_record(tmp_path / "resistors.txt", ["index", "rf", "r1", "r2"], [[0, 10e3, 20e3, 60e3]])
+    result = run_post("measure.noise", tmp_path, temperature="27", setting="2.0")
+    assert result.returncode == 0, result.stderr
+    rf = noise.thermal_current_density(10e3, 27)
+    r1 = noise.thermal_current_density(20e3, 27) * 60e3 / (10e3 * 4)
+    expected = math.sqrt((0.1e-12**2 + rf**2 + r1**2) * 39990)
+    assert figures(result.stdout)["in_rms_pa"] == pytest.approx(expected * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("rf, setting", [(250e3, "1.0"), (50e3, "0"), (50e3, "2.0"), (10e3, "1.0")])
+def test_noise_post_refuses_the_rf_of_another_range(tmp_path, rf, setting):
+    frequency = np.geomspace(1, 1e6, 61)
+    write_record(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
+                 np.column_stack([frequency, np.full_like(frequency, 0.1e-12)]))
+    write_record(tmp_path / "resistors.txt", ["index", "rf", "r1", "r2"], [[0, rf, 20e3, 60e3]])
+    result = run_post("measure.noise", tmp_path, setting=setting)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_noise_post_fails_without_the_resistor_values(tmp_path):
     frequency = np.geomspace(1, 1e6, 61)
     write_record(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
@@ -348,3 +372,64 @@ def test_ac_post_prints_dbohm(tmp_path):
     values = figures(result.stdout)
     assert values["zt_dbohm"] == pytest.approx(120.0, abs=0.01)
     assert values["bw_khz"] == pytest.approx(49.9, abs=0.1)
+
+
+# range changes
+
+def range_record(taus, spikes, ring=False, rng1_falls=True):
+    """The range_change bench's record: code 01, 00, 01, light up, 11, 01. After each
+    change the output settles with its own time constant over 0.6 V, and the vref
+    current spikes for 0.5 us."""
+    time = np.linspace(0, 650e-6, 65001)
+    supply = 1.8 * np.minimum(time / 10e-6, 1)
+    rng0 = np.where((time >= 150e-6) & (time < 250e-6), 0.0, supply)
+    rng1 = np.where((time >= 450e-6) & ((time < 550e-6) | (not rng1_falls)), 1.8, 0.0)
+    light = np.where(time >= 350e-6, 4e-6, 0.8e-6)
+    out = np.full_like(time, 0.5)
+    reference = np.zeros_like(time)
+    levels = (1.1, 0.5, 1.1, 0.5)
+    previous = 0.5
+    for edge, tau, spike, level in zip((150e-6, 250e-6, 450e-6, 550e-6), taus, spikes, levels):
+        later = time >= edge
+        out[later] = level + (previous - level) * np.exp(-(time[later] - edge) / tau)
+        reference[later & (time < edge + 0.5e-6)] = spike
+        previous = level
+    if ring:
+        tail = time >= 550e-6
+        out[tail] += 0.01 * np.sin(2 * np.pi * 1e5 * time[tail])
+    return np.column_stack([time, out, supply, rng0, rng1, light, reference])
+
+
+RANGE_HEADER = ["time", "v(out)", "v(vdd)", "v(rng0)", "v(rng1)", "light", "reference"]
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 2e-6, 2e-6, 5e-6), (5e-6, 2e-6, 2e-6, 2e-6)])
+def test_range_change_takes_the_slowest_change_in_either_order(tmp_path, taus):
+    write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record(taus, (10e-6,) * 4))
+    result = run_post("measure.range_change", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # each change is timed from its pin's crossing, 5 ns before the sample where it moved
+    assert figures(result.stdout)["settle_us"] == pytest.approx(5 * math.log(0.6 / 3e-3) + 0.005, rel=2e-3)
+
+
+@pytest.mark.parametrize("spikes", [(10e-6, -20e-6, 30e-6, -60e-6), (-60e-6, 30e-6, -20e-6, 10e-6)])
+def test_range_change_takes_the_largest_vref_current_either_way(tmp_path, spikes):
+    write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record((2e-6,) * 4, spikes))
+    result = run_post("measure.range_change", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vref_peak_ua"] == pytest.approx(60.0)
+
+
+def test_range_change_with_a_change_missing_fails(tmp_path):
+    write_record(tmp_path / "range_change.txt", RANGE_HEADER,
+                 range_record((2e-6,) * 4, (10e-6,) * 4, rng1_falls=False))
+    result = run_post("measure.range_change", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_range_change_that_never_settles_fails(tmp_path):
+    write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record((2e-6,) * 4, (10e-6,) * 4, ring=True))
+    result = run_post("measure.range_change", tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout

@@ -80,38 +80,45 @@ def test_step_post_prints_the_overload(tmp_path):
 
 # THD against level
 
-def test_level_deck_changes_the_photocurrent_alone():
+def test_level_deck_changes_the_photocurrent_and_the_range_alone():
     with open(THD_DECK) as handle:
         original = handle.read().splitlines()
-    changed = thd_level.level_deck(THD_DECK, "0.1u").splitlines()
+    changed = thd_level.level_deck(THD_DECK, 0.1, 2).splitlines()
+    control = changed.index(".control")
+    assert changed[control - 1] == ".param range=2"
+    del changed[control - 1]
     assert len(changed) == len(original)
     differ = [(old, new) for old, new in zip(original, changed) if old != new]
-    assert differ == [("Iph pd 0 SIN(0.5u 0.5u 1k 0.5m)", "Iph pd 0 SIN(0.1u 0.1u 1k 0.5m)")]
+    assert differ == [("Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.5m)",
+                       "Iph pd 0 SIN({0.1*full_scale} {0.1*full_scale} 1k 0.5m)")]
 
 
-@pytest.mark.parametrize("source", ["Iph pd 0 0.5u\n", "Iph pd 0 SIN(0.5u 0.5u 1k 0.5m)\n" * 2])
-def test_level_deck_needs_one_sine_source(tmp_path, source):
+@pytest.mark.parametrize("source", ["Iph pd 0 0.5u\n.control\n.endc\n",
+                                    "Iph pd 0 SIN(0.5u 0.5u 1k 0.5m)\n.control\n.endc\n" * 2,
+                                    "Iph pd 0 SIN(0.5u 0.5u 1k 0.5m)\n"])
+def test_level_deck_needs_one_sine_source_and_one_control_block(tmp_path, source):
     deck = tmp_path / "thd.spice"
     deck.write_text("* thd\nXpd pd photodiode\n" + source + ".end\n")
     with pytest.raises(RecordError):
-        thd_level.level_deck(deck, "0.1u")
+        thd_level.level_deck(deck, 0.1, 0)
 
 
 def test_levels_are_named_apart():
     tags = [tag for tag, _ in thd_level.LEVELS]
     assert len(set(tags)) == len(tags)
-    assert ("1u0", "0.5u") in thd_level.LEVELS
+    assert ("1u0", 0.5) in thd_level.LEVELS
 
 
 def test_a_failed_level_fails_the_bench_after_the_rest(tmp_path, monkeypatch, capsys):
-    def run_level(deck, folder, tag, level):
+    def run_level(deck, folder, tag, share, setting):
         if tag == "0u3":
             raise RecordError("ngspice failed")
-        return -80.0 + float(level.rstrip("u"))
+        return -80.0 + share
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
     monkeypatch.setattr(thd_level, "run_level", run_level)
-    with pytest.raises(RecordError, match="0.15uA"):
+    with pytest.raises(RecordError, match="0.15 of full scale"):
         thd_level.main()
     printed = figures(capsys.readouterr().out)
     assert set(printed) == {f"thd_{tag}_dbc" for tag, _ in thd_level.LEVELS if tag != "0u3"}
@@ -120,10 +127,28 @@ def test_a_failed_level_fails_the_bench_after_the_rest(tmp_path, monkeypatch, ca
 @pytest.mark.parametrize("sign, worst", [(1, -79.5), (-1, -80.05)])
 def test_worst_level_is_the_highest(tmp_path, monkeypatch, capsys, sign, worst):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
     monkeypatch.setattr(thd_level, "run_level",
-                        lambda deck, folder, tag, level: -80.0 + sign * float(level.rstrip("u")))
+                        lambda deck, folder, tag, share, setting: -80.0 + sign * share)
     thd_level.main()
     assert figures(capsys.readouterr().out)["thd_worst_dbc"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("text, setting", [(None, 0), ("2.0", 2)])
+def test_every_level_runs_in_the_range_asked_for(tmp_path, monkeypatch, capsys, text, setting):
+    settings = []
+
+    def run_level(deck, folder, tag, share, setting):
+        settings.append(setting)
+        return -80.0
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_RANGE", text)
+    monkeypatch.setattr(thd_level, "run_level", run_level)
+    thd_level.main()
+    assert settings == [setting] * len(thd_level.LEVELS)
 
 
 def test_thd_level_fails_without_the_corner_netlist(tmp_path):

@@ -196,6 +196,50 @@ def step_records(folder):
           [np.concatenate([time, time]), np.concatenate([out, out]), np.concatenate([light, light])])
 
 
+def range_change_records(folder):
+    # The supply ramps to 1.8 V in 10 us with rng0 high. rng0 falls at 150 us
+    # and rises at 250 us, the light steps from 0.8 to 4 uA at 350 us, and
+    # rng1 rises at 450 us and falls at 550 us, each pin in 10 ns, so the code
+    # changes where the pin crosses 0.9 V, 5 ns after each edge. The output
+    # settles onto each new level with its own time constant, and the vref
+    # current steps from 5 uA to its spike for 0.25 us, then returns in 0.75 us.
+    # The light step and the power-up carry larger spikes that lie outside
+    # every change.
+    changes = [150e-6, 250e-6, 450e-6, 550e-6]
+    light_edge = 350e-6
+    pieces = [np.arange(0, 150e-6, 10e-6), [2e-6, 2.5e-6, 3e-6, 5e-6], [light_edge, light_edge + 0.25e-6],
+              light_edge + np.arange(1, 11) * 5e-6, [650e-6]]
+    for edge in changes:
+        pieces += [[edge - 1e-6, edge, edge + 10e-9], edge + 10e-9 + np.arange(1, 65) * 0.25e-6,
+                   edge + 16e-6 + np.arange(1, 8) * 5e-6]
+    time = np.unique(np.concatenate(pieces))
+    supply = 1.8 * np.minimum(time / 10e-6, 1)
+    rng0 = np.interp(time, [0, 10e-6, 150e-6, 150.01e-6, 250e-6, 250.01e-6, 1], [0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    rng1 = np.interp(time, [0, 450e-6, 450.01e-6, 550e-6, 550.01e-6, 1], [0, 0, 1.8, 1.8, 0, 0])
+    light = np.where(time >= light_edge, 4e-6, 0.8e-6)
+
+    # event, level after it, time constant, vref spike
+    events = [(150.005e-6, 1.10, 2.0e-6, 20e-6), (250.005e-6, 0.46, 1.0e-6, -35e-6),
+              (light_edge, 1.10, 2.0e-6, -80e-6), (450.005e-6, 0.48, 2.5e-6, 50e-6),
+              (550.005e-6, 1.10, 1.5e-6, -15e-6)]
+    out = np.full_like(time, 0.46)
+    reference = np.full_like(time, 5e-6)
+    level = 0.46
+    for start, after, tau, spike in events:
+        later = time >= start
+        out[later] = after + (level - after) * np.exp(-(time[later] - start) / tau)
+        level = after
+        reference += spike * np.clip((start + 1e-6 - time) / 0.75e-6, 0, 1) * later
+    reference += 90e-6 * ((time >= 2e-6) & (time <= 3e-6))
+
+    header = ["time", "v(out)", "v(vdd)", "v(rng0)", "v(rng1)", "light", "reference"]
+    write(folder, "range_change_run/range_change.txt", header, [time, out, supply, rng0, rng1, light, reference])
+    write(folder, "range_change_garbled/range_change.txt", header,
+          [time, out, supply, rng0, rng1, light, reference], truncate_last)
+    write(folder, "range_change_no_reference/range_change.txt", header[:-1] + ["i(vref)"],
+          [time, out, supply, rng0, rng1, light, reference])
+
+
 def thd_records(folder):
     # 1 kHz, the first period sampled 32 times and clipped, the last two
     # clean and sampled on the 256-a-period grid that thd_dbc resamples onto
@@ -223,6 +267,7 @@ def main():
     loop_records(folder)
     settle_records(folder)
     step_records(folder)
+    range_change_records(folder)
     thd_records(folder)
 
 

@@ -1,0 +1,35 @@
+* humtia range change: the code steps between 01 and 00 at 0.8 uA, then between 01 and 11 at 4 uA
+* The channel powers up in range 1 (code 01), so the four measured changes
+* need no repeat: 01 to 00 at 150 us and back at 250 us, the light rises to
+* 4 uA at 350 us, then 01 to 11 at 450 us and back at 550 us. Each light
+* level fits both ranges of its pair.
+.include fixtures.spice
+.include ../spice/humtia.spice
+
+Xchannel vdd en rng0 rng1 vref pd out tia_out tia_out fb fb out channel_pins
+
+* range code through 1 kOhm with 10 ns edges, rng0 rising with the supply
+Vcode0 code0 0 PWL(0 0 10u {vdd} 150u {vdd} 150.01u 0 250u 0 250.01u {vdd})
+Rcode0 code0 rng0 1k
+Vcode1 code1 0 PWL(0 0 450u 0 450.01u {vdd} 550u {vdd} 550.01u 0)
+Rcode1 code1 rng1 1k
+
+* photocurrent through a sense source, so the record holds its edge
+Iph light 0 PWL(0 0.8u 350u 0.8u 350.01u 4u)
+Vlight pd light 0
+
+.control
+* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
+* law during the supply ramp
+.options num_threads=1 reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vdd) v(rng0) v(rng1) i(vlight) i(v.xchannel.vreference)
+* Start from rest with every supply at zero. The operating point at t = 0
+* can otherwise land on a false point of the res_xhigh_po law.
+tran 50n 650u 0 50n uic
+let light = i(vlight)
+let reference = i(v.xchannel.vreference)
+wrdata range_change.txt v(out) v(vdd) v(rng0) v(rng1) light reference
+.endc
+.end

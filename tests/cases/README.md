@@ -41,6 +41,9 @@ carry one fault each, which must make the script exit non-zero.
 | `step_garbled` | `measure.step` | The same with its last line cut short |
 | `step_no_light` | `measure.step` | The same with the light column named `i(vlight)` |
 | `step_restart` | `measure.step` | One 1 uA step in 20 us, written twice, time starting again |
+| `range_change_run` | `measure.range_change` | The code steps 01, 00, 01, 11, 01 at 150, 250, 450 and 550 us, and the light rises from 0.8 to 4 uA at 350 us. The output swings 0.64, 0.64, 0.62 and 0.62 V with time constants of 2, 1, 2.5 and 1.5 us, and the vref current spikes by 20, -35, 50 and -15 uA from 5 uA, with larger spikes at power-up and at the light step |
+| `range_change_garbled` | `measure.range_change` | The same with its last line cut short |
+| `range_change_no_reference` | `measure.range_change` | The same with the vref current named `i(vref)` |
 | `thd_run` | `measure.thd` | 1 kHz, 0.5 V with 2.5 mV of second and 1 mV of third harmonic, the first of three periods clipped |
 | `thd_garbled` | `measure.thd` | The same with a `nan` |
 | `thd_no_out` | `measure.thd` | The same under the name `v(vout)` |
