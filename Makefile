@@ -1,7 +1,7 @@
 # humtia: benches, measurement tests and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_BENCHES := function ac noise tia_loop out_loop startup bias wakeup supply thd
+CHANNEL_BENCHES := function ac noise tia_loop out_loop startup bias wakeup supply thd step range_change
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
@@ -11,7 +11,7 @@ CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop
 GDS := build/gds/out_amp.gds
 OSDI := build/humtia.osdi
 
-.PHONY: all tools run sim test pytest pending signoff crossings sweeps plots clean
+.PHONY: all tools run sim test pytest pending signoff crossings sweeps ranges plots clean
 
 all: tools $(GDS) $(OSDI)
 
@@ -31,16 +31,16 @@ tools:
 	done
 	@$(PYTHON) -c "import numpy, scipy, klayout.db" || { echo "numpy, scipy and klayout are needed" >&2; exit 1; }
 
-# the channel at one corner, its benches side by side, printed in order
+# the channel at one corner, as many benches at a time as there are cores,
+# printed in order
 # --samples 0 leaves out the mismatch samples, which signoff sim would
 # otherwise run for every bench that a mismatch row reads.
 run: all
 	@mkdir -p build/run
-	@for bench in $(CHANNEL_BENCHES); do \
-	  { signoff sim signoff/humtia.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
-	      > build/run/$$bench.txt 2>&1; echo $$? > build/run/$$bench.status; } & \
-	done; wait; status=0; \
-	for bench in $(CHANNEL_BENCHES); do \
+	@for bench in $(CHANNEL_BENCHES); do echo $$bench; done | \
+	xargs -P $$(nproc) -I {} sh -c 'signoff sim signoff/humtia.toml {} --corner $(CORNER) --samples 0 -j 1 \
+	  --out build/run/{} > build/run/{}.txt 2>&1; echo $$? > build/run/{}.status'; \
+	status=0; for bench in $(CHANNEL_BENCHES); do \
 	  grep -v '^Not a sign-off' build/run/$$bench.txt; \
 	  [ "$$(cat build/run/$$bench.status)" = 0 ] || { echo "$$bench: failed" >&2; status=1; }; \
 	done; exit $$status
@@ -95,6 +95,26 @@ sweeps: all
 	status=$$?; date -u >> build/records/tree.txt; \
 	$(PYTHON) -m model.records build/records/model $(CORNERS) > build/records/model.md || status=1; \
 	[ $$status -eq 0 ] || { echo "sweeps: a run failed, see build/records/*/*.txt" >&2; exit 1; }
+
+# once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of
+# full scale and the steps to full scale and to overload both ways, and the
+# TIA loop at the invalid code 10, three runs at a time
+# A failed run is listed at the end and fails the target, the others go on.
+ranges: all
+	@mkdir -p build/ranges
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/tree.txt
+	@{ for range in 1 2; do for corner in $(CORNERS); do \
+	    echo wakeup $$corner $$range; echo step $$corner $$range; done; done; \
+	  for corner in $(CORNERS); do echo tia_loop_code10 $$corner; done; } | \
+	xargs -P 3 -L 1 sh -c 'bench=$$0 corner=$$1 range=$$2; \
+	  if [ -n "$$range" ]; then tag=$$bench-range$$range; at="--at range=$$range"; else tag=$$bench; at=; fi; \
+	  out=build/ranges/$$tag/$$corner; rm -rf $$out $$out.txt; mkdir -p build/ranges/$$tag; \
+	  signoff sim signoff/humtia.toml $$bench --corner $$corner $$at --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
+	  code=$$?; echo "$$tag $$corner: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
+	status=$$?; date -u >> build/ranges/tree.txt; \
+	grep -h -E '^(wakeup|step|tia_loop_code10) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
+	cat build/ranges/figures.txt; \
+	[ $$status -eq 0 ] || { echo "ranges: a run failed, see build/ranges/*/*.txt" >&2; exit 1; }
 
 # the curves of doc/datasheet.md, from the runs of sweeps
 plots: $(GDS)

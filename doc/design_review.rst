@@ -235,3 +235,83 @@ netlists as built and the sign-off command's manual, again by hand.
      - minor
      - Wording corrected.
      - ``xhigh_noise``
+
+Review of the gain ranges
+-------------------------
+
+The ranges and the drawn macro were added to the plan later and read by one
+reviewer against the specification, the plan's new sections and the
+netlists as built, again by hand calculation from the netlists and the
+model's fitted parameters. The last row was found afterwards in the first
+simulations of the ranges, which the review had not worked through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - In range 2 every voltage noise at tia_out or out is divided by
+       40 kOhm, so R1 through R2, the TIA's white and 1/f noise and
+       out_amp's own noise each come near the 257 pA of 10 kOhm, about
+       760 pA in all at tt. The noise bench also took R1 as 2/25 of Rf,
+       which is 0.8 kOhm in range 2, and would have shown R1's term at a
+       fifth of its size.
+     - serious
+     - Range noise limits from the whole budget, 300 pA in range 1 and
+       1200 pA in range 2, both a better dynamic range than range 0's. The
+       noise bench measures the range's own Rf from spare xhigh_po units,
+       and R1 and R2 from spare units of out_amp's own.
+     - rows ``range1_noise`` and ``range2_noise`` (``noise`` at ranges 1
+       and 2, every corner)
+   * - DR16
+     - TIA stage 2 has a 40 uA load, so at 25 uA of output the drive
+       device keeps 15 uA and half its gm, and a 50 uA overload opens the
+       loop. A hand estimate gave 28 degrees at full scale in range 2, and
+       more Cf alone raises the crossover with the feedback factor.
+     - serious
+     - rng1 adds 60 uA of stage-2 load and 8.2 pF of Miller capacitance,
+       both switched in tia_opamp, beside 21.25 pF of Cf. The loop is read
+       at 0 and full scale in each range.
+     - rows ``range_tia_phase_margin`` and ``range_supply_active``; the
+       overload steps of ``make ranges``
+   * - DR17
+     - The 1.5 kOhm pd hold gives 25 to 37 mV at 25 uA in power-down, and
+       cannot simply be widened, because the TIA's wake-up charge reaches
+       vref through it.
+     - serious
+     - A second hold path of two 20 um devices for the lower ranges, with
+       range 0's hold unchanged. vref is rated 80 uA steady.
+     - rows ``range_hold`` and ``range_vref_peak`` (``function`` at full
+       scale in ranges 1 and 2)
+   * - DR18
+     - The range rows add about 16 runs a corner, and the drawn blocks
+       their own configurations, so CI would grow towards 75 minutes on
+       8 cores.
+     - serious
+     - CI runs the range rows of ``ac``, ``noise``, ``tia_loop``, ``thd``,
+       ``function``, ``supply`` and ``range_change``; the wake-up, steps
+       and the loop at code 10 are ``make ranges``. The drawn input pair
+       is to be a few wide units.
+     - the processor time of each bench, read from ``report.json`` and
+       given in the README
+   * - DR19
+     - With the wire loads removed once every block is drawn, the range
+       rows would never see the straps between the blocks.
+     - minor
+     - The wire loads stay in the benches' channel (``humtia_open``), to be
+       taken from the macro's extraction when it is drawn.
+     - ``macro_ac`` (pending, macro not drawn)
+   * - Range 1 hold
+     - The plan gave the second pd hold to range 2 only. In range 1 the
+       5 uA of full scale through the 1.5 kOhm hold held pd 7 to 11 mV off
+       vref, and out followed it four times over, so closing the out hold
+       drew up to 183 uA from vref (see the design failures).
+     - serious
+     - The second hold is gated by rng0, so ranges 1 and 2 both have it,
+       and tia_opamp takes rng0 as well as rng1.
+     - rows ``range_hold`` and ``range_vref_peak`` at range 1

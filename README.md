@@ -34,6 +34,49 @@ opens only once the TIA input pair conducts, and a latch in out_amp brings
 its output stage up in order, so that neither the output nor the vref
 source sees a large step.
 
+## Ranges
+
+A pulse-oximetry receiver reads a dim finger and bright ambient light with
+the same ADC, so the channel has three transimpedance ranges. The range is
+chosen inside the TIA, where Rf sets the noise, and every range gives the
+same 1.0 V above `vref` at its own full scale, so out_amp, the output swing
+and the ADC load stay as they are.
+
+| rng1 | rng0 | Range | Rf | Transimpedance | Full scale | Overload |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 250 kOhm | 120.0 dBOhm | 1 uA | 2 uA |
+| 0 | 1 | 1 | 50 kOhm | 106.02 dBOhm | 5 uA | 10 uA |
+| 1 | 1 | 2 | 10 kOhm | 92.04 dBOhm | 25 uA | 50 uA |
+
+The code is a thermometer, so each pin drives its own switches and no logic
+is needed. Rf stays one string of 25 units. In range 1 an NMOS switch
+(5 x 20 / 0.15 um) shorts the 20 units between the tap five units from `pd`
+and `tia_out`, and in range 2 a second one (10 x 20 / 0.15 um) shorts the
+24 units from the tap one unit from `pd`. A switch thus sits at the output
+end of the units that it shorts and never on `pd`, and carries the
+photocurrent of its own range. Its 14 to 27 Ohm at ss_hot adds to Rf, and
+because it moves with the level of `tia_out` it was sized for THD rather
+than for the gain. Range 1 adds one 2.125 pF Cf unit and range 2 five more
+(21.25 pF in all), which keeps the feedback zero of 10 kOhm below the TIA
+loop crossover. Each group is switched at its `tia_out` end, and while it is
+out its free plate is held at `vref`, so switching it in puts no step of
+charge onto `pd`.
+
+tia_opamp takes both pins. `rng1` adds 60 uA of stage-2 load, so that the
+drive device keeps its gm while the output sources 25 uA, and 8.2 pF of
+Miller capacitance, which holds the loop crossover near 3 MHz against the
+larger Cf. Both plates of that capacitor are switched and held at `vref`
+while it is out, because one plate held alone would load stage 1 or the
+output in range 0. `rng0` adds a second `pd` hold of about 200 Ohm for the
+5 and 25 uA of full scale in power-down. It is driven by `sleep` rather
+than by the hold gate, so it opens as soon as `en` rises and the TIA's
+wake-up charge still reaches `vref` through the narrow hold alone, as in
+range 0.
+
+Code 10 is not a valid range. It gives Rf of about 10 kOhm with the range 2
+Cf units and Miller capacitance but not the range 1 Cf unit or the second
+hold, and its TIA loop is stable (see the records of `make ranges`).
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -41,7 +84,8 @@ source sees a large step.
 | vdd | supply | 1.62 to 1.98 V | Analog supply |
 | vss | ground | 0 V | Ground and substrate |
 | en | input | CMOS, vdd | High for active, low for power-down |
-| vref | input | 0.3 V | Reference; sinks or sources up to 50 uA steady and 100 uA peak |
+| rng0, rng1 | input | CMOS, vdd | Range code (see Ranges) |
+| vref | input | 0.3 V | Reference; sinks or sources up to 80 uA steady (range 2 in power-down at overload) and 100 uA peak |
 | pd | analog input | 0.3 V | Photodiode cathode; photocurrent flows out of this pin |
 | out | analog output | 0.3 to 1.3 V | To the ADC pin and filter |
 

@@ -7,6 +7,12 @@ gain (1 uA lifts the output 1.0 V above the reference), and drives the pin
 and filter of an off-chip ADC. With `en` low it draws under a nanoampere
 and holds the photodiode node and the output at the reference.
 
+The channel also has two lower ranges, 50 kOhm and 10 kOhm of Rf (106 and
+92 dBOhm, 5 and 25 uA full scale), chosen by the pins `rng0` and `rng1`.
+This datasheet covers range 0 (`rng0` and `rng1` low) only, because its
+curves and the model that carries them are still range 0 alone. The
+README has the figures of ranges 1 and 2.
+
 ## Design
 
 The photocurrent flows into a transimpedance stage: a two-stage Miller
@@ -39,7 +45,8 @@ brings its output stage up in order.
 | vdd | supply | 1.62 to 1.98 V | Analog supply |
 | vss | ground | 0 V | Ground and substrate |
 | en | input | CMOS, vdd | High for active, low for power-down |
-| vref | input | 0.3 V | Reference, sinks or sources up to 50 uA steady and 100 uA peak |
+| rng0, rng1 | input | CMOS, vdd | Range code, both low for range 0 |
+| vref | input | 0.3 V | Reference, sinks or sources up to 50 uA steady and 100 uA peak in range 0 |
 | pd | analog input | 0.3 V | Photodiode cathode, photocurrent flows out of this pin |
 | out | analog output | 0.3 to 1.3 V | To the ADC pin and filter |
 

@@ -155,6 +155,55 @@ the step does not hide a peak. The bench now wakes with no photocurrent,
 steps to 1 uA at 150 us and powers down at full scale: 71.7 uA at ff_cold
 (`signoff sim signoff/humtia.toml function --corner ff_cold`).
 
+## Ranges
+
+The first figures of the ranges came from hand-run decks of the whole
+channel on the kit's corner files, with out_amp as its schematic: the
+TIA loop by Tian's probe from a transient operating point, the THD deck,
+the function deck and a range change, each with the range pins driven.
+
+**THD of -63.9 dBc in range 1** (ss_cold, 1.62 V; -65.2 dBc in range 2,
+-65.2 and -66.5 dBc at ss_hot). The first range switches were 20 um
+(range 1) and 100 um (range 2) at L 0.15, about 130 and 27 Ohm at ss_hot.
+Their resistance moves with the level of tia_out, and at 0.26% of Rf that
+was the largest distortion of the channel in both ranges. Fix: 100 um and
+200 um, and the same decks gave -75.0 and -71.8 dBc at ss_cold, -74.1 and
+-72.3 dBc at ss_hot.
+
+**Range 1 hold of 11.3 mV and vref peak of 183 uA** (ss_hot). The second
+pd hold was first gated by rng1, so range 1 held its 5 uA of full scale
+through the 1.5 kOhm hold alone: pd sat 7 to 11 mV below vref over the
+corners, out followed tia_out four times over, and the out hold closed
+20 us later on an output 30 to 45 mV low, drawing 95 to 183 uA from vref.
+Fix: the second hold is gated by rng0, which is high in ranges 1 and 2.
+
+**Range 2 vref peak of 126 uA at wake-up** (ff_cold; 118 uA at ff_hot).
+The second hold first sat on the hold gate, which opens only once the
+TIA's input pair conducts, so in range 2 the TIA's wake-up charge reached
+vref through 200 Ohm instead of 1.5 kOhm. Fix: the wide device of the
+second hold is driven by sleep, so it opens as soon as en rises, and the
+wake-up charge again passes the narrow hold alone. Both ranges then held
+within 3.5 mV and drew at most 73 uA from vref at every corner.
+
+**Range 2 without more Miller capacitance.** With the 60 uA of extra
+stage-2 load but no extra Miller capacitor, the TIA loop read 53.2 to
+62.7 degrees over tt, ss_cold and ff_hot, with its crossover at 5 to
+9 MHz. The 8.2 pF that rng1 adds brings it back near 3 MHz and 95 degrees
+or more.
+
+**Idle range Cf on pd in range 0.** The free plates of the range Cf units
+are held at vref while they are out, as planned, so in range 0 their
+12.75 pF hangs from pd to an AC ground through the hold switches. That
+lowers the TIA loop crossover from 3.42 to 2.90 MHz at tt and moves the
+range 0 figures a little: TIA margin 78.4 against 74.6 degrees, noise
+66.9 against 65.5 pA, vref peak 55.7 against 52.5 uA and wake-up 14.0
+against 14.4 us (`signoff sim` of each bench at tt on 3055fd5, against
+the same benches on a copy without the range devices, which gives the
+figures of the circuit before the ranges). A copy without the range Cf
+units alone gave 73.8 degrees, 65.6 pA, 51.2 uA and 14.3 us. We kept the hold at vref, because a
+floating plate would put a step of charge onto pd at each range change,
+and every range 0 row keeps its margin.
+
 ## Drawn core
 
 **MIM over the devices refused** (KLayout deck, rule capm.10). The plan put

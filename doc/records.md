@@ -182,3 +182,81 @@ near 0.97 V of supply.
 ![Wake-up](plots/wakeup.png)
 
 ![Power-on](plots/power_on.png)
+
+## Ranges 1 and 2
+
+`make ranges` runs the wake-up and the steps in ranges 1 and 2 at every
+corner, and the TIA loop at the invalid code 10, three runs at a time into
+`build/ranges/`. It ran on the circuits of commit 3bd3a63 (the work tree
+differed only in the Makefile's new target) on 2026-12-21 from 06:24:03 to
+06:47:23 UTC, beside a sign-off run. Every one of the 25 runs exited 0.
+Each was
+
+```
+signoff sim signoff/humtia.toml BENCH --corner CORNER --at range=RANGE --samples 0 -j 1 --out build/ranges/BENCH-rangeRANGE/CORNER
+```
+
+with out_amp as its extracted netlist and the other blocks as schematics.
+
+### Wake-up
+
+The `wakeup` bench with 0.3 of full scale (1.5 uA in range 1, 7.5 uA in
+range 2), to within 3 mV of the final output, against the specification's
+50 us for range 0.
+
+| Corner | Range 1 (us) | Overshoot (mV) | Range 2 (us) | Overshoot (mV) |
+|---|---|---|---|---|
+| tt | 8.14 | 19.8 | 8.49 | 9.5 |
+| ss_cold | 7.20 | 7.0 | 7.33 | 4.8 |
+| ss_hot | 8.02 | 8.7 | 8.31 | 9.1 |
+| ff_cold | 5.31 | 68.6 | 5.84 | 5.1 |
+| ff_hot | 4.62 | 31.0 | 4.76 | 0.0 |
+
+Both lower ranges wake in under 9 us, about half of range 0's time,
+because the TIA output settles through a Cf of 10.6 or 21.25 pF on 50 or
+10 kOhm instead of 8.5 pF on 250 kOhm.
+
+### Steps
+
+The `step` bench with steps of full scale and of twice full scale (an
+overload), each way. Its figure names keep range 0's currents (`1u`, `2u`),
+so in range 1 they stand for 5 and 10 uA and in range 2 for 25 and 50 uA.
+
+| Range | Corner | Rise FS (us) | Fall FS (us) | Rise 2 FS (us) | Fall 2 FS (us) | Longest (us) | Clip (V) | Release (us) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 8.42 | 8.57 | 12.52 | 15.09 | 15.09 | 1.7932 | 4.13 |
+| 1 | ss_cold | 11.44 | 12.76 | 9.59 | 17.15 | 17.15 | 1.6132 | 3.75 |
+| 1 | ss_hot | 10.01 | 11.40 | 12.24 | 15.41 | 15.41 | 1.6117 | 3.96 |
+| 1 | ff_cold | 6.24 | 5.99 | 18.04 | 13.88 | 18.04 | 1.9738 | 4.01 |
+| 1 | ff_hot | 5.79 | 5.60 | 10.77 | 12.44 | 12.44 | 1.9734 | 3.89 |
+| 2 | tt | 8.10 | 8.64 | 12.46 | 15.01 | 15.01 | 1.7932 | 3.96 |
+| 2 | ss_cold | 11.46 | 12.83 | 5.69 | 16.92 | 16.92 | 1.6133 | 3.42 |
+| 2 | ss_hot | 10.02 | 11.48 | 12.06 | 15.18 | 15.18 | 1.6117 | 3.63 |
+| 2 | ff_cold | 6.12 | 6.06 | 18.07 | 13.94 | 18.07 | 1.9738 | 3.97 |
+| 2 | ff_hot | 5.69 | 5.67 | 10.72 | 12.45 | 12.45 | 1.9734 | 3.81 |
+
+The overload clips `out` at the same level as in range 0 and the channel
+is back within 3 mV in at most 18.1 us, against 18.1 us in range 0
+(Overload step). In range 2 the TIA sources 50 uA at overload, which its
+100 uA of stage-2 load carries without opening the loop.
+
+### Loop at code 10
+
+`tia_loop_code10` reads the TIA loop by Tian's probe with the pins at
+code 10 (`rng1` high, `rng0` low), dark and at 25 uA, range 2's full
+scale.
+
+| Corner | Margin dark (deg) | Crossover dark (MHz) | Margin at 25 uA (deg) | Crossover at 25 uA (MHz) | Gain margin (dB) |
+|---|---|---|---|---|---|
+| tt | 100.79 | 3.12 | 95.05 | 2.91 | 15.8 |
+| ss_cold | 107.73 | 3.36 | 97.99 | 2.63 | 14.6 |
+| ss_hot | 107.04 | 3.59 | 100.78 | 3.09 | 16.1 |
+| ff_cold | 95.23 | 3.58 | 90.32 | 3.41 | 15.1 |
+| ff_hot | 97.25 | 3.86 | 93.72 | 3.72 | 16.3 |
+
+Code 10 gives Rf of about 10 kOhm with 19.1 pF of Cf and the range 2
+Miller capacitance, and its loop is stable with at least 90 degrees at
+every corner. Its second `pd` hold is off, so at 25 uA in power-down it
+would hold `pd` through the 1.5 kOhm hold alone, 25 to 37 mV off `vref` by
+hand estimate (not simulated). Power-down and a change back to a valid
+code were not simulated at code 10.
