@@ -77,6 +77,17 @@ Code 10 is not a valid range. It gives Rf of about 10 kOhm with the range 2
 Cf units and Miller capacitance but not the range 1 Cf unit or the second
 hold, and its TIA loop is stable (see the records of `make ranges`).
 
+Every channel bench takes a deck parameter `range` (0 by default, so the
+specification's rows stay in range 0), which sets the pins through the
+shared set-up in `bench/fixtures.spice` and scales the bench's
+photocurrents to the range's full scale. A row reads other ranges through
+`at = {range = [1, 2]}`. The `noise` bench adds 4kT/R for the silent
+`res_xhigh_po` with the range's own Rf (25, 5 or 1 spare units) and
+out_amp's own R1 (two spare units, 20 kOhm in every range), and refers R1
+through R2 from six spare `res_high_po` units. The `range_change` bench
+powers up at code 01 and steps it to 00 and back at 0.8 uA, then, at 4 uA,
+to 11 and back, 100 us apart.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -125,8 +136,9 @@ schematic.
 
 ## Model
 
-`model/humtia.va` is a Verilog-A model of the whole channel, with the same
-six pins and no events, compiled by OpenVAF. It holds Rf and Cf with Rf's
+`model/humtia.va` is a Verilog-A model of the whole channel in range 0,
+with the six pins of the channel before the ranges (no `rng0` or `rng1`)
+and no events, compiled by OpenVAF. It holds Rf and Cf with Rf's
 thermal noise, the input capacitance, the TIA op-amp as a gain and two
 poles, out_amp as a gain with its closed-loop pole pair and R1's thermal
 noise, the output limits and resistance, the supply currents, and an enable
@@ -138,59 +150,93 @@ model beside it. It prints `bw_error_pct`, the model's noise against the
 transistors', and the model's own bandwidth, wake-up and its figures with
 the kit's `res_xhigh_po` temperature law restored. The datasheet
 (`doc/datasheet.md`) has its parameters, and `doc/records.md` the long
-records that it carries.
+records that it carries. The model bench drives `rng0` and `rng1` low in
+its block and channel runs and refuses to run in another range; the
+model's ranges are on the pending list.
 
 ## Results
 
 Each channel row has two figures. The schematic ones come from
 `signoff sim signoff/humtia.toml function ac noise tia_loop out_loop
-startup bias wakeup supply thd step --schematic` on the tree of commit
-22b918a (2026-12-21), every block a schematic. The extracted ones come
-from `.ci/run` on a clean clone of commit 01c93b7 with an empty HOME
-(2026-12-21, 17 min 49 s on 8 cores), whose `signoff run
-signoff/humtia.toml` simulates out_amp as its extracted netlist and ended
-SIGNOFF PASS, as did `signoff run signoff/out_amp.toml`. The circuits of
-the two commits are the same, and so are the extracted figures of an
-earlier CI run on 22b918a. signoff marks a row "on the
-schematic" whenever any block of the run is a schematic, so its own status
-column says so for both runs. Worst figures are over the five corners tt,
+startup bias wakeup supply thd step range_change --schematic` on the tree
+of commit 3d59da6 (2026-12-21, 11 min on 8 cores), every block a
+schematic. The extracted ones come from `.ci/run` on a clean clone of
+main (see CI time below), whose `signoff run signoff/humtia.toml`
+simulates out_amp as its extracted netlist and ended SIGNOFF PASS, as did
+`signoff run signoff/out_amp.toml`. signoff marks a row "on the schematic"
+whenever any block of the run is a schematic, so its own status column
+says so for both runs. Worst figures are over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot at each corner's supply, and the
-mismatch rows are over 8 fixed-seed samples at tt. The rows from
-`vref_peak` on are the project's own. The three model rows come from the
-`model` bench (see Model) in the same CI run, which simulates the same
-netlists, so they have no schematic column. Its figures equal those of the
-model records in `doc/records.md`.
+mismatch rows are over 8 fixed-seed samples at tt. Every row here is in
+range 0. The rows from `vref_peak` on are the project's own. The three
+model rows come from the `model` bench (see Model) in the same CI run,
+which simulates the same netlists, so they have no schematic column.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |
 |---|---|---|---|---|---|---|---|
 | Output above the reference for 1 uA full scale, at typical (`function_typical`) | 0.708 to 1.4125 | V | 0.9951 | 0.9951 (tt) | 0.9951 | 0.9951 (tt) | met |
 | Output above the reference for 1 uA full scale (`function`) | 0.708 to 1.4125 | V | 0.9951 | 0.8400 (ff_cold) | 0.9951 | 0.8400 (ff_cold) | met |
 | Transimpedance at 1 kHz, untrimmed (`transimpedance`) | 117 to 123 | dBOhm | 120.0 | 118.53 (ff_cold) | 120.0 | 118.53 (ff_cold) | met |
-| -3 dB bandwidth into 500 pF and 10 kOhm (`bandwidth`) | at least 40 | kHz | 80.92 | 59.90 (ss_cold) | 81.00 | 59.97 (ss_cold) | met |
-| Input-referred noise from 10 Hz to 40 kHz (`noise`) | at most 120 | pA | 65.57 | 75.68 (ff_hot) | 65.53 | 75.70 (ff_hot) | met |
-| Phase margin of the transimpedance loop (`tia_phase_margin`) | at least 50 | deg | 74.81 | 73.19 (ff_hot) | 74.62 | 73.00 (ff_hot) | met |
-| Phase margin of the output amplifier loop (`output_phase_margin`) | at least 50 | deg | 65.28 | 56.81 (ff_hot) | 65.08 | 56.81 (ff_hot) | met |
+| -3 dB bandwidth into 500 pF and 10 kOhm (`bandwidth`) | at least 40 | kHz | 81.53 | 60.30 (ss_cold) | 81.61 | 60.38 (ss_cold) | met |
+| Input-referred noise from 10 Hz to 40 kHz (`noise`) | at most 120 | pA | 66.98 | 76.91 (ff_hot) | 66.94 | 76.94 (ff_hot) | met |
+| Phase margin of the transimpedance loop (`tia_phase_margin`) | at least 50 | deg | 78.57 | 76.11 (ff_cold) | 78.38 | 75.89 (ff_cold) | met |
+| Phase margin of the output amplifier loop (`output_phase_margin`) | at least 50 | deg | 65.27 | 56.81 (ff_hot) | 65.07 | 56.80 (ff_hot) | met |
 | Output above the reference for 0.3 uA after a slow supply ramp (`startup_output`) | 212.4 to 423.7 | mV | 295.9 | 249.9 (ff_cold) | 295.9 | 249.9 (ff_cold) | met |
 | Supply current after a slow supply ramp over that after a fast one (`startup_bias`) | 0.95 to 1.05 | | 1.000 | 1.000 (all) | 1.000 | 1.000 (all) | met |
-| Enable to within 3 mV of final output, 0.3 uA input (`wakeup`) | at most 50 | us | 14.29 | 18.30 (ss_cold) | 14.42 | 18.29 (ss_cold) | met |
+| Enable to within 3 mV of final output, 0.3 uA input (`wakeup`) | at most 50 | us | 13.97 | 18.35 (ss_cold) | 13.96 | 18.29 (ss_cold) | met |
 | Supply current, active, no photocurrent (`supply_active`) | at most 450 | uA | 276.6 | 276.6 (tt only) | 282.6 | 282.6 (tt only) | met |
-| Supply current in power-down (`supply_powerdown`) | at most 500 | nA | 0.151 | 0.927 (ff_hot) | 0.207 | 0.839 (ff_hot) | met |
+| Supply current in power-down (`supply_powerdown`) | at most 500 | nA | 0.174 | 1.040 (ff_hot) | 0.230 | 0.953 (ff_hot) | met |
 | THD, 0.5 uA DC plus 0.5 uA 1 kHz sine, 1.62 V supply (`thd`) | at most -55 | dBc | -77.25 | -75.32 (ss_hot) | -77.25 | -75.17 (ss_hot) | met |
 | THD stretch goal, same conditions (`thd_stretch`) | at most -70 | dBc | -77.25 | -75.32 (ss_hot) | -77.25 | -75.17 (ss_hot) | met (stretch) |
-| Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | uA | 8 samples | 290.8 (sample 5) | 8 samples | 291.3 (sample 4) | met |
-| THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | dBc | 8 samples | -75.97 (sample 2) | 8 samples | -76.32 (sample 2) | met |
-| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 | % | | | 0.72 | 3.62 (ff_cold) | met |
-| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | uA | 50.98 | 71.64 (ff_cold) | 52.45 | 74.31 (ff_cold) | met |
+| Supply current, active, over mismatch (`supply_active_mismatch`) | at most 450 | uA | 8 samples | 288.9 (sample 4) | 8 samples | 301.2 (sample 4) | met |
+| THD at 1.62 V over mismatch (`thd_mismatch`) | at most -55 | dBc | 8 samples | -76.42 (sample 2) | 8 samples | -76.18 (sample 2) | met |
+| Model -3 dB bandwidth against the transistors (`model_bandwidth`) | at most 10 | % | | | 0.78 | 3.98 (ff_cold) | met |
+| Peak current into or out of vref at a mode change (`vref_peak`) | at most 100 | uA | 54.00 | 75.64 (ff_cold) | 55.68 | 78.76 (ff_cold) | met |
 | Larger settled deviation of pd or out from vref in power-down (`hold`) | at most 10 | mV | 1.925 | 3.065 (ss_hot) | 1.925 | 3.065 (ss_hot) | met |
 | Bias current at 1.98 V over that at 1.62 V (`bias_line`) | 0.95 to 1.05 | | 1.013 | 1.014 (ss_cold) | 1.013 | 1.014 (ss_cold) | met |
-| Largest sag of sleep_late below vdd over 2 ms of power-down (`relapse`) | at most 100 | mV | 0.006 | 0.008 (ss_cold) | 0.003 | 0.015 (ff_hot) | met |
+| Largest sag of sleep_late below vdd over 2 ms of power-down (`relapse`) | at most 100 | mV | 0.005 | 0.005 (ff_hot) | 0.001 | 0.010 (ff_cold) | met |
 | Output deviation from vref after a 1 ms supply ramp with en low (`lowen_hold`) | at most 10 | mV | 1.924 | 3.064 (ss_hot) | 1.924 | 3.064 (ss_hot) | met |
-| Longest settling to 3 mV over steps of 1 uA and of a 2 uA overload, each way (`step`) | at most 50 | us | 15.20 | 18.29 (ss_cold) | 15.18 | 18.12 (ss_cold) | met |
-| Wake-up settling over mismatch (`wakeup_mismatch`) | at most 50 | us | 8 samples | 14.45 (sample 4) | 8 samples | 14.49 (sample 6) | met |
-| Hold deviation over mismatch (`hold_mismatch`) | at most 10 | mV | 8 samples | 1.930 (sample 5) | 8 samples | 1.929 (sample 1) | met |
-| vref peak over mismatch (`vref_peak_mismatch`) | at most 100 | uA | 8 samples | 51.07 (sample 1) | 8 samples | 52.77 (sample 5) | met |
-| Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added (`model_noise`) | at most 10 | % | | | 1.22 | 1.66 (ss_cold) | met |
-| The model's own -3 dB bandwidth (`model_own_bandwidth`) | at least 40 | kHz | | | 81.59 | 60.22 (ss_cold) | met |
+| Longest settling to 3 mV over steps of 1 uA and of a 2 uA overload, each way (`step`) | at most 50 | us | 15.19 | 18.25 (ss_cold) | 15.17 | 18.09 (ss_cold) | met |
+| Wake-up settling over mismatch (`wakeup_mismatch`) | at most 50 | us | 8 samples | 14.36 (sample 6) | 8 samples | 14.27 (sample 6) | met |
+| Hold deviation over mismatch (`hold_mismatch`) | at most 10 | mV | 8 samples | 1.933 (sample 3) | 8 samples | 1.925 (sample 4) | met |
+| vref peak over mismatch (`vref_peak_mismatch`) | at most 100 | uA | 8 samples | 54.46 (sample 4) | 8 samples | 56.14 (sample 4) | met |
+| Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added (`model_noise`) | at most 10 | % | | | 1.31 | 1.73 (ss_cold) | met |
+| The model's own -3 dB bandwidth (`model_own_bandwidth`) | at least 40 | kHz | | | 82.25 | 60.51 (ss_cold) | met |
+
+The ranges added devices to the TIA and its feedback network, so several
+range 0 figures moved from those of the circuit before them (the CI run
+on 01c93b7): the TIA margin rose from 74.62 to 78.38 degrees and the
+vref peak from 52.45 to 55.68 uA at tt, noise at ff_hot from 75.70 to
+76.94 pA. The design failures (Ranges) give the cause, the idle range Cf
+on `pd`.
+
+### Range rows
+
+Ranges 1 and 2 have rows of the project's own, read through `at = {range
+= [1, 2]}` at every corner, from the same two runs. A tt column gives
+range 1 and range 2 side by side, and the worst names its corner and
+range. `range_change` steps the code itself, so its two rows take no
+range.
+
+| Row | Limit | Unit | Schematic tt (1 / 2) | Schematic worst | Extracted tt (1 / 2) | Extracted worst | Status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 kHz against 106.02 and 92.04 dBOhm (`range_transimpedance`) | -3 to +3 | dB | 0.002 / 0.002 | -1.47 (ff_cold, 2) | 0.002 / 0.003 | -1.47 (ff_cold, 2) | met |
+| -3 dB bandwidth (`range_bandwidth`) | at least 40 | kHz | 281.8 / 360.9 | 196.7 (ss_cold, 1) | 282.1 / 360.6 | 198.5 (ss_cold, 1) | met |
+| TIA loop phase margin at 0 and full scale (`range_tia_phase_margin`) | at least 50 | deg | 67.94 / 96.91 | 65.47 (ff_cold, 1) | 67.78 / 96.84 | 65.28 (ff_cold, 1) | met |
+| Input noise, 10 Hz to 40 kHz, range 1 (`range1_noise`) | at most 300 | pA | 169.6 | 200.9 (ff_hot) | 169.2 | 200.9 (ff_hot) | met |
+| Input noise, 10 Hz to 40 kHz, range 2 (`range2_noise`) | at most 1200 | pA | 642.5 | 768.3 (ff_hot) | 639.3 | 767.8 (ff_hot) | met |
+| THD at 1.62 V, half of full scale DC plus half of full scale at 1 kHz (`range_thd`) | at most -55 | dBc | -76.54 / -75.65 | -71.78 (ss_cold, 2) | -76.39 / -75.47 | -71.55 (ss_cold, 2) | met |
+| Hold of pd and out in power-down at full scale (`range_hold`) | at most 10 | mV | 1.925 / 2.190 | 3.467 (ss_hot, 2) | 1.925 / 2.190 | 3.467 (ss_hot, 2) | met |
+| vref peak at a mode change at full scale (`range_vref_peak`) | at most 100 | uA | 50.80 / 58.53 | 73.14 (ss_hot, 2) | 52.42 / 54.71 | 74.10 (ff_cold, 1) | met |
+| Supply current, active, no photocurrent, range 2 (`range_supply_active`) | at most 450 | uA | 327.8 | 327.8 (tt only) | 333.8 | 333.8 (tt only) | met |
+| Supply current in power-down (`range_supply_powerdown`) | at most 500 | nA | 0.174 / 0.176 | 1.038 (ff_hot, 1) | 0.231 / 0.232 | 0.950 (ff_hot, 1) | met |
+| Range change to 3 mV, 00 to 01 and back at 0.8 uA, 01 to 11 and back at 4 uA (`range_change_settling`) | at most 50 | us | 11.13 | 14.90 (ss_hot) | 11.13 | 14.91 (ss_hot) | met |
+| vref peak at a range change (`range_change_vref_peak`) | at most 100 | uA | 24.05 | 27.47 (ff_hot) | 24.08 | 27.45 (ff_hot) | met |
+
+The wake-up and steps of ranges 1 and 2 and the loop at code 10 are
+`make ranges`, recorded in `doc/records.md`: every run met the limits of
+range 0's rows, with wake-up in at most 8.5 us, settling after a step or an
+overload in at most 18.1 us, and at least 90 degrees at code 10.
 
 The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp.toml`, SIGNOFF PASS):
 
@@ -206,12 +252,15 @@ The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp
 | Fault | Slip | Caught by |
 |---|---|---|
 | `fault_startup_left_on` | The bias cell's start-up sense device has its gate on vss instead of vbn, so the start-up pull-down on vbp never turns off | `spec:bias_line` (2.03 at tt against at most 1.05, `signoff sim` of the patched copy, and 1.86 to 2.24 over the corners in the CI run) |
+| `fault_range_pins` | The two range switches take each other's pin, so rng1 drives the switch at the tap five units from pd and rng0 the one at the tap one unit from pd | `spec:range_transimpedance` (range 1 reads about 92 instead of 106 dBOhm: -15.45 dB at ff_cold, 5 of the 10 corner and range pairs outside, in the CI run) |
 | `r1_dummy_tie` | The tie of R1's left dummy is drawn on the wrong side, so its vss riser crosses both pads of XR1a | `lvs` of out_amp (fb shorted to vss) |
-| `fault_model_circuit` | Every Cf unit is drawn at twice its area, so Cf is 17 pF | `spec:bandwidth` (29.56 kHz at ss_cold, and 3 of the 5 corners under 40 kHz, in the CI run). The model is fitted to the faulted circuit and moves with it: the `model` bench on a patched copy of 16cae08 gives 38.55 kHz at tt and 29.57 kHz at ss_cold against the transistors' 38.52 and 29.56 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too |
+| `fault_model_circuit` | The four Cf units that every range uses are drawn at twice their area, so Cf in range 0 is 17 pF | `spec:bandwidth` (29.63 kHz at ss_cold, and 3 of the 5 corners under 40 kHz, in the CI run). The model is fitted to the faulted circuit and moves with it: the `model` bench on a patched copy of 16cae08 gives 38.55 kHz at tt and 29.57 kHz at ss_cold against the transistors' 38.52 and 29.56 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too |
 
 ### Runs outside CI
 
-The long records of `make sweeps` (the model's spectra, response and
+`make ranges` (the wake-up and steps of ranges 1 and 2 at every corner,
+and the TIA loop at code 10) is recorded in `doc/records.md`. The long
+records of `make sweeps` (the model's spectra, response and
 wake-up at every corner, THD against level, the overload step, and the
 wake-up and power-on waveforms) are in `doc/records.md`, each with its
 command, commit and date. The crossing corners (fast and hot at 1.62 V,
@@ -254,15 +303,18 @@ core.
 | Command | What it does |
 |---|---|
 | `make all` | Checks the tools, writes the out_amp GDS from `layout/out_amp.py` and compiles the model into `build/humtia.osdi` |
-| `make run` | Simulates the channel at the typical corner and prints its figures (`CORNER=ss_cold` for another) |
+| `make run` | Simulates the channel at the typical corner in range 0, as many benches at a time as there are cores, and prints its figures (`CORNER=ss_cold` for another) |
 | `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
-| `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing |
+| `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing (`signoff sim signoff/humtia.toml ac --corner tt --at range=2` for another range) |
 | `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
 | `make sweeps` | The long records outside CI: the model bench at every corner with its spectra, response and wake-up, THD against level, the overload step, and the wake-up and power-on waveforms, three runs at a time into `build/records/` |
+| `make ranges` | The wake-up and steps of ranges 1 and 2 at every corner and the TIA loop at code 10, outside CI, three runs at a time into `build/ranges/` |
 | `make plots` | Redraws the plots in `doc/plots/` from the GDS and the runs of `make sweeps` (needs matplotlib) |
 | `signoff extract signoff/out_amp.toml out_amp` | The LVS match of the drawn core in seconds, while drawing |
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Python packages into a virtual environment under
+`build/venv` (a system Python may refuse installs of its own), puts it
+first on `PATH` and runs `make test`.
 
 ## Layout of the project
 
@@ -270,10 +322,10 @@ core.
 |---|---|
 | `spice/` | One subcircuit a block (`bias`, `tia_opamp`, `tia_feedback`, `out_amp`) and the top, `humtia` |
 | `layout/` | `out_amp.py`, the drawn core |
-| `bench/` | One ngspice deck a bench, `fixtures.spice` with the photodiode, ADC load and reference, and the crossing configuration |
+| `bench/` | One ngspice deck a bench, `fixtures.spice` with the photodiode, ADC load, reference and the channel set-up that every channel bench shares (`channel` in one range, `channel_pins` with the range pins driven by the bench), and the crossing configuration |
 | `model/` | The Verilog-A model, its characterisation bench with the block decks it runs, and the table of its long records |
-| `measure/` | THD, settling, steps, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
-| `signoff/` | `humtia.toml` (the channel), `out_amp.toml` (the drawn core), the locked limits and the pending list |
+| `measure/` | THD, settling, steps, range changes, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
+| `signoff/` | `humtia.toml` (the channel), `out_amp.toml` (the drawn core), the locked limits (those of tia_opamp, tia_feedback, bias and the macro are not included by any configuration until those blocks are drawn) and the pending list |
 | `tests/` | pytest cases of the measurement code, their records in `cases/` with the script that writes them, and the planted faults in `faults/` |
 | `doc/` | The datasheet, the long records, the design review, the design failures met, the crossing run, and the plots with their scripts |
 
