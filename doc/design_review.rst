@@ -243,7 +243,10 @@ The ranges and the drawn macro were added to the plan later and read by one
 reviewer against the specification, the plan's new sections and the
 netlists as built, again by hand calculation from the netlists and the
 model's fitted parameters. The last row was found afterwards in the first
-simulations of the ranges, which the review had not worked through.
+simulations of the ranges, which the review had not worked through. Every
+row named in the last column was met at every corner in the CI run on
+commit 8b26edd (README, Results), and the records of ``make ranges`` are
+in the records document (Ranges 1 and 2).
 
 .. list-table::
    :header-rows: 1

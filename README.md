@@ -161,7 +161,8 @@ Each channel row has two figures. The schematic ones come from
 startup bias wakeup supply thd step range_change --schematic` on the tree
 of commit 3d59da6 (2026-12-21, 11 min on 8 cores), every block a
 schematic. The extracted ones come from `.ci/run` on a clean clone of
-main (see CI time below), whose `signoff run signoff/humtia.toml`
+commit 8b26edd with an empty HOME (2026-12-21, 30 min 34 s on 8 cores,
+see CI time), whose `signoff run signoff/humtia.toml`
 simulates out_amp as its extracted netlist and ended SIGNOFF PASS, as did
 `signoff run signoff/out_amp.toml`. signoff marks a row "on the schematic"
 whenever any block of the run is a schematic, so its own status column
@@ -244,7 +245,7 @@ The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp
 |---|---|
 | KLayout deck and Magic's full rules (`drc`) | no error in either |
 | LVS against `spice/out_amp.spice` (`lvs`) | match |
-| Extraction, capacitance only (`pex`) | 3,342.5 fF of wiring capacitance, 45,977 um2 |
+| Extraction, capacitance only (`pex`) | 3,343 fF of wiring capacitance, 45,977 um2 |
 | Phase margin of out_amp alone at a gain of 4 (`out_amp_phase_margin`, at least 50 deg) | 66.82 deg at tt, worst 60.78 deg at ff_hot, best 71.86 deg at ss_cold |
 
 ### Planted faults
@@ -255,6 +256,41 @@ The drawn core on its own, from the same `.ci/run` (`signoff run signoff/out_amp
 | `fault_range_pins` | The two range switches take each other's pin, so rng1 drives the switch at the tap five units from pd and rng0 the one at the tap one unit from pd | `spec:range_transimpedance` (range 1 reads about 92 instead of 106 dBOhm: -15.45 dB at ff_cold, 5 of the 10 corner and range pairs outside, in the CI run) |
 | `r1_dummy_tie` | The tie of R1's left dummy is drawn on the wrong side, so its vss riser crosses both pads of XR1a | `lvs` of out_amp (fb shorted to vss) |
 | `fault_model_circuit` | The four Cf units that every range uses are drawn at twice their area, so Cf in range 0 is 17 pF | `spec:bandwidth` (29.63 kHz at ss_cold, and 3 of the 5 corners under 40 kHz, in the CI run). The model is fitted to the faulted circuit and moves with it: the `model` bench on a patched copy of 16cae08 gives 38.55 kHz at tt and 29.57 kHz at ss_cold against the transistors' 38.52 and 29.56 kHz, so `model_bandwidth` stays met (0.09 and 0.02%) while `model_own_bandwidth` fails too |
+
+### CI time
+
+`.ci/run` on a clean clone of commit 8b26edd with an empty HOME ran from
+07:26:03 to 07:56:37 UTC on 2026-12-21, 30 min 34 s on 8 cores, with
+217 min of processor time, and ended SIGNOFF PASS for both
+configurations. Later commits changed documents only. `report.json` gives
+one time a check (spec 1,589 s and faults 137 s of wall time for the
+channel), not a bench, so each bench's processor time below is the sum
+over its runs of the time from the first to the last file that the run
+wrote in its folder. Each run is one single-threaded ngspice, so that
+is its processor time. The benches add up to 207 min, and the faults,
+out_amp's own configuration, pytest and the builds make up the rest.
+
+| Bench | Runs | Processor time (min) | Each run (s) | Of which ranges 1 and 2 (min) |
+|---|---|---|---|---|
+| `function` | 23 | 32.0 | 83 | 15.1 |
+| `wakeup` | 13 | 27.2 | 125 | |
+| `thd` | 23 | 24.5 | 64 | 10.7 |
+| `model` | 5 | 23.8 | 286 | |
+| `startup` | 5 | 23.0 | 276 | |
+| `supply` | 23 | 17.7 | 46 | 8.0 |
+| `tia_loop` | 15 | 16.3 | 65 | 11.3 |
+| `noise` | 15 | 11.3 | 45 | 7.8 |
+| `range_change` | 5 | 9.6 | 115 | 9.6 |
+| `step` | 5 | 8.3 | 99 | |
+| `ac` | 15 | 8.0 | 32 | 5.3 |
+| `out_loop` | 5 | 5.7 | 68 | |
+| `bias` | 5 | 0.1 | 1 | |
+
+The range rows cost 68 of the 207 min. The runs of 23 include 8
+mismatch samples at tt. The channel is now at the 30 minute aim, so the
+drawn blocks must come with little extra run time: every extracted finger
+is a device in each of these runs, which is why the plan draws the TIA
+input pair as a few wide units.
 
 ### Runs outside CI
 
