@@ -339,7 +339,7 @@ core.
 | Command | What it does |
 |---|---|
 | `make all` | Checks the tools, writes the out_amp GDS from `layout/out_amp.py` and compiles the model into `build/humtia.osdi` |
-| `make run` | Simulates the channel at the typical corner in range 0, as many benches at a time as there are cores, and prints its figures (`CORNER=ss_cold` for another) |
+| `make run` | Simulates the channel at the typical corner, every row that its benches read (range rows too) without the mismatch samples, as many benches at a time as there are cores, and prints its figures (`CORNER=ss_cold` for another). It took 5 min 25 s on 8 cores on 2d8a36a |
 | `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing (`signoff sim signoff/humtia.toml ac --corner tt --at range=2` for another range) |
 | `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
