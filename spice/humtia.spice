@@ -16,7 +16,8 @@ xout vdd vss tia_out inn fb out cm vref vbp vbn sleep_late wake_late out_amp
 
 * estimated wire loads between blocks, taken as about 0.15 fF a micron of
 * 1 um wide metal over the substrate, area and fringe together, and a
-* generous route length; they go when the blocks are drawn and extracted
+* generous route length; they stay here once the blocks are drawn, with
+* values taken from the extracted macro, so every channel row keeps them
 Cw_pd pd vss 0.3p $ pin to the TIA input and Rf, about 2 mm with the pad route
 Cw_tia_out tia_out vss 0.2p $ TIA output to Rf, Cf and the out_amp input, about 1.3 mm
 Cw_out out vss 0.3p $ out_amp output to R2 and the pin, about 2 mm with the pad route

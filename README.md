@@ -54,7 +54,8 @@ is needed. Rf stays one string of 25 units. In range 1 an NMOS switch
 and `tia_out`, and in range 2 a second one (10 x 20 / 0.15 um) shorts the
 24 units from the tap one unit from `pd`. A switch thus sits at the output
 end of the units that it shorts and never on `pd`, and carries the
-photocurrent of its own range. Its 14 to 27 Ohm at ss_hot adds to Rf, and
+photocurrent of its own range. Its resistance (about 27 and 14 Ohm at ss_hot,
+scaled from a hand-run deck of one 50 um device at 0.55 V) adds to Rf, and
 because it moves with the level of `tia_out` it was sized for THD rather
 than for the gain. Range 1 adds one 2.125 pF Cf unit and range 2 five more
 (21.25 pF in all), which keeps the feedback zero of 10 kOhm below the TIA
