@@ -78,8 +78,10 @@ XHmiller2_bottom miller2_bottom rng1_n inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 * second pd hold, for the photocurrent of ranges 1 and 2
 * It is gated by sleep rather than the hold gate, so it opens as soon as en
 * rises. The wake-up charge of the TIA then still reaches vref through the
-* narrow hold alone, as in range 0.
+* narrow hold alone, as in range 0. Either range pin closes it, so the
+* invalid code 10, which has range 2's Rf, also has range 2's hold.
 XMhold2 inn sleep hold2_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 100 Ohm at ss_hot
 XShold2 hold2_mid rng0 inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 100 Ohm at ss_hot, so 5 mV at 25 uA
+XShold2_code10 hold2_mid rng1 inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XShold2, for code 10
 
 .ends tia_opamp
