@@ -27,7 +27,8 @@ set wr_vecnames
 save v(out) v(vdd) v(rng0) v(rng1) i(vlight) i(v.xchannel.vreference)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 50n 650u 0 50n uic
+* largest step a small part of the settling time; the code edges are breakpoints
+tran 200n 650u 0 200n uic
 let light = i(vlight)
 let reference = i(v.xchannel.vreference)
 wrdata range_change.txt v(out) v(vdd) v(rng0) v(rng1) light reference

@@ -28,7 +28,8 @@ save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off)
 save i(v.xslow.xpins.vsupply) i(v.xfast.xpins.vsupply) i(v.xoff.xpins.vsupply)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 100n 1.4m 0 200n uic
+* the figures are settled averages, so the largest step follows the slow ramp
+tran 2u 1.4m 0 2u uic
 
 * the power-on record, en low
 set wr_singlescale

@@ -20,7 +20,8 @@ set wr_vecnames
 save v(out) i(vlight)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 50n 550u 0 50n uic
+* largest step a small part of the settling time; the light edges are breakpoints
+tran 200n 550u 0 200n uic
 let light = i(vlight)
 wrdata step.txt v(out) light
 .endc

@@ -15,7 +15,8 @@ set wr_vecnames
 save v(out)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 0.5u 3m 0 0.5u uic
+* 500 points a period at most; the step control keeps the sine finer
+tran 2u 3m 0 2u uic
 wrdata thd.txt v(out)
 .endc
 .end

@@ -16,7 +16,8 @@ set wr_vecnames
 save v(out) v(en)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 20n 300u 0 20n uic
+* largest step a small part of the settling time; the en edge is a breakpoint
+tran 200n 300u 0 200n uic
 wrdata wakeup.txt v(out) v(en)
 .endc
 .end

@@ -22,11 +22,14 @@ import os
 from . import spice
 from .records import RecordError, read_wrdata
 
+# 0.5 us steps: only the end point is kept, but with 1 us steps the TIA block
+# run of the model stopped at ff_cold (time step too small on the idle node
+# between the second pd hold's switches, as the supply ramp ended).
 SETTLE = """.control
 .options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-tran 100n {stop}u {start}u 100n uic
+tran 500n {stop}u {start}u 500n uic
 wrdata settle.txt all
 .endc
 .end
@@ -70,13 +73,17 @@ def settings(parameter, value, range_index, code=None):
 
 
 def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
-           code=None):
-    """Final node voltages of a transient from rest of the deck's netlist."""
+           code=None, extra=""):
+    """Final node voltages of a transient from rest of the deck's netlist.
+
+    `extra` lines go after signoff's cells, for the schematics of blocks
+    that a block's own configuration does not supply.
+    """
     title, netlist, _ = split_deck(deck)
     netlist = netlist + settings(parameter, light, range_index, code)
     control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
     source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
-    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", base=base or os.path.dirname(deck))
+    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
     spice.run(path, folder)
     record = os.path.join(folder, f"settle_{tag}.txt")
     os.replace(os.path.join(folder, "settle.txt"), record)
@@ -84,7 +91,7 @@ def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light", 
 
 
 def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None, parameter="light",
-            range_index=None, code=None):
+            range_index=None, code=None, extra=""):
     """Run an analysis deck from the settled point and rename its outputs.
 
     `outputs` maps a file that the deck writes to the name it is kept
@@ -94,7 +101,7 @@ def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None,
     nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
     netlist = netlist + settings(parameter, light, range_index, code) + nodesets
     source = write_deck(os.path.join(folder, f"{tag}.source"), title, netlist, control)
-    path = spice.corner_deck(source, folder, f"{tag}.sp", base=base or os.path.dirname(deck))
+    path = spice.corner_deck(source, folder, f"{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
     output = spice.run(path, folder)
 
     found = node_voltages(os.path.join(folder, "operating.txt"), last=False)
