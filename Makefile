@@ -8,15 +8,16 @@ PYTHON ?= python3
 
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
-GDS := build/gds/out_amp.gds
+BLOCKS := bias tia_opamp tia_feedback out_amp
+GDS := $(BLOCKS:%=build/gds/%.gds)
 OSDI := build/humtia.osdi
 
 .PHONY: all tools run sim test pytest pending signoff crossings sweeps ranges plots clean
 
 all: tools $(GDS) $(OSDI)
 
-# the drawn core, written from its script
-build/gds/%.gds: layout/%.py
+# the drawn blocks, each written from its script
+build/gds/%.gds: layout/%.py layout/shapes.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/$*.py $@
 
@@ -98,27 +99,32 @@ sweeps: all
 
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of
 # full scale and the steps to full scale and to overload both ways, and the
-# TIA loop at the invalid code 10, three runs at a time
+# TIA loop and the power-down hold at 25 uA at the invalid code 10, three
+# runs at a time
 # A failed run is listed at the end and fails the target, the others go on.
 ranges: all
 	@mkdir -p build/ranges
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/tree.txt
 	@{ for range in 1 2; do for corner in $(CORNERS); do \
 	    echo wakeup $$corner $$range; echo step $$corner $$range; done; done; \
-	  for corner in $(CORNERS); do echo tia_loop_code10 $$corner; done; } | \
+	  for corner in $(CORNERS); do echo tia_loop_code10 $$corner; echo function $$corner code10; done; } | \
 	xargs -P 3 -L 1 sh -c 'bench=$$0 corner=$$1 range=$$2; \
-	  if [ -n "$$range" ]; then tag=$$bench-range$$range; at="--at range=$$range"; else tag=$$bench; at=; fi; \
+	  case "$$range" in \
+	    code10) tag=$$bench-code10; at="--at range=2 --at code=2";; \
+	    "") tag=$$bench; at=;; \
+	    *) tag=$$bench-range$$range; at="--at range=$$range";; \
+	  esac; \
 	  out=build/ranges/$$tag/$$corner; rm -rf $$out $$out.txt; mkdir -p build/ranges/$$tag; \
 	  signoff sim signoff/humtia.toml $$bench --corner $$corner $$at --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
 	  code=$$?; echo "$$tag $$corner: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
 	status=$$?; date -u >> build/ranges/tree.txt; \
-	grep -h -E '^(wakeup|step|tia_loop_code10) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
+	grep -h -E '^(wakeup|step|tia_loop_code10|function) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
 	cat build/ranges/figures.txt; \
 	[ $$status -eq 0 ] || { echo "ranges: a run failed, see build/ranges/*/*.txt" >&2; exit 1; }
 
 # the curves of doc/datasheet.md, from the runs of sweeps
 plots: $(GDS)
-	$(PYTHON) doc/plots/out_amp_layout.py $(GDS) doc/plots/out_amp_layout.png
+	for block in $(BLOCKS); do $(PYTHON) doc/plots/layout.py build/gds/$$block.gds doc/plots/$${block}_layout.png; done
 	$(PYTHON) doc/plots/thd.py
 	$(PYTHON) doc/plots/transients.py
 	$(PYTHON) doc/plots/response.py

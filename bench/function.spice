@@ -7,8 +7,11 @@
 .include ../spice/humtia.spice
 
 .param range = 0
+.param code = -1
 
-Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} on=100u off=300u
+* code 2 (rng1 high, rng0 low) is the invalid code 10, which make ranges
+* runs with range 2's full scale
+Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} code={code} on=100u off=300u
 Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 
 .control
@@ -18,7 +21,9 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 50n 420u 0 50n uic
+* largest step set by the settled levels and the mode-change peaks, which
+* the step control follows; the source edges are breakpoints
+tran 500n 420u 0 500n uic
 let out_above = v(out) - v(vref)
 let pd_above = v(pd) - v(vref)
 
