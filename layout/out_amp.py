@@ -2,7 +2,7 @@
 
 import sys
 
-from shapes import (WIDE, box, channel, cover, label, mim, mos, rail, rail_to_trunk, resistor_row, riser,
+from shapes import (WIDE, box, channel, cover, label, mark, mim, mos, rail, rail_to_trunk, resistor_row, riser,
                     row, series, start, strap, tie_gate, to_rail, top_tap, track, tracks, trunk, trunks,
                     up, down, gate, via1, via3, draw_tracks, write)
 
@@ -39,6 +39,7 @@ for unit, side in ((r2[0], -1.2), (r2[7], 1.2)):
     res_vss(unit, side)
     res_vss(unit)
 series(r2[1:7])
+mark("R2", r2)
 res_out(r2[1], "out")
 res_out(r2[6], "fb")
 
@@ -61,6 +62,7 @@ for unit, side in ((r1[0], -1.2), (r1[3], 1.2)):
     res_vss(unit, side)
     res_vss(unit)
 strap(r1[1], r1[2], "bottom")
+mark("R1", r1)
 label("met1", (r1[1].cx + r1[2].cx) / 2, sum(r1[1].bottom) / 2, "r1_mid")
 res_out(r1[1], "fb")
 res_out(r1[2], "vref")
@@ -96,6 +98,7 @@ for k, role in enumerate("DPNPNPNPBBNPNPNPND"):
 box("li", islands[1].cols[0] - 0.085, islands[1].gate_y - 0.085, islands[16].cols[1] + 0.085,
     islands[1].gate_y + 0.085)
 cover(islands, "nsdm", 0.125)
+mark("sinks", islands)
 top_tap(LEFT, 95.0, 84.9, sink_rail, False)
 
 # NMOS row
@@ -151,6 +154,7 @@ pmos = row(LEFT, 126.2, [
     ("XMtail", 10, 1, 12, "tail", "vbp", "vdd"),
 ], p_up, p_low, p_rail)
 cover(pmos, "psdm", 0.125)
+mark("mirror", pmos[3:5])
 well_top = top_tap(LEFT, 112.0, 138.9, p_rail, True)
 box("nwell", LEFT - 0.6, p_rail[0], 112.6, well_top + 0.2)
 
@@ -167,6 +171,7 @@ for col in range(43):
         gate(pair, col, pair_up, "inn" if 11 < col < 31 else "inp")
 tie_gate(pair, 0)
 tie_gate(pair, 42)
+mark("pair", [pair])
 cover([pair], "psdm", 0.125)
 cover([pair], "lvtn", 0.18)
 well_top = top_tap(LEFT, 101.0, 171.3, pair_rail, True)

@@ -18,6 +18,7 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4"
 layout = None
 top = None
 index = {}
+groups = []
 
 
 def start(name):
@@ -30,12 +31,29 @@ def start(name):
     index.update({layer: layout.layer(*number) for layer, number in LAYERS.items()})
     tracks.clear()
     trunks.clear()
+    groups.clear()
     return top
 
 
 def write(path):
+    # the matched groups go beside the GDS, for the layout picture
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
+    with open(os.path.splitext(path)[0] + ".groups", "w") as handle:
+        handle.writelines(f"{name} {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}\n" for name, x0, y0, x1, y1 in groups)
+
+
+def extent(items):
+    """Bounding box of transistors and resistor units."""
+    boxes = [(item.x0, item.y0, item.x1, item.y1) if hasattr(item, "x0")
+             else (item.cx - item.half, item.bottom[0], item.cx + item.half, item.top[1]) for item in items]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def mark(name, items, margin=0.5):
+    """Note the outline of a matched group (devices, or a box in um), for the layout picture."""
+    x0, y0, x1, y1 = items if all(isinstance(item, (int, float)) for item in items) else extent(items)
+    groups.append((name, x0 - margin, y0 - margin, x1 + margin, y1 + margin))
 
 
 def nm(value):

@@ -4,11 +4,19 @@ import os
 import sys
 
 from . import bandwidth, loop, noise, operating
-from .records import RecordError, main_guard, range_index, run_folder
+from .records import RecordError, main_guard, print_figure, range_index, run_folder
+
+BLOCKS = ("bias", "tia_opamp", "tia_feedback", "out_amp")
 
 
 def bench(name):
     return os.path.join(os.getcwd(), "bench", f"{name}.spice")
+
+
+def schematics_but(block):
+    """Include lines for every block's schematic but the drawn one, which signoff supplies."""
+    return "\n".join(f".include {os.path.join(os.getcwd(), 'spice', f'{cell}.spice')}"
+                     for cell in BLOCKS if cell != block)
 
 
 def transimpedance(folder):
@@ -61,8 +69,38 @@ def out_amp_loop(folder):
     loop.report(folder, ["loop0", "loop1"])
 
 
+def tia_opamp_loop(folder):
+    """The TIA loop with the drawn op-amp, dark and at full scale in every range."""
+    deck, extra = bench("tia_loop"), schematics_but("tia_opamp")
+    names = []
+    for setting in (0, 1, 2):
+        for index, light in enumerate(("0", "1")):
+            tag = f"range{setting}_light{index}"
+            start = operating.settle(deck, folder, tag, light, range_index=setting, extra=extra)
+            operating.analyse(deck, folder, f"loop_{tag}", light, start, {"loop.txt": f"loop_{tag}.txt"},
+                              range_index=setting, extra=extra)
+            names.append(f"loop_{tag}")
+    loop.report(folder, names)
+
+
+def feedback_ac(folder):
+    """The channel's bandwidth with the drawn feedback network, at half of full scale in every range."""
+    deck, extra = bench("ac"), schematics_but("tia_feedback")
+    widths = []
+    for setting in (0, 1, 2):
+        tag = f"range{setting}"
+        start = operating.settle(deck, folder, tag, "0.5", range_index=setting, extra=extra)
+        operating.analyse(deck, folder, f"ac_{tag}", "0.5", start, {"ac.txt": f"ac_{tag}.txt"},
+                          range_index=setting, extra=extra)
+        frequency, transimpedance = bandwidth.read_zt(os.path.join(folder, f"ac_{tag}.txt"))
+        widths.append(bandwidth.bandwidth(frequency, transimpedance) / 1e3)
+        print_figure(f"bw_{tag}_khz", widths[-1])
+    print_figure("bw_khz", min(widths))
+
+
 BENCHES = {"ac": transimpedance, "noise": input_noise, "tia_loop": tia_loop,
-           "tia_loop_code10": tia_loop_code10, "out_loop": out_loop, "out_amp_loop": out_amp_loop}
+           "tia_loop_code10": tia_loop_code10, "out_loop": out_loop, "out_amp_loop": out_amp_loop,
+           "tia_opamp_loop": tia_opamp_loop, "feedback_ac": feedback_ac}
 
 
 def main():

@@ -49,12 +49,16 @@ def nominal_dbohm(index):
     return 20 * math.log10(1e6 / 5**index)
 
 
+def read_zt(path):
+    """Frequencies and transimpedance of an AC record."""
+    columns = read_wrdata(path)
+    return column(columns, "frequency", path), column(columns, "zt", path)
+
+
 def main():
     path = os.path.join(run_folder(), "ac.txt")
     nominal = nominal_dbohm(range_index())
-    columns = read_wrdata(path)
-    frequency = column(columns, "frequency", path)
-    transimpedance = column(columns, "zt", path)
+    frequency, transimpedance = read_zt(path)
     zt_dbohm = 20 * math.log10(gain_at(frequency, transimpedance, 1e3))
     print_figure("zt_dbohm", zt_dbohm)
     print_figure("zt_error_db", zt_dbohm - nominal)

@@ -5,8 +5,10 @@
 * constant-gm cell
 XMn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ N unit, sets vbn
 XMn_ratio cascode_n vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ N = 4 units
-XRs degen vss vss sky130_fd_pr__res_high_po_1p41 l=40.8 $ Iu = 5 uA at tt
-XMn_cascode vbp vbn cascode_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vgs, keeps 0.1 V on the 4x device
+XRs_a degen rs_1 vss sky130_fd_pr__res_high_po_1p41 l=12.795 $ Iu = 5 uA at tt from 9.67 kOhm in three drawn units
+XRs_b rs_1 rs_2 vss sky130_fd_pr__res_high_po_1p41 l=12.795 $ each unit adds its own ends, so three of 12.795 um equal one of 40.8 um
+XRs_c rs_2 vss vss sky130_fd_pr__res_high_po_1p41 l=12.795 $ third unit, with a dummy drawn at each end of the row
+XMn_cascode vbp vbn cascode_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=4 ad=2.9 as=4.35 pd=20.29 ps=30.44 $ low Vgs, keeps 0.1 V on the 4x device, four fingers on one diffusion
 XMp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ P unit, sets vbp
 XMp_mirror cascode_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the P unit
 XMp_cascode vbn vbp cascode_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vsg, mirror Vsd near 0.55 V
@@ -18,9 +20,9 @@ XMp_cascode vbn vbp cascode_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 
 * start-up
 XMs_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls 6 pF of vbp down in about 1 us
 XMs_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ N unit, sinks 5 uA against the pull-up
-XMs_pull1 kick off pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, under 0.5 uA at 1.98 V
-XMs_pull2 pull off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of a 40 um long pull-up
-XMs_clear kick off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holds the kick gate low in power-down
+XMs_pull1 kick off pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, under 0.5 uA at 1.98 V
+XMs_pull2 pull off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of a 40 um long pull-up
+XMs_clear kick off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the kick gate low in power-down
 
 * power-down switches
 XMd_vbp vbp on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts 6 pF of vbp in tens of ns
@@ -54,8 +56,8 @@ XMk_hold ramp on keep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMt_p1 trip_p ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits crowbar on the slow ramp
 XMt_p2 trip ramp trip_p vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits crowbar on the slow ramp
 XMt_pf trip_p trip vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the falling threshold
-XMt_n1 trip_n ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, limits crowbar on the slow ramp
-XMt_n2 trip ramp trip_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, limits crowbar on the slow ramp
+XMt_n1 trip_n ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, limits crowbar on the slow ramp
+XMt_n2 trip ramp trip_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, limits crowbar on the slow ramp
 XMt_nf trip_n trip vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the rising threshold
 
 * late control

@@ -40,8 +40,8 @@ XC4 pd tia_out sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45 $ 2.125 pF
 * output end of the string and never on pd. It carries the photocurrent of
 * its own range, and its resistance adds to Rf and moves with the output
 * level, which sets the THD of the range.
-XSrange1 r5 rng0 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 fingers, about 27 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
-XSrange2 r1 rng1 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 fingers, about 14 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
+XSrange1 r5 rng0 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=5 ad=3.48 as=3.48 pd=24.35 ps=24.35 $ 5 fingers, about 27 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
+XSrange2 r1 rng1 tia_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=10 ad=2.9 as=3.48 pd=20.29 ps=24.35 $ 10 fingers, about 14 Ohm at ss_hot, so its level-dependent part stays under -70 dBc
 
 * extra Cf of the lower ranges
 * Each group is switched at its tia_out end. While it is out, its free plate
