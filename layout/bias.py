@@ -3,7 +3,7 @@
 import sys
 
 from shapes import (box, channel, cover, down, draw_tracks, gate, label, mark, mim, mos, rail, rail_to_trunk,
-                    resistor_row, riser, row, series, start, tie_gate, to_rail, top_tap, track, tracks, trunk,
+                    resistor_row, riser, row, series, start, tie_gate, to_rail, top_plate, top_tap, track, tracks, trunk,
                     trunks, up, via1, via3, write)
 
 start("bias")
@@ -125,7 +125,7 @@ draw_tracks()
 # delay capacitor, top plate on ramp, bottom plate on vss
 box("met3", VSS_X, 0.6, MIM_X + 36.4, 37.4)
 mim(MIM_X, 1.0, 36.0, 36.0)
-box("met4", MIM_X + 0.2, 1.2, MIM_X + 35.8, 36.8)
+top_plate(MIM_X + 0.2, 1.2, MIM_X + 35.8, 36.8)
 ramp_y = n_up["ramp"]
 box("met4", trunks["ramp"] - 0.5, ramp_y - 0.5, MIM_X + 0.5, ramp_y + 0.5)
 via3(trunks["ramp"], ramp_y)

@@ -3,7 +3,7 @@
 import sys
 
 from shapes import (WIDE, box, channel, cover, label, mark, mim, mos, rail, rail_to_trunk, resistor_row, riser,
-                    row, series, start, strap, tie_gate, to_rail, top_tap, track, tracks, trunk, trunks,
+                    row, series, start, strap, tie_gate, to_rail, top_plate, top_tap, track, tracks, trunk, trunks,
                     up, down, gate, via1, via3, draw_tracks, write)
 
 start("out_amp")
@@ -199,7 +199,7 @@ draw_tracks()
 box("met3", MIM_X - 2.0, 0.3, MIM_X + 4 * 33.7 - 1.0, 130.7)
 for k in range(4):
     mim(MIM_X + k * 33.7, 0.5, 32.5, 130.0)
-box("met4", MIM_X + 0.2, 0.7, MIM_X + 4 * 33.7 - 1.4, 130.3)
+top_plate(MIM_X + 0.2, 0.7, MIM_X + 4 * 33.7 - 1.4, 130.3)
 box("met4", trunks["n1"] - 0.5, 114.5, MIM_X + 0.5, 115.5)
 via3(trunks["n1"], 115.0)
 
@@ -207,7 +207,7 @@ via3(trunks["n1"], 115.0)
 box("met3", MIM_X - 2.5, 132.3, MIM_X + 101.4, 157.7)
 for k in range(2):
     mim(MIM_X + k * 51.2, 132.5, 50.0, 25.0)
-box("met4", MIM_X + 0.2, 132.7, MIM_X + 101.0, 157.3)
+top_plate(MIM_X + 0.2, 132.7, MIM_X + 101.0, 157.3)
 for cy in (134.6, 135.4):
     for cx in (MIM_X - 2.0, MIM_X - 1.4):
         via3(cx, cy)

@@ -101,7 +101,7 @@ def via3(x, y):
 
 # transistor with fingers
 
-def mos(x, y, w, l, fingers, bars=None):
+def mos(x, y, w, l, fingers=1, bars=None):
     """Sources on the even columns and drains on the odd ones, gate contacts in one row above.
 
     bars lists the finger groups whose gates are joined in li; by default all of them.
@@ -109,7 +109,8 @@ def mos(x, y, w, l, fingers, bars=None):
     pitch = l + 0.29
     width = fingers * pitch + 0.29
     device = SimpleNamespace(x0=x, x1=x + width, y0=y, y1=y + w,
-                             cols=[x + 0.145 + k * pitch for k in range(fingers + 1)], m1=[])
+                             cols=[x + 0.145 + k * pitch for k in range(fingers + 1)], m1=[],
+                             gates=[x + 0.29 + k * pitch for k in range(fingers)])
     box("diff", x, y, x + width, y + w)
 
     # gates
@@ -125,6 +126,12 @@ def mos(x, y, w, l, fingers, bars=None):
         left = x + 0.29 + first * pitch if first else device.cols[0] - 0.085
         right = x + 0.29 + last * pitch + l if last < fingers - 1 else device.cols[-1] + 0.085
         box("li", left, cut, right, cut + 0.17)
+        # a contact does not fit inside a short gate, so the group's gates
+        # are joined by a poly bar that carries the contacts
+        if l < 0.27:
+            start_x, stop_x = x + 0.29 + first * pitch, x + 0.29 + last * pitch + l
+            box("poly", start_x - 0.06, cut - 0.08, stop_x + 0.06, cut + 0.25)
+            box("npc", start_x - 0.11, cut - 0.1, stop_x + 0.11, cut + 0.27)
 
     # source and drain columns
     for cx in device.cols:
@@ -339,8 +346,29 @@ def riser(unit, end, x, y):
 
 # MIM unit on a shared met3 plate
 
+# Magic counts met4 over met3 as overlap capacitance even where the MIM's top
+# plate lies between them, so a whole met4 plate adds about 4% to every MIM
+# in the extracted netlist. The top plate is reached by a met4 frame and a few
+# strips over the via columns instead.
+PLATE_BAR = 0.6
+PLATE_PITCH = 8.0
+
+
 def mim(x, y, w, l):
     box("capm", x, y, x + w, y + l)
-    for cx in spread(x + 0.5, x + w - 0.5, 0.2, 1.6):
+    bars = max(1, math.ceil((w - 1.0) / PLATE_PITCH))
+    columns = [round((x + 0.5 + k * (w - 1.0) / bars) * 200) / 200 for k in range(bars + 1)]
+    for cx in columns:
         for cy in spread(y + 0.5, y + l - 0.5, 0.2, 1.6):
             box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+    for cx in columns[1:-1]:
+        box("met4", cx - 0.25, y + 0.2, cx + 0.25, y + l - 0.2)
+    top_plate(x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+
+
+def top_plate(x0, y0, x1, y1):
+    """Met4 frame just inside the outline of a MIM unit or of a whole array, joining their top plates."""
+    box("met4", x0, y0, x0 + PLATE_BAR, y1)
+    box("met4", x1 - PLATE_BAR, y0, x1, y1)
+    box("met4", x0, y0, x1, y0 + PLATE_BAR)
+    box("met4", x0, y1 - PLATE_BAR, x1, y1)

@@ -2,25 +2,14 @@
 
 import sys
 
-from shapes import (box, channel, cover, label, mim, rail, rail_to_trunk, resistor_row, riser, row, series,
-                    start, top_tap, track, trunk, via1, via2, via3, draw_tracks, write)
+from shapes import (box, channel, cover, label, mark, mim, rail, rail_to_trunk, resistor_row, riser, row, series,
+                    start, top_plate, top_tap, track, trunk, via1, via2, via3, draw_tracks, write)
 
 start("tia_feedback")
 
 VSS_X, LEFT, P_X, MIM_X = 1.5, 4.0, 28.0, 60.0
 CF_SIDE, CF_PITCH = 32.45, 33.65
 LOWER, UPPER = 3.0, 37.45
-
-
-def join_gates(device):
-    """Poly bar over the gate contacts of a 0.15 um device.
-
-    A licon does not fit inside a 0.15 um gate, so the fingers are joined in poly
-    above the diffusion and the contacts sit on the bar.
-    """
-    cut = device.gate_y - 0.085
-    box("poly", device.x0, cut - 0.08, device.x1, cut + 0.25)
-    box("npc", device.x0, cut - 0.1, device.x1, cut + 0.27)
 
 
 # switches, plate holds and the NMOS of the pin inverters
@@ -37,9 +26,8 @@ nmos = row(LEFT, 7.4, [
     ("XIrng1_n", 1, 0.5, 1, "rng1_n", "rng1", "vss"),
     ("XIrng0_n", 1, 0.5, 1, "rng0_n", "rng0", "vss"),
 ], n_up, n_low, n_rail)
-for device in nmos[:4]:
-    join_gates(device)
 cover(nmos, "nsdm", 0.125)
+mark("range switches", nmos[:2])
 top_tap(LEFT, 24.0, 28.1, n_rail, False)
 
 # PMOS of the pin inverters in their own well
@@ -55,6 +43,7 @@ box("nwell", P_X - 0.6, p_rail[0], 31.8, 10.8)
 units = resistor_row(5.0, 35.4, [6.74] * 27, xhigh=True)
 string = units[25:0:-1]
 series(string)
+mark("Rf", units)
 res_rail = rail(LEFT, 55.1, 47.7, "vss", False)
 for unit, side in ((units[0], -1.2), (units[26], 1.2)):
     box("met1", unit.cx - unit.half, unit.top[1] - 0.1, unit.cx + unit.half, res_rail[0] + 0.1)
@@ -90,7 +79,8 @@ for y in (LOWER, UPPER):
 box("met3", columns[0] - 0.2, LOWER - 0.2, columns[3] + CF_SIDE + 0.2, LOWER + CF_SIDE + 0.2)
 box("met3", columns[4] - 0.2, LOWER - 0.2, columns[4] + CF_SIDE + 0.2, LOWER + CF_SIDE + 0.2)
 box("met3", columns[0] - 0.2, UPPER - 0.2, columns[4] + CF_SIDE + 0.2, UPPER + CF_SIDE + 0.2)
-box("met4", columns[0] + 0.2, LOWER + 0.2, columns[4] + CF_SIDE - 0.2, UPPER + CF_SIDE - 0.2)
+top_plate(columns[0] + 0.2, LOWER + 0.2, columns[4] + CF_SIDE - 0.2, UPPER + CF_SIDE - 0.2)
+mark("Cf", (columns[0], LOWER, columns[4] + CF_SIDE, UPPER + CF_SIDE))
 
 # bottom plates to their tracks
 y = n_low["tia_out"]

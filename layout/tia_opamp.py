@@ -3,7 +3,7 @@
 import sys
 
 from shapes import (box, channel, cover, down, draw_tracks, gate, label, mark, mcon, mim, mos, rail, rail_to_trunk,
-                    resistor_row, riser, spread, start, strap, tie_gate, to_rail, top_tap, track, tracks, up,
+                    resistor_row, riser, spread, start, strap, tie_gate, to_rail, top_plate, top_tap, track, tracks, up,
                     via1, via2, via3, write)
 
 start("tia_opamp")
@@ -34,26 +34,9 @@ def tap_column(x, y0, y1):
     box("li", x + 0.065, y0, x + 0.465, y1)
 
 
-def short_gate(device):
-    """Poly head and npc around the gate contacts of a 0.15 um finger."""
-    cut = device.y1 + 0.235
-    for left in device.poly:
-        cx = left + 0.075
-        box("poly", cx - 0.135, cut - 0.08, cx + 0.135, cut + 0.25)
-        box("npc", cx - 0.185, cut - 0.1, cx + 0.185, cut + 0.27)
-
-
-def device(x, y, w, l, fingers=1, bars=None):
-    placed = mos(x, y, w, l, fingers, bars)
-    placed.poly = [x + 0.29 + k * (l + 0.29) for k in range(fingers)]
-    if l < 0.3:
-        short_gate(placed)
-    return placed
-
-
 def stub(placed, finger, chan, net):
     # gate contact over one finger, for fingers paired on a shared drain
-    x = placed.poly[finger] + 0.5
+    x = placed.gates[finger] + 0.5
     mcon(x, placed.gate_y)
     box("met1", x - 0.115, placed.gate_y - 0.145, x + 0.115, chan[net])
     via1(x, chan[net])
@@ -64,7 +47,7 @@ def switch_row(x, y, parts, upper, lower, rail_, gap=1.2):
     # one finger each: drain up, source down or to the rail, gate up over the source
     placed = []
     for _name, w, l, drain, gate_net, source in parts:
-        part = device(x, y, w, l)
+        part = mos(x, y, w, l)
         up(part, 1, upper, drain)
         if source == rail_[2]:
             to_rail(part, 0, rail_)
@@ -102,7 +85,7 @@ def pair_row(y, rail_, chan, pattern):
     blocks = []
     for offset, half, side in ((LEFT_BLOCK, pattern[:5], 0), (RIGHT_BLOCK, pattern[5:], 1)):
         bars = [(0, 0)] + [(1 + 2 * k, 2 + 2 * k) for k in range(5)] + [(11, 11)]
-        block = device(PAIR_X + offset, y, 100, 1, 12, bars)
+        block = mos(PAIR_X + offset, y, 100, 1, 12, bars)
         for col in range(13):
             if col % 2 or col in (0, 12):
                 to_rail(block, col, rail_)
@@ -122,7 +105,7 @@ pair_rail1 = rail(PAIR_X, PAIR_RIGHT, PAIR_Y, "common", True)
 row1 = pair_row(PAIR_Y + 3.0, pair_rail1, middle, "ABABABABAB")
 
 # replica between the blocks of row 1
-replica = device(PAIR_X + REPLICA, PAIR_Y + 83.0, 20, 1, 2)
+replica = mos(PAIR_X + REPLICA, PAIR_Y + 83.0, 20, 1, 2)
 to_rail(replica, 0, pair_rail1)
 to_rail(replica, 2, pair_rail1)
 up(replica, 1, middle, "sense")
@@ -161,13 +144,13 @@ def mirror_half(x, order):
     islands = []
     for role in order:
         if role == "D":
-            island = device(x, ISLAND_Y, 10, 1)
+            island = mos(x, ISLAND_Y, 10, 1)
             to_rail(island, 0, mirror_rail)
             to_rail(island, 1, mirror_rail)
             tie_gate(island, 0)
         else:
             drain, source = roles[role]
-            island = device(x, ISLAND_Y, 10, 1, 2)
+            island = mos(x, ISLAND_Y, 10, 1, 2)
             down(island, 0, mirror_low, source)
             down(island, 2, mirror_low, source)
             up(island, 1, mirror_up, drain)
@@ -193,7 +176,7 @@ mark("mirror", left_half + right_half)
 mark("Rsource", source_units, margin=0.3)
 
 # stage 2 drive and the nulling resistor
-drive = device(right_half[-1].x1 + 1.2, ISLAND_Y, 10, 1, 8)
+drive = mos(right_half[-1].x1 + 1.2, ISLAND_Y, 10, 1, 8)
 for col in range(9):
     if col % 2:
         up(drive, col, mirror_up, "out")
@@ -218,7 +201,7 @@ load_rail = rail(ROW_LEFT, 97.5, 45.1, "vdd", True)
 load_low = channel(47.3, ["load2_source"])
 load_up = channel(71.0, ["common", "out", "bias_p", "rng1_n"])
 LOAD_Y = 48.5
-tail = device(46.0, LOAD_Y, 20, 1, 24)
+tail = mos(46.0, LOAD_Y, 20, 1, 24)
 for col in range(25):
     if col % 2 == 0:
         to_rail(tail, col, load_rail)
@@ -226,7 +209,7 @@ for col in range(25):
         up(tail, col, load_up, "common" if col < 16 else "out")
 for col in (4, 12, 20):
     gate(tail, col, load_up, "bias_p")
-load2 = device(tail.x1 + 1.2, LOAD_Y, 20, 1, 12)
+load2 = mos(tail.x1 + 1.2, LOAD_Y, 20, 1, 12)
 for col in range(13):
     if col % 2 == 0:
         down(load2, col, load_low, "load2_source")
@@ -234,7 +217,7 @@ for col in range(13):
         up(load2, col, load_up, "out")
 for col in (2, 10):
     gate(load2, col, load_up, "bias_p")
-switch = device(load2.x1 + 1.2, LOAD_Y, 20, 0.15)
+switch = mos(load2.x1 + 1.2, LOAD_Y, 20, 0.15)
 to_rail(switch, 0, load_rail)
 down(switch, 1, load_low, "load2_source")
 gate(switch, 0, load_up, "rng1_n")
@@ -322,7 +305,7 @@ for first, count, bottom_net, chan, top_net in ((1.0, 2, "out", mirror_up, "zero
     box("met3", MIM_X - 0.2, first - 0.2, MIM_X + 42.0, last + 0.2)
     for k in range(count):
         mim(MIM_X, first + k * 26.5, 40.0, UNIT_L)
-    box("met4", MIM_X + 0.2, first + 0.2, MIM_X + 39.8, last - 0.2)
+    top_plate(MIM_X + 0.2, first + 0.2, MIM_X + 39.8, last - 0.2)
     for cx in (MIM_X + 40.6, MIM_X + 41.2):
         via2(cx, chan[bottom_net])
         track(chan, bottom_net, cx)
