@@ -8,8 +8,10 @@ from shapes import (box, channel, cover, label, mark, mim, rail, rail_to_trunk, 
 start("tia_feedback")
 
 VSS_X, LEFT, P_X, MIM_X = 1.5, 4.0, 28.0, 60.0
-CF_SIDE, CF_PITCH = 32.45, 33.65
-LOWER, UPPER = 3.0, 37.45
+CF_SIDE = 32.45
+CF_PITCH = round(CF_SIDE + 1.2, 3)
+LOWER = 3.0
+UPPER = round(LOWER + CF_SIDE + 2.0, 3)
 
 
 # switches, plate holds and the NMOS of the pin inverters
