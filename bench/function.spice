@@ -21,9 +21,9 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-* largest step set by the settled levels and the mode-change peaks, which
-* the step control follows; the source edges are breakpoints
-tran 500n 420u 0 500n uic
+* 200 ns steps: the vref peaks at the mode changes are narrow, and 500 ns
+* moved them by up to 2%; the source edges are breakpoints
+tran 200n 420u 0 200n uic
 let out_above = v(out) - v(vref)
 let pd_above = v(pd) - v(vref)
 

@@ -14,8 +14,9 @@ Iph pd 0 0
 save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-* the currents are averages, so the largest step follows the supply ramp
-tran 5u 2.2m 0 5u uic
+* 2 us steps: the currents are averages, but at 5 us the power-down state
+* at ff_hot in range 1 came out wrong
+tran 2u 2.2m 0 2u uic
 
 meas tran idd_active avg i(v.xchannel.xpins.vsupply) from=120u to=150u
 let active_ua = -1e6*idd_active

@@ -15,6 +15,8 @@ def bench(name):
 
 def schematics_but(block):
     """Include lines for every block's schematic but the drawn one, which signoff supplies."""
+    if block not in BLOCKS:
+        raise RecordError(f"{block} is not a block of the channel")
     return "\n".join(f".include {os.path.join(os.getcwd(), 'spice', f'{cell}.spice')}"
                      for cell in BLOCKS if cell != block)
 
