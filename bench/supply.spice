@@ -10,13 +10,14 @@ Iph pd 0 0
 .control
 * a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
 * law during the supply ramp
-.options num_threads=1 reltol=1e-4
+* Gear integration, because the trapezoidal rule at steps of 1 to 5 us rang
+* the res_xhigh_po string onto its false branch in the long power-down
+.options num_threads=1 reltol=1e-4 method=gear
 save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-* 2 us steps: the currents are averages, but at 5 us the power-down state
-* at ff_hot in range 1 came out wrong
-tran 2u 2.2m 0 2u uic
+* the currents are averages, so the largest step follows the supply ramp
+tran 5u 2.2m 0 5u uic
 
 meas tran idd_active avg i(v.xchannel.xpins.vsupply) from=120u to=150u
 let active_ua = -1e6*idd_active

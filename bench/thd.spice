@@ -5,7 +5,7 @@
 .param range = 0
 
 Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range}
-Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.5m)
+Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.1m)
 
 .control
 * tighter tolerance, so the simulator's own error stays below -80 dBc
@@ -15,8 +15,9 @@ set wr_vecnames
 save v(out)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-* 500 points a period at most; the step control keeps the sine finer
-tran 2u 3m 0 2u uic
+* 500 points a period at most, the step control keeps the sine finer; the
+* last two periods are analysed, 0.1 ms after the sine starts
+tran 2u 2.2m 0 2u uic
 wrdata thd.txt v(out)
 .endc
 .end

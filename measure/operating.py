@@ -22,14 +22,15 @@ import os
 from . import spice
 from .records import RecordError, read_wrdata
 
-# 0.5 us steps: only the end point is kept, but with 1 us steps the TIA block
-# run of the model stopped at ff_cold (time step too small on the idle node
-# between the second pd hold's switches, as the supply ramp ended).
+# Only the end point is kept, so Gear integration serves. With the
+# trapezoidal rule at 1 us steps the model's TIA block run stopped at ff_cold
+# (time step too small on the idle node between the second pd hold's
+# switches, as the supply ramp ended).
 SETTLE = """.control
-.options num_threads=1 reltol=1e-4
+.options num_threads=1 reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
-tran 500n {stop}u {start}u 500n uic
+tran 1u {stop}u {start}u 1u uic
 wrdata settle.txt all
 .endc
 .end
