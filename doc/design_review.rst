@@ -318,3 +318,41 @@ in the records document (Ranges 1 and 2).
      - The second hold is gated by rng0, so ranges 1 and 2 both have it,
        and tia_opamp takes rng0 as well as rng1.
      - rows ``range_hold`` and ``range_vref_peak`` at range 1
+
+Repairs found after the ranges
+------------------------------
+
+Two findings came from reading the ranges as built and from measuring the
+cost of a sign-off run, before the other blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - At the invalid code 10 the channel has range 2's Rf, but the second
+       pd hold was gated by rng0 alone, so 25 uA in power-down would pass
+       the 1.5 kOhm hold alone, 25 to 37 mV off vref by hand estimate.
+     - serious
+     - A second series switch gated by rng1 in parallel with the rng0 one,
+       so code 10 has range 2's hold.
+     - the hold at code 10 and 25 uA at every corner in ``make ranges``
+       (records document, Ranges 1 and 2)
+   * - DR27
+     - The benches took 177 processor-minutes a sign-off run (e9e225e),
+       about 90 minutes on a 2-core machine before any more block was
+       extracted, against CI's 120-minute limit. Most transients took a
+       largest step near their sources' edge time.
+     - serious
+     - Each transient's largest step and length set from what it measures,
+       every figure within 1% (0.2 dB, 0.5 deg) of before, or the finer
+       step kept; Gear integration where the trapezoidal rule rang onto
+       the res_xhigh_po false branch.
+     - the processor time before and after, per bench, in the README (CI
+       time) and the figures side by side in the records document (Bench
+       cost)

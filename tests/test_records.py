@@ -89,8 +89,8 @@ def test_level_deck_changes_the_photocurrent_and_the_range_alone():
     del changed[control - 1]
     assert len(changed) == len(original)
     differ = [(old, new) for old, new in zip(original, changed) if old != new]
-    assert differ == [("Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.5m)",
-                       "Iph pd 0 SIN({0.1*full_scale} {0.1*full_scale} 1k 0.5m)")]
+    assert differ == [("Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.1m)",
+                       "Iph pd 0 SIN({0.1*full_scale} {0.1*full_scale} 1k 0.1m)")]
 
 
 @pytest.mark.parametrize("source", ["Iph pd 0 0.5u\n.control\n.endc\n",

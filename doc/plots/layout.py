@@ -24,7 +24,7 @@ marker = layout.layer(*GROUPS)
 groups = os.path.splitext(gds)[0] + ".groups"
 with open(groups) as handle:
     for line in handle:
-        name, *corners = line.split()
+        name, *corners = line.rsplit(maxsplit=4)
         x0, y0, x1, y1 = (round(float(value) * 1000) for value in corners)
         outline = db.Path([db.Point(x0, y0), db.Point(x1, y0), db.Point(x1, y1), db.Point(x0, y1), db.Point(x0, y0)],
                           600)
@@ -56,6 +56,6 @@ for layer, datatype, colour in LAYERS + [GROUPS + (0x000000,)]:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 box = top.dbbox().enlarged(8.0, 12.0)
-height = 720
-width = int(round(height * box.width() / box.height()))
+scale = 900 / max(box.width(), box.height())
+width, height = int(round(box.width() * scale)), int(round(box.height() * scale))
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)

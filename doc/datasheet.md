@@ -27,7 +27,8 @@ R2/R1 = 3. Its R1 is two units of the same resistor as Rf, so a sheet that
 runs high raises Rf and lowers the gain of out_amp, and the transimpedance
 moves less than Rf does. out_amp has three stages with AC-boosting
 compensation and a class-AB output, which swings to within 10 mV of either
-rail into 10 kOhm. It is the drawn core of the macro (258.3 x 178.0 um).
+rail into 10 kOhm. It is drawn in 258.3 x 178.0 um, and the other three
+blocks are drawn too.
 
 A constant-gm bias cell feeds both amplifiers and sequences power-down.
 When `en` falls, `sleep` holds `pd` to `vref` with a switch in the TIA and

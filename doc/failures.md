@@ -279,3 +279,122 @@ ff_cold is 104.3 kHz with the 100 Ohm and 99.1 kHz with 1 mOhm (the `ac`
 deck on the ff_cold corner files, run by hand). The model carries the same
 path, R1 and R2 between `out` and `vref`, so it agrees with the channel
 only when both see the same reference.
+
+## Bench cost
+
+The transients first took a largest step near their sources' edge time.
+Each bench was tried at tt with larger steps on the circuits of commit
+8e522a6 (out_amp extracted, the rest schematics, the same circuits as
+e9e225e), and then every figure of a whole `signoff run` was set beside
+e9e225e's (the records document, Bench cost). These are the steps that failed.
+
+**Settling transient stopped at 1 us steps.** The model's TIA block run at
+ff_cold ended with "time step too small" on `hold2_mid`, the idle node
+between the second pd hold's switches, at 10.05 us, as the supply ramp
+ended. At 0.5 us it ran. With Gear integration it runs at 0.5 to 5 us,
+and the settling transient now uses Gear at 1 us, since only its end point
+is kept.
+
+**Power-down current of 0.33 instead of 0.95 nA** (`supply`, ff_hot,
+range 1, 5 us steps), and then 0.45 instead of 0.18 nA (ss_cold, range 2,
+2 us steps) and 172 instead of 274 uA of active current (tt, mismatch
+sample 6, 1 us steps). In each run the internal nodes of the Rf string
+stood at -26 V to 5.7 GV at the end, where the res_xhigh_po law, negative
+above about 47 V a unit, holds them. The likely cause is the trapezoidal
+rule ringing on the string's small internal capacitances once the step
+grows in a quiet stretch, because Gear integration, which damps such
+ringing, avoided all three. The figures still met their limits, so
+nothing flagged them.
+The same three decks with Gear integration gave 0.949, 0.184 nA and
+274.3 uA at 1, 2 and 5 us, against 0.950, 0.184 nA and 274.3 uA at
+e9e225e's 0.5 us with the trapezoidal rule. The supply bench now uses
+Gear at 5 us.
+
+**vref peak moved 2.2% at 0.5 us steps** (`function`, ss_hot, range 2:
+67.5 against 69.0 uA). The peak is a spike as the out hold closes, and no
+step resolves it to 1% except a fine one: 67.5, 69.2, 67.1 and 69.0 uA at
+500, 200, 100 and 50 ns, and 71.7 and 71.6 uA at 20 and 10 ns (the
+ss_hot range 2 deck of the sign-off run, by hand). e9e225e's 50 ns
+figure is thus about 4% low there. The function bench takes 200 ns, which
+keeps every vref peak within 0.75% of e9e225e's.
+
+**relapse moves at the microvolt level.** `supply.relapse_mv` is the
+largest sag of sleep_late below vdd, and it read 0.5 to 15 uV in every
+trapezoidal run and 2 to 21 nV with Gear, against the 100 mV limit. It
+scattered as much between 0.25 and 0.5 us steps of the same trapezoidal
+deck (3.6 against 1.1 uV at tt) as between any others, so it is set beside
+e9e225e's against an absolute 0.1 mV rather than 1%.
+
+## Drawn blocks
+
+tia_opamp, tia_feedback and bias were drawn after out_amp, with the shapes
+that out_amp's script had, moved into `layout/shapes.py`. Each was
+checked while drawing with `signoff extract` and one corner of its block
+bench, then with its whole `signoff run`.
+
+**A whole met4 plate over each MIM added about 4% to it.** The first
+extraction of tia_feedback coupled `pd` to `tia_out` with 374 fF, to `cf2`
+with 469 fF and to `cf1` with 93 fF, so Cf read 8.87 instead of 8.5 pF and
+range 0's bandwidth fell to 77.24 kHz at tt against 81.47 kHz on the
+schematic (`feedback_ac`). out_amp's Cm had 1.47 pF more in the same way,
+and tia_opamp's Miller capacitors 188 and 363 fF, which flattered the TIA
+margin by about 1.4 degrees. capm is not between met3 and met4 in Magic's
+plane order, so Magic counts met4 over met3 at 84 aF/um2 across the whole
+plate. Fix: the top plate is reached by a met4 frame and strips over via
+columns about 8 um apart. `pd` then couples 143, 179 and 35 fF, and
+`feedback_ac` at tt reads 79.59 kHz; out_amp's wiring capacitance fell from
+3,343 to 2,238 fF.
+
+**0.15 um gates cannot take a contact.** The transistor shape put a
+0.17 um poly contact inside each gate, which needs a gate of 0.27 um at
+least. This was seen in the shape before the first DRC of the range
+switches, not in a report. Fix: the gates of a short device are joined by
+a poly bar above the diffusion, which carries the contacts, with npc round
+it.
+
+**Miller units over 40 um.** tia_opamp's 45 x 45 um Miller units are
+larger than the deck allows a MIM. Fix: each is two units of 40 x
+25.235 um, 4076.9 fF against 4077.0 fF by the kit's area and perimeter
+formula.
+
+**Tap contacts on the rail** (KLayout licon.1 and licon.2, Magic licon.2).
+The n-tap columns in the TIA pair's well began inside the rail's tap strip,
+so their contacts overlapped the rail's. Fix: the columns' contacts start
+0.6 um above the strip.
+
+**100 um fingers far from a tap.** With taps in the rails alone the middle
+of a 100 um finger lies 50 um from one. Fix: an n-tap column beside every
+block of ten fingers keeps every diffusion within about 8 um of a tap.
+
+**Wide current-source fingers mirror 3% less.** Tail, load and range load
+fingers of 80 um gave 75.8 uA of tail current against 78.2 uA with 20 um,
+because the bias block's P unit is 20 um wide, and moved the TIA margin by
+3 degrees. Fix: they keep 20 um fingers, at 27 more extracted devices.
+
+**Rslow 0.7% high after the split.** Four units of a quarter of its
+length each, less a guessed end resistance, gave 201.4 against
+199.95 kOhm. Fix: the unit length was set by ngspice on the kit's card,
+49.28 um, for 199.98 kOhm.
+
+**An unlabelled vdd in the bias block.** The first `vdd` label sat above
+the end of its trunk, so LVS found a net `well@(1.4,41)` with no match.
+Fix: the label lies on the trunk.
+
+**Hand-run decks stop at ss_cold** ("Pclm = -0.001 is not positive" on a
+0.42/20 um pull-up). signoff runs ngspice with a `.spiceinit` that sets
+`ngbehavior=hsa`, and a deck copied out of a run folder needs the same.
+
+**The circuit faults did not reach the drawn channel.** A fault that
+patches a block's netlist alone leaves the extracted netlist as it was:
+with the range switches' pins swapped in `spice/tia_feedback.spice` only,
+range 1 still read 0.0024 dB from its nominal (`signoff sim ... ac --at
+range=1` at tt on a patched copy). Fix: each circuit fault is made alike
+in the block's netlist and its drawing, and its build step writes the GDS
+again. Its LVS still matches, so the channel simulates the slip.
+
+**A dead bias cell could pass the start-up row.** With the start-up kick
+device taken out of a copy of the extracted bias, both copies of
+`bias_start` stayed off at 0.15 and 0.20 nA, and the row's current ratio
+read 0.77, outside its band only because two leakage currents differ.
+Fix: a project row holds the current after the fast ramp at 50 uA or
+more, against 164 uA at the lowest corner.

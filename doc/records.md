@@ -186,17 +186,18 @@ near 0.97 V of supply.
 ## Ranges 1 and 2
 
 `make ranges` runs the wake-up and the steps in ranges 1 and 2 at every
-corner, and the TIA loop at the invalid code 10, three runs at a time into
-`build/ranges/`. It ran on the circuits of commit 3bd3a63 (the work tree
-differed only in the Makefile's new target) on 2026-12-21 from 06:24:03 to
-06:47:23 UTC, beside a sign-off run. Every one of the 25 runs exited 0.
-Each was
+corner, and the TIA loop and the power-down hold at the invalid code 10,
+three runs at a time into `build/ranges/`. It ran on the circuits of commit
+e7f465a, every block extracted (the work tree differed in documents only),
+on 2026-12-21 from 12:41:22 to 12:51:25 UTC, beside other sign-off runs.
+Every one of the 35 runs exited 0. Each was
 
 ```
 signoff sim signoff/humtia.toml BENCH --corner CORNER --at range=RANGE --samples 0 -j 1 --out build/ranges/BENCH-rangeRANGE/CORNER
 ```
 
-with out_amp as its extracted netlist and the other blocks as schematics.
+and the code 10 runs took `--at range=2 --at code=2` in place of the
+range.
 
 ### Wake-up
 
@@ -206,11 +207,11 @@ range 2), to within 3 mV of the final output, against the specification's
 
 | Corner | Range 1 (us) | Overshoot (mV) | Range 2 (us) | Overshoot (mV) |
 |---|---|---|---|---|
-| tt | 8.14 | 19.8 | 8.49 | 9.5 |
-| ss_cold | 7.20 | 7.0 | 7.33 | 4.8 |
-| ss_hot | 8.02 | 8.7 | 8.31 | 9.1 |
-| ff_cold | 5.31 | 68.6 | 5.84 | 5.1 |
-| ff_hot | 4.62 | 31.0 | 4.76 | 0.0 |
+| tt | 8.01 | 35.3 | 8.53 | 10.4 |
+| ss_cold | 7.78 | 10.7 | 7.87 | 5.3 |
+| ss_hot | 8.10 | 10.5 | 8.46 | 9.8 |
+| ff_cold | 5.48 | 83.8 | 5.81 | 4.5 |
+| ff_hot | 4.68 | 54.6 | 4.64 | 0.0 |
 
 Both lower ranges wake in under 9 us, about half of range 0's time,
 because the TIA output settles through a Cf of 10.6 or 21.25 pF on 50 or
@@ -224,39 +225,313 @@ so in range 1 they stand for 5 and 10 uA and in range 2 for 25 and 50 uA.
 
 | Range | Corner | Rise FS (us) | Fall FS (us) | Rise 2 FS (us) | Fall 2 FS (us) | Longest (us) | Clip (V) | Release (us) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | tt | 8.42 | 8.57 | 12.52 | 15.09 | 15.09 | 1.7932 | 4.13 |
-| 1 | ss_cold | 11.44 | 12.76 | 9.59 | 17.15 | 17.15 | 1.6132 | 3.75 |
-| 1 | ss_hot | 10.01 | 11.40 | 12.24 | 15.41 | 15.41 | 1.6117 | 3.96 |
-| 1 | ff_cold | 6.24 | 5.99 | 18.04 | 13.88 | 18.04 | 1.9738 | 4.01 |
-| 1 | ff_hot | 5.79 | 5.60 | 10.77 | 12.44 | 12.44 | 1.9734 | 3.89 |
-| 2 | tt | 8.10 | 8.64 | 12.46 | 15.01 | 15.01 | 1.7932 | 3.96 |
-| 2 | ss_cold | 11.46 | 12.83 | 5.69 | 16.92 | 16.92 | 1.6133 | 3.42 |
-| 2 | ss_hot | 10.02 | 11.48 | 12.06 | 15.18 | 15.18 | 1.6117 | 3.63 |
-| 2 | ff_cold | 6.12 | 6.06 | 18.07 | 13.94 | 18.07 | 1.9738 | 3.97 |
-| 2 | ff_hot | 5.69 | 5.67 | 10.72 | 12.45 | 12.45 | 1.9734 | 3.81 |
+| 1 | tt | 8.28 | 8.33 | 12.19 | 14.65 | 14.65 | 1.7932 | 4.00 |
+| 1 | ss_cold | 11.14 | 12.44 | 9.48 | 16.73 | 16.73 | 1.6132 | 3.66 |
+| 1 | ss_hot | 9.72 | 11.09 | 11.92 | 14.98 | 14.98 | 1.6117 | 3.85 |
+| 1 | ff_cold | 6.11 | 5.81 | 17.52 | 13.47 | 17.52 | 1.9738 | 3.89 |
+| 1 | ff_hot | 5.65 | 5.42 | 10.44 | 12.04 | 12.04 | 1.9734 | 3.76 |
+| 2 | tt | 8.05 | 8.40 | 12.13 | 14.57 | 14.57 | 1.7932 | 3.83 |
+| 2 | ss_cold | 11.15 | 12.52 | 5.63 | 16.47 | 16.47 | 1.6133 | 3.30 |
+| 2 | ss_hot | 9.73 | 11.17 | 11.74 | 14.75 | 14.75 | 1.6117 | 3.51 |
+| 2 | ff_cold | 6.00 | 5.90 | 17.56 | 13.52 | 17.56 | 1.9738 | 3.84 |
+| 2 | ff_hot | 5.55 | 5.49 | 10.39 | 12.04 | 12.04 | 1.9734 | 3.68 |
 
 The overload clips `out` at the same level as in range 0 and the channel
-is back within 3 mV in at most 18.1 us, against 18.1 us in range 0
-(Overload step). In range 2 the TIA sources 50 uA at overload, which its
-100 uA of stage-2 load carries without opening the loop.
+is back within 3 mV in at most 17.6 us, against 17.9 us in range 0 (the
+`step` row of the same tree's sign-off run). In range 2 the TIA sources
+50 uA at overload, which its 100 uA of stage-2 load carries without
+opening the loop.
 
-### Loop at code 10
+### Code 10
 
-`tia_loop_code10` reads the TIA loop by Tian's probe with the pins at
-code 10 (`rng1` high, `rng0` low), dark and at 25 uA, range 2's full
-scale.
+Code 10 (`rng1` high, `rng0` low) gives Rf of about 10 kOhm with 19.1 pF
+of Cf and the range 2 Miller capacitance. `tia_loop_code10` reads the TIA
+loop by Tian's probe there, dark and at 25 uA, range 2's full scale.
 
 | Corner | Margin dark (deg) | Crossover dark (MHz) | Margin at 25 uA (deg) | Crossover at 25 uA (MHz) | Gain margin (dB) |
 |---|---|---|---|---|---|
-| tt | 100.79 | 3.12 | 95.05 | 2.91 | 15.8 |
-| ss_cold | 107.73 | 3.36 | 97.99 | 2.63 | 14.6 |
-| ss_hot | 107.04 | 3.59 | 100.78 | 3.09 | 16.1 |
-| ff_cold | 95.23 | 3.58 | 90.32 | 3.41 | 15.1 |
-| ff_hot | 97.25 | 3.86 | 93.72 | 3.72 | 16.3 |
+| tt | 101.13 | 3.10 | 95.27 | 2.88 | 15.1 |
+| ss_cold | 107.97 | 3.36 | 98.18 | 2.60 | 13.9 |
+| ss_hot | 107.65 | 3.64 | 101.47 | 3.09 | 14.9 |
+| ff_cold | 95.20 | 3.54 | 90.14 | 3.36 | 14.7 |
+| ff_hot | 97.62 | 3.85 | 93.99 | 3.70 | 15.4 |
 
-Code 10 gives Rf of about 10 kOhm with 19.1 pF of Cf and the range 2
-Miller capacitance, and its loop is stable with at least 90 degrees at
-every corner. Its second `pd` hold is off, so at 25 uA in power-down it
-would hold `pd` through the 1.5 kOhm hold alone, 25 to 37 mV off `vref` by
-hand estimate (not simulated). Power-down and a change back to a valid
-code were not simulated at code 10.
+Its loop is stable with at least 90 degrees at every corner. The
+`function` bench at code 10 powers down at 25 uA, and `rng1` now closes the
+second pd hold as `rng0` does, so code 10 holds `pd` and `out` as range 2
+did before the second hold's `rng1` switch was added.
+
+| Corner | Hold (mV) | pd at the second power-down (mV) | out at the second power-down (mV) | vref peak (uA) | Output at 25 uA (V) |
+|---|---|---|---|---|---|
+| tt | 2.19 | -2.19 | -1.90 | 57.0 | 0.996 |
+| ss_cold | 2.65 | -2.65 | -2.00 | 64.9 | 1.114 |
+| ss_hot | 3.47 | -3.47 | -3.03 | 62.3 | 1.157 |
+| ff_cold | 1.29 | -1.17 | -1.28 | 54.4 | 0.840 |
+| ff_hot | 2.22 | -2.22 | -1.98 | 54.3 | 0.872 |
+
+The hold is at most 3.47 mV (ss_hot) against the 10 mV of the range rows,
+where the 1.5 kOhm hold alone would have given 25 to 37 mV. A change back
+to a valid code was not simulated at code 10.
+
+## Bench cost
+
+Every figure of `signoff run signoff/humtia.toml`, before and after the
+benches' largest steps and lengths were set from what each measures, on
+the same circuits (out_amp extracted, the other blocks schematics). Before
+is a clean clone of commit e9e225e, run on 2026-12-21 from 11:00 to
+11:48 UTC. After is the benches and settling transients of commit e7f465a
+(their comments and the function bench's code parameter aside) on the
+circuits of e9e225e, run from 12:04 to 12:21 UTC beside it on the same
+8-core machine. Both ended SIGNOFF PASS. The table is written by
+`python3 doc/compare_values.py BEFORE AFTER` from the two runs'
+`spec/values.csv`, and marks a figure that moved more than 1%, 0.2 dB for
+a figure in dB or 0.5 deg for a margin.
+
+Only `relapse` moved beyond that. It is the largest sag of sleep_late
+below vdd over 2 ms of power-down, a few microvolts before and a few
+nanovolts after against its 100 mV limit, and it scattered as much between
+two step sizes of e9e225e's own deck (Design failures, Bench cost). Every
+other figure is within 0.77%, 0.015 dB and 0.001 deg.
+
+| Row | Where | Before | After | Change | Unit | |
+|---|---|---|---|---|---|---|
+| function_typical | tt | 0.995104 | 0.995104 | +0.00% | V |  |
+| function | tt | 0.995104 | 0.995104 | +0.00% | V |  |
+| function | ss_cold | 1.11311 | 1.11311 | +0.00% | V |  |
+| function | ss_hot | 1.15545 | 1.15545 | +0.00% | V |  |
+| function | ff_cold | 0.840006 | 0.840006 | +0.00% | V |  |
+| function | ff_hot | 0.871093 | 0.871093 | +0.00% | V |  |
+| transimpedance | tt | 120 | 120 | +0 | dBOhm |  |
+| transimpedance | ss_cold | 120.959 | 120.959 | +0 | dBOhm |  |
+| transimpedance | ss_hot | 121.302 | 121.302 | +0 | dBOhm |  |
+| transimpedance | ff_cold | 118.529 | 118.529 | +0 | dBOhm |  |
+| transimpedance | ff_hot | 118.873 | 118.873 | +0 | dBOhm |  |
+| bandwidth | tt | 81.6073 | 81.6073 | +0.00% | kHz |  |
+| bandwidth | ss_cold | 60.3787 | 60.3787 | +0.00% | kHz |  |
+| bandwidth | ss_hot | 61.3856 | 61.3856 | +0.00% | kHz |  |
+| bandwidth | ff_cold | 105.087 | 105.087 | +0.00% | kHz |  |
+| bandwidth | ff_hot | 101.745 | 101.745 | +0.00% | kHz |  |
+| noise | tt | 66.9388 | 66.9388 | +0.00% | pA |  |
+| noise | ss_cold | 60.3195 | 60.3195 | +0.00% | pA |  |
+| noise | ss_hot | 69.1647 | 69.1647 | +0.00% | pA |  |
+| noise | ff_cold | 65.9616 | 65.9616 | +0.00% | pA |  |
+| noise | ff_hot | 76.9366 | 76.9366 | +0.00% | pA |  |
+| tia_phase_margin | tt | 78.3758 | 78.3758 | +0 | deg |  |
+| tia_phase_margin | ss_cold | 79.6985 | 79.6986 | +0.0001 | deg |  |
+| tia_phase_margin | ss_hot | 79.8944 | 79.8944 | +0 | deg |  |
+| tia_phase_margin | ff_cold | 75.8858 | 75.8858 | +0 | deg |  |
+| tia_phase_margin | ff_hot | 76.3808 | 76.3808 | +0 | deg |  |
+| output_phase_margin | tt | 65.071 | 65.071 | +0 | deg |  |
+| output_phase_margin | ss_cold | 71.6281 | 71.6281 | +0 | deg |  |
+| output_phase_margin | ss_hot | 69.1004 | 69.1004 | +0 | deg |  |
+| output_phase_margin | ff_cold | 60.2094 | 60.2094 | +0 | deg |  |
+| output_phase_margin | ff_hot | 56.8045 | 56.8045 | +0 | deg |  |
+| startup_output | tt | 295.875 | 295.875 | +0.00% | mV |  |
+| startup_output | ss_cold | 332.136 | 332.136 | +0.00% | mV |  |
+| startup_output | ss_hot | 342.998 | 342.998 | +0.00% | mV |  |
+| startup_output | ff_cold | 249.94 | 249.94 | +0.00% | mV |  |
+| startup_output | ff_hot | 257.108 | 257.108 | +0.00% | mV |  |
+| startup_bias | tt | 1 | 1 | +0.00% |  |  |
+| startup_bias | ss_cold | 1 | 1 | +0.00% |  |  |
+| startup_bias | ss_hot | 1 | 1 | +0.00% |  |  |
+| startup_bias | ff_cold | 1 | 1 | +0.00% |  |  |
+| startup_bias | ff_hot | 1 | 1 | +0.00% |  |  |
+| wakeup | tt | 13.9585 | 13.9562 | -0.02% | us |  |
+| wakeup | ss_cold | 18.2921 | 18.2866 | -0.03% | us |  |
+| wakeup | ss_hot | 15.7738 | 15.8022 | +0.18% | us |  |
+| wakeup | ff_cold | 11.4043 | 11.3979 | -0.06% | us |  |
+| wakeup | ff_hot | 10.1742 | 10.1607 | -0.13% | us |  |
+| supply_active | tt | 282.551 | 282.551 | +0.00% | uA |  |
+| supply_powerdown | tt | 0.22994 | 0.231643 | +0.74% | nA |  |
+| supply_powerdown | ss_cold | 0.183898 | 0.183949 | +0.03% | nA |  |
+| supply_powerdown | ss_hot | 0.674948 | 0.67531 | +0.05% | nA |  |
+| supply_powerdown | ff_cold | 0.278613 | 0.278556 | -0.02% | nA |  |
+| supply_powerdown | ff_hot | 0.952702 | 0.95404 | +0.14% | nA |  |
+| thd | tt vdd=1.62 | -77.2452 | -77.2486 | -0.0034 | dBc |  |
+| thd | ss_cold vdd=1.62 | -77.1691 | -77.1657 | +0.0034 | dBc |  |
+| thd | ss_hot vdd=1.62 | -75.1703 | -75.1694 | +0.0009 | dBc |  |
+| thd | ff_cold vdd=1.62 | -80.3263 | -80.3295 | -0.0032 | dBc |  |
+| thd | ff_hot vdd=1.62 | -80.5774 | -80.5786 | -0.0012 | dBc |  |
+| thd_stretch | tt vdd=1.62 | -77.2452 | -77.2486 | -0.0034 | dBc |  |
+| thd_stretch | ss_cold vdd=1.62 | -77.1691 | -77.1657 | +0.0034 | dBc |  |
+| thd_stretch | ss_hot vdd=1.62 | -75.1703 | -75.1694 | +0.0009 | dBc |  |
+| thd_stretch | ff_cold vdd=1.62 | -80.3263 | -80.3295 | -0.0032 | dBc |  |
+| thd_stretch | ff_hot vdd=1.62 | -80.5774 | -80.5786 | -0.0012 | dBc |  |
+| supply_active_mismatch | tt sample 1 | 271.113 | 271.113 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 2 | 250.126 | 250.126 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 3 | 263.766 | 263.766 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 4 | 301.151 | 301.151 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 5 | 283.585 | 283.585 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 6 | 274.252 | 274.252 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 7 | 267.15 | 267.15 | +0.00% | uA |  |
+| supply_active_mismatch | tt sample 8 | 271.655 | 271.655 | +0.00% | uA |  |
+| thd_mismatch | tt vdd=1.62 sample 1 | -76.8647 | -76.8597 | +0.005 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 2 | -76.182 | -76.1786 | +0.0034 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 3 | -76.5504 | -76.5494 | +0.001 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 4 | -77.7614 | -77.7618 | -0.0004 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 5 | -77.384 | -77.3845 | -0.0005 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 6 | -77.1499 | -77.149 | +0.0009 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 7 | -76.6821 | -76.682 | +0.0001 | dBc |  |
+| thd_mismatch | tt vdd=1.62 sample 8 | -76.6958 | -76.6952 | +0.0006 | dBc |  |
+| model_bandwidth | tt | 0.784088 | 0.784088 | +0.00% | % |  |
+| model_bandwidth | ss_cold | 0.224947 | 0.224947 | +0.00% | % |  |
+| model_bandwidth | ss_hot | 0.549107 | 0.549107 | +0.00% | % |  |
+| model_bandwidth | ff_cold | 3.97979 | 3.97979 | +0.00% | % |  |
+| model_bandwidth | ff_hot | 2.97665 | 2.97665 | +0.00% | % |  |
+| vref_peak | tt | 55.6807 | 55.7433 | +0.11% | uA |  |
+| vref_peak | ss_cold | 39.2116 | 39.2533 | +0.11% | uA |  |
+| vref_peak | ss_hot | 39.4603 | 39.479 | +0.05% | uA |  |
+| vref_peak | ff_cold | 78.7566 | 78.6968 | -0.08% | uA |  |
+| vref_peak | ff_hot | 71.7682 | 71.7643 | -0.01% | uA |  |
+| hold | tt | 1.92474 | 1.92474 | +0.00% | mV |  |
+| hold | ss_cold | 2.0235 | 2.0235 | +0.00% | mV |  |
+| hold | ss_hot | 3.06487 | 3.06487 | +0.00% | mV |  |
+| hold | ff_cold | 1.29372 | 1.29372 | +0.00% | mV |  |
+| hold | ff_hot | 1.99805 | 1.99805 | +0.00% | mV |  |
+| bias_line | tt | 1.01314 | 1.01314 | +0.00% |  |  |
+| bias_line | ss_cold | 1.01413 | 1.01413 | +0.00% |  |  |
+| bias_line | ss_hot | 1.01284 | 1.01284 | +0.00% |  |  |
+| bias_line | ff_cold | 1.01368 | 1.01368 | +0.00% |  |  |
+| bias_line | ff_hot | 1.0125 | 1.0125 | +0.00% |  |  |
+| relapse | tt | 0.00110085 | 3.22891e-06 | -99.71% | mV | moved |
+| relapse | ss_cold | 0.000616733 | 3.28731e-06 | -99.47% | mV | moved |
+| relapse | ss_hot | 0.00133763 | 1.56582e-05 | -98.83% | mV | moved |
+| relapse | ff_cold | 0.00964753 | 2.40267e-06 | -99.98% | mV | moved |
+| relapse | ff_hot | 0.00357279 | 2.05128e-05 | -99.43% | mV | moved |
+| lowen_hold | tt | 1.92447 | 1.92447 | +0.00% | mV |  |
+| lowen_hold | ss_cold | 2.02319 | 2.02319 | +0.00% | mV |  |
+| lowen_hold | ss_hot | 3.0644 | 3.0644 | +0.00% | mV |  |
+| lowen_hold | ff_cold | 1.29355 | 1.29355 | +0.00% | mV |  |
+| lowen_hold | ff_hot | 1.99779 | 1.99779 | +0.00% | mV |  |
+| step | tt | 15.1655 | 15.158 | -0.05% | us |  |
+| step | ss_cold | 18.0869 | 18.0827 | -0.02% | us |  |
+| step | ss_hot | 17.0988 | 17.0902 | -0.05% | us |  |
+| step | ff_cold | 17.6721 | 17.6685 | -0.02% | us |  |
+| step | ff_hot | 14.0491 | 14.0597 | +0.08% | us |  |
+| model_noise | tt | 1.30844 | 1.30844 | +0.00% | % |  |
+| model_noise | ss_cold | 1.72654 | 1.72653 | -0.00% | % |  |
+| model_noise | ss_hot | 1.31142 | 1.31142 | +0.00% | % |  |
+| model_noise | ff_cold | 1.25144 | 1.25144 | +0.00% | % |  |
+| model_noise | ff_hot | 0.997309 | 0.997309 | +0.00% | % |  |
+| model_own_bandwidth | tt | 82.2472 | 82.2472 | +0.00% | kHz |  |
+| model_own_bandwidth | ss_cold | 60.5145 | 60.5145 | +0.00% | kHz |  |
+| model_own_bandwidth | ss_hot | 61.7226 | 61.7226 | +0.00% | kHz |  |
+| model_own_bandwidth | ff_cold | 109.269 | 109.269 | +0.00% | kHz |  |
+| model_own_bandwidth | ff_hot | 104.774 | 104.774 | +0.00% | kHz |  |
+| range_transimpedance | tt range=1 | 0.00232917 | 0.00232917 | +0 | dB |  |
+| range_transimpedance | tt range=2 | 0.00264332 | 0.00264332 | +0 | dB |  |
+| range_transimpedance | ss_cold range=1 | 0.962882 | 0.962882 | +0 | dB |  |
+| range_transimpedance | ss_cold range=2 | 0.964925 | 0.964925 | +0 | dB |  |
+| range_transimpedance | ss_hot range=1 | 1.30612 | 1.30612 | +0 | dB |  |
+| range_transimpedance | ss_hot range=2 | 1.30865 | 1.30865 | +0 | dB |  |
+| range_transimpedance | ff_cold range=1 | -1.47069 | -1.47069 | +0 | dB |  |
+| range_transimpedance | ff_cold range=2 | -1.47152 | -1.47152 | +0 | dB |  |
+| range_transimpedance | ff_hot range=1 | -1.12531 | -1.12531 | +0 | dB |  |
+| range_transimpedance | ff_hot range=2 | -1.12502 | -1.12502 | +0 | dB |  |
+| range_bandwidth | tt range=1 | 282.081 | 282.081 | +0.00% | kHz |  |
+| range_bandwidth | tt range=2 | 360.573 | 360.573 | +0.00% | kHz |  |
+| range_bandwidth | ss_cold range=1 | 198.542 | 198.542 | +0.00% | kHz |  |
+| range_bandwidth | ss_cold range=2 | 280.591 | 280.591 | +0.00% | kHz |  |
+| range_bandwidth | ss_hot range=1 | 210.921 | 210.921 | +0.00% | kHz |  |
+| range_bandwidth | ss_hot range=2 | 285.212 | 285.212 | +0.00% | kHz |  |
+| range_bandwidth | ff_cold range=1 | 464.988 | 464.988 | +0.00% | kHz |  |
+| range_bandwidth | ff_cold range=2 | 596.937 | 596.937 | +0.00% | kHz |  |
+| range_bandwidth | ff_hot range=1 | 395.949 | 395.949 | +0.00% | kHz |  |
+| range_bandwidth | ff_hot range=2 | 631.671 | 631.671 | +0.00% | kHz |  |
+| range_tia_phase_margin | tt range=1 | 67.7778 | 67.7778 | +0 | deg |  |
+| range_tia_phase_margin | tt range=2 | 96.8402 | 96.8402 | +0 | deg |  |
+| range_tia_phase_margin | ss_cold range=1 | 68.3354 | 68.3354 | +0 | deg |  |
+| range_tia_phase_margin | ss_cold range=2 | 98.0229 | 98.0229 | +0 | deg |  |
+| range_tia_phase_margin | ss_hot range=1 | 68.7389 | 68.7389 | +0 | deg |  |
+| range_tia_phase_margin | ss_hot range=2 | 98.6561 | 98.6561 | +0 | deg |  |
+| range_tia_phase_margin | ff_cold range=1 | 65.2838 | 65.2838 | +0 | deg |  |
+| range_tia_phase_margin | ff_cold range=2 | 92.7537 | 92.7537 | +0 | deg |  |
+| range_tia_phase_margin | ff_hot range=1 | 66.124 | 66.124 | +0 | deg |  |
+| range_tia_phase_margin | ff_hot range=2 | 95.5449 | 95.5449 | +0 | deg |  |
+| range1_noise | tt range=1 | 169.171 | 169.171 | +0.00% | pA |  |
+| range1_noise | ss_cold range=1 | 146.86 | 146.86 | +0.00% | pA |  |
+| range1_noise | ss_hot range=1 | 168.412 | 168.412 | +0.00% | pA |  |
+| range1_noise | ff_cold range=1 | 172.43 | 172.43 | +0.00% | pA |  |
+| range1_noise | ff_hot range=1 | 200.91 | 200.91 | +0.00% | pA |  |
+| range2_noise | tt range=2 | 639.261 | 639.261 | +0.00% | pA |  |
+| range2_noise | ss_cold range=2 | 550.884 | 550.884 | +0.00% | pA |  |
+| range2_noise | ss_hot range=2 | 620.085 | 620.085 | +0.00% | pA |  |
+| range2_noise | ff_cold range=2 | 666.318 | 666.318 | +0.00% | pA |  |
+| range2_noise | ff_hot range=2 | 767.809 | 767.809 | +0.00% | pA |  |
+| range_thd | tt range=1 vdd=1.62 | -76.3898 | -76.3948 | -0.005 | dBc |  |
+| range_thd | tt range=2 vdd=1.62 | -75.4665 | -75.4703 | -0.0038 | dBc |  |
+| range_thd | ss_cold range=1 vdd=1.62 | -74.6576 | -74.643 | +0.0146 | dBc |  |
+| range_thd | ss_cold range=2 vdd=1.62 | -71.5456 | -71.5375 | +0.0081 | dBc |  |
+| range_thd | ss_hot range=1 vdd=1.62 | -73.8216 | -73.8184 | +0.0032 | dBc |  |
+| range_thd | ss_hot range=2 vdd=1.62 | -72.0224 | -72.0174 | +0.005 | dBc |  |
+| range_thd | ff_cold range=1 vdd=1.62 | -80.0223 | -80.0167 | +0.0056 | dBc |  |
+| range_thd | ff_cold range=2 vdd=1.62 | -80.1133 | -80.1162 | -0.0029 | dBc |  |
+| range_thd | ff_hot range=1 vdd=1.62 | -78.3056 | -78.3122 | -0.0066 | dBc |  |
+| range_thd | ff_hot range=2 vdd=1.62 | -77.2514 | -77.2516 | -0.0002 | dBc |  |
+| range_hold | tt range=1 | 1.92474 | 1.92474 | +0.00% | mV |  |
+| range_hold | tt range=2 | 2.18959 | 2.18959 | +0.00% | mV |  |
+| range_hold | ss_cold range=1 | 2.0235 | 2.0235 | +0.00% | mV |  |
+| range_hold | ss_cold range=2 | 2.64702 | 2.64702 | +0.00% | mV |  |
+| range_hold | ss_hot range=1 | 3.06487 | 3.06487 | +0.00% | mV |  |
+| range_hold | ss_hot range=2 | 3.46724 | 3.46724 | +0.00% | mV |  |
+| range_hold | ff_cold range=1 | 1.29372 | 1.29372 | +0.00% | mV |  |
+| range_hold | ff_cold range=2 | 1.29372 | 1.29372 | +0.00% | mV |  |
+| range_hold | ff_hot range=1 | 1.99805 | 1.99805 | +0.00% | mV |  |
+| range_hold | ff_hot range=2 | 2.22222 | 2.22222 | +0.00% | mV |  |
+| range_vref_peak | tt range=1 | 52.42 | 52.362 | -0.11% | uA |  |
+| range_vref_peak | tt range=2 | 54.7129 | 54.3018 | -0.75% | uA |  |
+| range_vref_peak | ss_cold range=1 | 42.077 | 42.0981 | +0.05% | uA |  |
+| range_vref_peak | ss_cold range=2 | 65.2178 | 65.3838 | +0.25% | uA |  |
+| range_vref_peak | ss_hot range=1 | 42.1226 | 42.1297 | +0.02% | uA |  |
+| range_vref_peak | ss_hot range=2 | 69.0189 | 69.2499 | +0.33% | uA |  |
+| range_vref_peak | ff_cold range=1 | 74.0977 | 74.0176 | -0.11% | uA |  |
+| range_vref_peak | ff_cold range=2 | 66.8453 | 66.8446 | -0.00% | uA |  |
+| range_vref_peak | ff_hot range=1 | 67.5076 | 67.5224 | +0.02% | uA |  |
+| range_vref_peak | ff_hot range=2 | 60.8035 | 60.8132 | +0.02% | uA |  |
+| range_supply_active | tt range=2 | 333.811 | 333.811 | +0.00% | uA |  |
+| range_supply_powerdown | tt range=1 | 0.230482 | 0.23225 | +0.77% | nA |  |
+| range_supply_powerdown | tt range=2 | 0.231777 | 0.233481 | +0.74% | nA |  |
+| range_supply_powerdown | ss_cold range=1 | 0.183449 | 0.184112 | +0.36% | nA |  |
+| range_supply_powerdown | ss_cold range=2 | 0.184118 | 0.184484 | +0.20% | nA |  |
+| range_supply_powerdown | ss_hot range=1 | 0.67356 | 0.673893 | +0.05% | nA |  |
+| range_supply_powerdown | ss_hot range=2 | 0.670732 | 0.671059 | +0.05% | nA |  |
+| range_supply_powerdown | ff_cold range=1 | 0.281087 | 0.282525 | +0.51% | nA |  |
+| range_supply_powerdown | ff_cold range=2 | 0.285853 | 0.284573 | -0.45% | nA |  |
+| range_supply_powerdown | ff_hot range=1 | 0.95037 | 0.949375 | -0.10% | nA |  |
+| range_supply_powerdown | ff_hot range=2 | 0.944022 | 0.944444 | +0.04% | nA |  |
+| range_change_settling | tt | 11.1318 | 11.1267 | -0.05% | us |  |
+| range_change_settling | ss_cold | 14.7549 | 14.7502 | -0.03% | us |  |
+| range_change_settling | ss_hot | 14.9108 | 14.9057 | -0.03% | us |  |
+| range_change_settling | ff_cold | 7.97556 | 7.96749 | -0.10% | us |  |
+| range_change_settling | ff_hot | 8.05091 | 8.04141 | -0.12% | us |  |
+| range_change_vref_peak | tt | 24.0789 | 24.1131 | +0.14% | uA |  |
+| range_change_vref_peak | ss_cold | 21.6449 | 21.6391 | -0.03% | uA |  |
+| range_change_vref_peak | ss_hot | 22.0567 | 22.0861 | +0.13% | uA |  |
+| range_change_vref_peak | ff_cold | 24.9934 | 24.9993 | +0.02% | uA |  |
+| range_change_vref_peak | ff_hot | 27.4465 | 27.4513 | +0.02% | uA |  |
+| wakeup_mismatch | tt sample 1 | 14.0619 | 14.0601 | -0.01% | us |  |
+| wakeup_mismatch | tt sample 2 | 14.0743 | 14.0746 | +0.00% | us |  |
+| wakeup_mismatch | tt sample 3 | 14.0603 | 14.0599 | -0.00% | us |  |
+| wakeup_mismatch | tt sample 4 | 13.9933 | 13.9924 | -0.01% | us |  |
+| wakeup_mismatch | tt sample 5 | 13.7672 | 13.7708 | +0.03% | us |  |
+| wakeup_mismatch | tt sample 6 | 14.2674 | 14.2597 | -0.05% | us |  |
+| wakeup_mismatch | tt sample 7 | 14.2013 | 14.2076 | +0.04% | us |  |
+| wakeup_mismatch | tt sample 8 | 14.0676 | 14.0701 | +0.02% | us |  |
+| hold_mismatch | tt sample 1 | 1.92433 | 1.92433 | +0.00% | mV |  |
+| hold_mismatch | tt sample 2 | 1.92145 | 1.92145 | +0.00% | mV |  |
+| hold_mismatch | tt sample 3 | 1.92424 | 1.92424 | +0.00% | mV |  |
+| hold_mismatch | tt sample 4 | 1.92493 | 1.92492 | -0.00% | mV |  |
+| hold_mismatch | tt sample 5 | 1.92485 | 1.92485 | +0.00% | mV |  |
+| hold_mismatch | tt sample 6 | 1.92279 | 1.92279 | +0.00% | mV |  |
+| hold_mismatch | tt sample 7 | 1.92431 | 1.92431 | +0.00% | mV |  |
+| hold_mismatch | tt sample 8 | 1.92452 | 1.92452 | +0.00% | mV |  |
+| vref_peak_mismatch | tt sample 1 | 55.6403 | 55.7211 | +0.15% | uA |  |
+| vref_peak_mismatch | tt sample 2 | 55.886 | 55.9179 | +0.06% | uA |  |
+| vref_peak_mismatch | tt sample 3 | 55.636 | 55.6471 | +0.02% | uA |  |
+| vref_peak_mismatch | tt sample 4 | 56.1445 | 56.2264 | +0.15% | uA |  |
+| vref_peak_mismatch | tt sample 5 | 55.7268 | 55.7315 | +0.01% | uA |  |
+| vref_peak_mismatch | tt sample 6 | 55.8604 | 55.8602 | -0.00% | uA |  |
+| vref_peak_mismatch | tt sample 7 | 55.4383 | 55.5045 | +0.12% | uA |  |
+| vref_peak_mismatch | tt sample 8 | 55.5589 | 55.6173 | +0.11% | uA |  |
+
+238 figures, 5 moved beyond the tolerance.
