@@ -109,8 +109,8 @@ Every block is drawn by one short `klayout.db` script in `layout/`, named
 after it. The scripts take their layers, contact and via cuts and the few
 device shapes they share (a transistor with fingers, a tap rail, a poly
 resistor unit, a MIM unit, met2 tracks and met3 trunks) from
-`layout/shapes.py`, and place and wire each device by hand with straight
-metal. `make all` writes `build/gds/BLOCK.gds`, which is never committed.
+`layout/shapes.py`, and each script places its devices and wires them
+with straight metal. `make all` writes `build/gds/BLOCK.gds`, which is never committed.
 The KLayout deck allows no device edge under a MIM plate, so every block
 keeps its MIM capacitors in an area of their own beside the device rows.
 
@@ -368,6 +368,15 @@ dummy is a device in every run: the channel has 365 extracted transistors
 against 123 instances in its schematics (273 counting `m`). The blocks' own configurations
 took 7.8 min more (`tia_opamp_loop` 5.5, `feedback_ac` 1.4, `out_amp_loop`
 0.8, `bias_start` 0.1), from the block runs of the table above.
+
+`.ci/run` on a clean clone of commit ace397d with an empty HOME ran from
+13:09:01 to 13:27:55 UTC on 2026-12-21, 18 min 54 s on 8 cores with
+119.5 min of processor time, against 30 min 34 s and 217 min for 8b26edd
+before the benches changed. It passed 270 pytest cases, and `signoff run`
+ended SIGNOFF PASS on all five configurations (the channel with 39 of 39
+rows and its three faults caught). Its channel figures equal those of the
+extracted run above. On a 2-core machine the same processor time would
+take about an hour. Later commits changed documents only.
 
 ### Runs outside CI
 

@@ -314,7 +314,7 @@ Gear at 5 us.
 67.5 against 69.0 uA). The peak is a spike as the out hold closes, and no
 step resolves it to 1% except a fine one: 67.5, 69.2, 67.1 and 69.0 uA at
 500, 200, 100 and 50 ns, and 71.7 and 71.6 uA at 20 and 10 ns (the
-ss_hot range 2 deck of the sign-off run, by hand). e9e225e's 50 ns
+ss_hot range 2 deck of the sign-off run, run on its own at each step). e9e225e's 50 ns
 figure is thus about 4% low there. The function bench takes 200 ns, which
 keeps every vref peak within 0.75% of e9e225e's.
 
