@@ -164,7 +164,9 @@ capacitance even where the MIM's own plate lies between them, which with a
 whole plate added about 4% to every MIM of the extracted netlists and took
 5% off range 0's bandwidth (design failures, Drawn blocks). `pd` couples
 143 fF to `tia_out`, 179 fF to `cf2`, 35 fF to `cf1` and 29 fF to `vss` in
-the extracted tia_feedback, and under 0.5 fF to anything else.
+the extracted tia_feedback (`signoff extract signoff/tia_feedback.toml
+tia_feedback` on the drawing of e7f465a), and under 0.5 fF to anything
+else.
 
 Each block has its own configuration of kind analog, `signoff/BLOCK.toml`,
 which includes its locked limits file. `signoff run` on it runs the kit's

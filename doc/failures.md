@@ -330,7 +330,10 @@ e9e225e's against an absolute 0.1 mV rather than 1%.
 tia_opamp, tia_feedback and bias were drawn after out_amp, with the shapes
 that out_amp's script had, moved into `layout/shapes.py`. Each was
 checked while drawing with `signoff extract` and one corner of its block
-bench, then with its whole `signoff run`.
+bench, then with its whole `signoff run`. The figures before each fix come
+from those runs and from short decks run on their own, on the working tree
+of 2026-12-21 before commit cfe027f; those after it from the blocks'
+sign-off runs on e7f465a (README, Drawn blocks).
 
 **A whole met4 plate over each MIM added about 4% to it.** The first
 extraction of tia_feedback coupled `pd` to `tia_out` with 374 fF, to `cf2`
