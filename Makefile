@@ -94,7 +94,7 @@ sweeps: all
 	  signoff sim signoff/humtia.toml $$bench --corner $$corner "$$@" --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
 	  code=$$?; echo "$$bench $$corner: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
 	status=$$?; date -u >> build/records/tree.txt; \
-	$(PYTHON) -m model.records build/records/model $(CORNERS) > build/records/model.md || status=1; \
+	$(PYTHON) -m model.tables build/records/model $(CORNERS) > build/records/model.md || status=1; \
 	[ $$status -eq 0 ] || { echo "sweeps: a run failed, see build/records/*/*.txt" >&2; exit 1; }
 
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of

@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import bandwidth, loop, noise, operating
-from .records import RecordError, main_guard, print_figure, range_index, run_folder
+from .bench_io import RecordError, main_guard, print_figure, range_index, run_folder
 
 BLOCKS = ("bias", "tia_opamp", "tia_feedback", "out_amp")
 
@@ -23,14 +23,14 @@ def schematics_but(block):
 
 def transimpedance(folder):
     deck, setting = bench("ac"), range_index()
-    start = operating.settle(deck, folder, "mid", "0.5", range_index=setting)
+    start = operating.rest_point(deck, folder, "mid", "0.5", range_index=setting)
     operating.analyse(deck, folder, "ac", "0.5", start, {"ac.txt": "ac.txt"}, range_index=setting)
     bandwidth.main()
 
 
 def input_noise(folder):
     deck, setting = bench("noise"), range_index()
-    start = operating.settle(deck, folder, "dark", "0", range_index=setting)
+    start = operating.rest_point(deck, folder, "dark", "0", range_index=setting)
     operating.analyse(deck, folder, "noise", "0", start,
                       {"noise.txt": "noise.txt", "resistors.txt": "resistors.txt"}, range_index=setting)
     noise.main()
@@ -40,7 +40,7 @@ def tia_loop(folder, setting=None, code=None):
     deck = bench("tia_loop")
     setting = range_index() if setting is None else setting
     for index, light in enumerate(("0", "1")):
-        start = operating.settle(deck, folder, f"light{index}", light, range_index=setting, code=code)
+        start = operating.rest_point(deck, folder, f"light{index}", light, range_index=setting, code=code)
         operating.analyse(deck, folder, f"loop{index}", light, start, {"loop.txt": f"loop{index}.txt"},
                           range_index=setting, code=code)
     loop.report(folder, ["loop0", "loop1"])
@@ -54,7 +54,7 @@ def tia_loop_code10(folder):
 def out_loop(folder):
     outer, miller, setting = bench("out_loop"), bench("miller_loop"), range_index()
     for index, light in enumerate(("0", "1")):
-        start = operating.settle(outer, folder, f"light{index}", light, range_index=setting)
+        start = operating.rest_point(outer, folder, f"light{index}", light, range_index=setting)
         operating.analyse(outer, folder, f"outer{index}", light, start, {"loop.txt": f"outer{index}.txt"},
                           range_index=setting)
         operating.analyse(miller, folder, f"inner{index}", light, start, {"loop.txt": f"inner{index}.txt"},
@@ -65,7 +65,7 @@ def out_loop(folder):
 def out_amp_loop(folder):
     deck = bench("out_amp_loop")
     for index, level in enumerate(("0", "0.25")):
-        start = operating.settle(deck, folder, f"level{index}", level, parameter="level")
+        start = operating.rest_point(deck, folder, f"level{index}", level, parameter="level")
         operating.analyse(deck, folder, f"loop{index}", level, start, {"loop.txt": f"loop{index}.txt"},
                           parameter="level")
     loop.report(folder, ["loop0", "loop1"])
@@ -78,7 +78,7 @@ def tia_opamp_loop(folder):
     for setting in (0, 1, 2):
         for index, light in enumerate(("0", "1")):
             tag = f"range{setting}_light{index}"
-            start = operating.settle(deck, folder, tag, light, range_index=setting, extra=extra)
+            start = operating.rest_point(deck, folder, tag, light, range_index=setting, extra=extra)
             operating.analyse(deck, folder, f"loop_{tag}", light, start, {"loop.txt": f"loop_{tag}.txt"},
                               range_index=setting, extra=extra)
             names.append(f"loop_{tag}")
@@ -91,7 +91,7 @@ def feedback_ac(folder):
     widths = []
     for setting in (0, 1, 2):
         tag = f"range{setting}"
-        start = operating.settle(deck, folder, tag, "0.5", range_index=setting, extra=extra)
+        start = operating.rest_point(deck, folder, tag, "0.5", range_index=setting, extra=extra)
         operating.analyse(deck, folder, f"ac_{tag}", "0.5", start, {"ac.txt": f"ac_{tag}.txt"},
                           range_index=setting, extra=extra)
         frequency, transimpedance = bandwidth.read_zt(os.path.join(folder, f"ac_{tag}.txt"))

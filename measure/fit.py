@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares, nnls
 
-from .records import RecordError
+from .bench_io import RecordError
 
 
 def _check_sweep(frequency, values, name):

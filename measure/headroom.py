@@ -12,7 +12,7 @@ import re
 import sys
 
 from . import operating
-from .records import RecordError, main_guard, print_figure, range_index, run_folder
+from .bench_io import RecordError, main_guard, print_figure, range_index, run_folder
 
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
@@ -80,7 +80,7 @@ def main():
     prints = [f"print @{name}[vds] @{name}[vdsat] @{name}[id]" for name, _ in devices]
     deck = operating.write_deck(os.path.join(folder, "headroom.source"), title, body,
                                 control[:-2] + prints + control[-2:])
-    start = operating.settle(deck, folder, "headroom", light, base=bench, range_index=setting)
+    start = operating.rest_point(deck, folder, "headroom", light, base=bench, range_index=setting)
     output = operating.analyse(deck, folder, "headroom", light, start, {}, base=bench, range_index=setting)
 
     values = {}

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
 def unwrapped_phase(gain):

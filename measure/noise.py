@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
+from .bench_io import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 BOLTZMANN = 1.380649e-23
 

@@ -20,18 +20,18 @@ range is written again after the netlist.
 import os
 
 from . import spice
-from .records import RecordError, read_wrdata
+from .bench_io import RecordError, read_wrdata
 
 # Only the end point is kept, so Gear integration serves. With the
 # trapezoidal rule at 1 us steps the model's TIA block run stopped at ff_cold
 # (time step too small on the idle node between the second pd hold's
 # switches, as the supply ramp ended).
-SETTLE = """.control
+REST = """.control
 .options num_threads=1 reltol=1e-4 method=gear
 set wr_singlescale
 set wr_vecnames
 tran 1u {stop}u {start}u 1u uic
-wrdata settle.txt all
+wrdata rest.txt all
 .endc
 .end
 """
@@ -73,7 +73,7 @@ def settings(parameter, value, range_index, code=None):
     return lines
 
 
-def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
+def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
            code=None, extra=""):
     """Final node voltages of a transient from rest of the deck's netlist.
 
@@ -82,12 +82,12 @@ def settle(deck, folder, tag, light, stop_us=300, base=None, parameter="light", 
     """
     title, netlist, _ = split_deck(deck)
     netlist = netlist + settings(parameter, light, range_index, code)
-    control = SETTLE.format(stop=stop_us, start=stop_us - 0.5).splitlines()
-    source = write_deck(os.path.join(folder, f"settle_{tag}.source"), title, netlist, control)
-    path = spice.corner_deck(source, folder, f"settle_{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
+    control = REST.format(stop=stop_us, start=stop_us - 0.5).splitlines()
+    source = write_deck(os.path.join(folder, f"rest_{tag}.source"), title, netlist, control)
+    path = spice.corner_deck(source, folder, f"rest_{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
     spice.run(path, folder)
-    record = os.path.join(folder, f"settle_{tag}.txt")
-    os.replace(os.path.join(folder, "settle.txt"), record)
+    record = os.path.join(folder, f"rest_{tag}.txt")
+    os.replace(os.path.join(folder, "rest.txt"), record)
     return node_voltages(record)
 
 

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
 def rising_crossing(time, signal, level):

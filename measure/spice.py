@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 
-from .records import RecordError
+from .bench_io import RecordError
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from .records import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
+from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 from .settle import settling_time
 
 
@@ -90,13 +90,13 @@ def main():
     if len(edges) != 4:
         raise RecordError(f"expected four edges of photocurrent, found {len(edges)}")
     times = step_settling(time, out, edges, band=3e-3, hold=5e-6)
-    for name, value in zip(("rise_1u", "fall_1u", "rise_2u", "fall_2u"), times):
+    for name, value in zip(("rise_full", "fall_full", "rise_over", "fall_over"), times):
         print_figure(f"settle_{name}_us", value * 1e6)
     print_figure("settle_us", max(times) * 1e6)
 
     clip, release = overload(time, out, edges[2], edges[3], hold=5e-6)
-    print_figure("clip_2u_v", clip)
-    print_figure("release_2u_us", release * 1e6)
+    print_figure("clip_over_v", clip)
+    print_figure("release_over_us", release * 1e6)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import os
 import re
 
 from . import spice
-from .records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
+from .bench_io import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 from .thd import thd_dbc
 
 # tag of the peak-to-peak swing, and the DC level and sine amplitude, each half of it

@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from measure import bandwidth, fit, noise, operating, settle, spice
-from measure.records import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
+from measure.bench_io import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 ROOT = os.getcwd()
 BAND = (10.0, 40e3)
@@ -49,7 +49,7 @@ def printed(output, name):
 
 def tia_block(folder):
     path = deck("model", "tia_ac.spice")
-    start = operating.settle(path, folder, "tia", "0.5u")
+    start = operating.rest_point(path, folder, "tia", "0.5u")
     operating.analyse(path, folder, "tia", "0.5u", start, {"operating.txt": "tia_operating.txt"})
     return read_tia(folder)
 
@@ -73,7 +73,7 @@ def read_tia(folder):
 
 def out_amp_block(folder, r1, level):
     path = deck("model", "out_amp_ac.spice")
-    start = operating.settle(path, folder, "out_amp", f"{level:.6f}", parameter="level")
+    start = operating.rest_point(path, folder, "out_amp", f"{level:.6f}", parameter="level")
     operating.analyse(path, folder, "out_amp", f"{level:.6f}", start, {}, parameter="level")
     path = spice.corner_deck(deck("model", "out_amp_swing.spice"), folder, "out_amp_swing.sp")
     output = spice.run(path, folder)
@@ -126,7 +126,7 @@ def wake_up(folder, name, extra=""):
 
 def channel_noise(folder):
     path = deck("bench", "noise.spice")
-    start = operating.settle(path, folder, "noise", "0")
+    start = operating.rest_point(path, folder, "noise", "0")
     operating.analyse(path, folder, "noise", "0", start, {"noise.txt": "channel_noise.txt"})
     record = os.path.join(folder, "channel_noise.txt")
     columns = read_wrdata(record)
@@ -137,7 +137,7 @@ def channel_noise(folder):
 
 def channel_ac(folder):
     path = deck("bench", "ac.spice")
-    start = operating.settle(path, folder, "ac", "0.5")
+    start = operating.rest_point(path, folder, "ac", "0.5")
     operating.analyse(path, folder, "ac", "0.5", start, {"ac.txt": "channel_ac.txt"})
     record = os.path.join(folder, "channel_ac.txt")
     columns = read_wrdata(record)

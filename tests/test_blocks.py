@@ -3,7 +3,7 @@ import pytest
 
 from helpers import figures, write_record
 from measure import analysis, loop, operating
-from measure.records import RecordError
+from measure.bench_io import RecordError
 
 
 def one_pole_record(path, corner_hz):
@@ -16,8 +16,8 @@ def fake_runs(monkeypatch, tmp_path, write=None):
     """Settling and analysis runs that only note their settings and write the kept record."""
     calls = []
 
-    def settle(deck, folder, tag, light, **settings):
-        calls.append(("settle", tag, light, settings))
+    def rest_point(deck, folder, tag, light, **settings):
+        calls.append(("rest", tag, light, settings))
         return {}
 
     def analyse(deck, folder, tag, light, start, outputs, **settings):
@@ -28,7 +28,7 @@ def fake_runs(monkeypatch, tmp_path, write=None):
         return ""
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(operating, "settle", settle)
+    monkeypatch.setattr(operating, "rest_point", rest_point)
     monkeypatch.setattr(operating, "analyse", analyse)
     return calls
 

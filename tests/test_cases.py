@@ -10,7 +10,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure import bandwidth, loop, noise, range_change, settle, step, thd
-from measure.records import RecordError, print_figure, read_wrdata
+from measure.bench_io import RecordError, print_figure, read_wrdata
 
 from helpers import ROOT, figures, run_post
 
@@ -470,7 +470,7 @@ def test_step_post_names_each_edge():
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     expected = [tau * math.log(swing / 3e-3) * 1e6 for tau, swing in zip(STEP_TAUS, STEP_SWINGS)]
-    for name, value in zip(("rise_1u", "fall_1u", "rise_2u", "fall_2u"), expected):
+    for name, value in zip(("rise_full", "fall_full", "rise_over", "fall_over"), expected):
         assert values[f"settle_{name}_us"] == pytest.approx(value, rel=5e-3), name
     assert values["settle_us"] == pytest.approx(expected[0], rel=5e-3)
 

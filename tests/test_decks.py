@@ -1,7 +1,7 @@
 import pytest
 
 from measure import headroom, operating
-from measure.records import RecordError, range_index
+from measure.bench_io import RecordError, range_index
 from model import characterise
 
 NETLIST = """* two cells under the open channel, and the top that wraps it
@@ -92,7 +92,7 @@ def test_deck_without_control_fails(tmp_path):
 
 
 def test_node_voltages_skip_branches_and_device_nodes(tmp_path):
-    record = tmp_path / "settle.txt"
+    record = tmp_path / "rest.txt"
     record.write_text("time out vdd#branch m.x1.m1#body pd\n0 0 0 0 0\n1e-6 0.8 -1e-4 0.1 0.3\n")
     assert operating.node_voltages(record) == {"out": 0.8, "pd": 0.3}
     assert operating.node_voltages(record, last=False) == {"out": 0.0, "pd": 0.0}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import fit
-from measure.records import RecordError
+from measure.bench_io import RecordError
 
 FREQUENCY = np.geomspace(10, 100e6, 141)
 

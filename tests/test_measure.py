@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure import bandwidth, loop, noise, settle, step, thd
-from measure.records import RecordError, read_wrdata
+from measure.bench_io import RecordError, read_wrdata
 
 from helpers import figures, run_post, write_record
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import power_on, settle, step, thd_level
-from measure.records import RecordError
+from measure.bench_io import RecordError
 
 from helpers import ROOT, figures, write_record
 
@@ -71,11 +71,11 @@ def test_step_post_prints_the_overload(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["clip_2u_v"] == pytest.approx(1.6)
-    assert values["release_2u_us"] == pytest.approx(3 + 2 * math.log(1 / 0.9), rel=1e-3)
-    assert values["settle_fall_2u_us"] == pytest.approx(3 + 2 * math.log(1.3 / 3e-3), rel=5e-3)
-    assert set(values) == {"settle_rise_1u_us", "settle_fall_1u_us", "settle_rise_2u_us",
-                           "settle_fall_2u_us", "settle_us", "clip_2u_v", "release_2u_us"}
+    assert values["clip_over_v"] == pytest.approx(1.6)
+    assert values["release_over_us"] == pytest.approx(3 + 2 * math.log(1 / 0.9), rel=1e-3)
+    assert values["settle_fall_over_us"] == pytest.approx(3 + 2 * math.log(1.3 / 3e-3), rel=5e-3)
+    assert set(values) == {"settle_rise_full_us", "settle_fall_full_us", "settle_rise_over_us",
+                           "settle_fall_over_us", "settle_us", "clip_over_v", "release_over_us"}
 
 
 # THD against level

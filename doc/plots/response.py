@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from measure.records import RecordError, column, read_wrdata  # noqa: E402
+from measure.bench_io import RecordError, column, read_wrdata  # noqa: E402
 from model.characterise import added_thermal  # noqa: E402
 
 RECORDS = os.path.join(ROOT, "build", "records", "model")

@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from measure import bandwidth, noise, settle
-from measure.records import RecordError, column, main_guard, read_wrdata
+from measure.bench_io import RecordError, column, main_guard, read_wrdata
 
 FIGURES = ["bw_error_signed_pct", "reference_bw_khz", "noise_error_pct", "reference_noise_pa",
            "reference_wakeup_us", "silicon_zt_dbohm", "silicon_bw_khz", "silicon_noise_pa"]

@@ -9,7 +9,7 @@ power-on waveforms that the datasheet describes.
 `make sweeps` runs them all, three runs at a time with one ngspice thread
 each, into `build/records/BENCH/CORNER` with the printout beside it in
 `build/records/BENCH/CORNER.txt`, and writes the model's table with
-`python3 -m model.records`. A failed run fails the target. In every run
+`python3 -m model.tables`. A failed run fails the target. In every run
 out_amp is its extracted netlist (capacitance only) and the other blocks
 are schematics, which is why signoff says "on the schematic". `make plots`
 draws the plots from those folders.
@@ -21,11 +21,11 @@ from 03:28:01 to 03:31:59 UTC, the five corners side by side with one
 ngspice thread each, all with exit 0. Each run fits the model at its corner
 from block runs, runs the channel's AC, noise and wake-up on transistors as
 its reference, and simulates the model. The table was printed by
-`model/records.py` from those run folders.
+`model/tables.py` from those run folders.
 
 ```
 signoff sim signoff/humtia.toml model --corner CORNER --samples 0 -j 1 --out build/records/model/CORNER
-python3 -m model.records build/records/model tt ss_cold ss_hot ff_cold ff_hot
+python3 -m model.tables build/records/model tt ss_cold ss_hot ff_cold ff_hot
 ```
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -123,8 +123,9 @@ the ninth below -86 dBc.
 
 The `step` bench steps the photocurrent by 1 uA and by a 2 uA overload,
 each way, 100 us apart, at each corner's own supply. Settling is to within
-3 mV of the final output. `clip_2u_v` is the highest `out` during the 2 uA
-step, and `release_2u_us` the time from the falling 2 uA edge until `out`
+3 mV of the final output. Its figures name the full-scale step `full` and
+the overload `over`: `clip_over_v` is the highest `out` during the 2 uA
+step, and `release_over_us` the time from the falling 2 uA edge until `out`
 has come 10% of the way back to its final value, which is when it leaves
 the rail.
 
@@ -220,8 +221,9 @@ because the TIA output settles through a Cf of 10.6 or 21.25 pF on 50 or
 ### Steps
 
 The `step` bench with steps of full scale and of twice full scale (an
-overload), each way. Its figure names keep range 0's currents (`1u`, `2u`),
-so in range 1 they stand for 5 and 10 uA and in range 2 for 25 and 50 uA.
+overload), each way. Its figures name the steps `full` and `over` (the
+runs of this section printed them under the older names `1u` and `2u`), so
+in range 1 they stand for 5 and 10 uA and in range 2 for 25 and 50 uA.
 
 | Range | Corner | Rise FS (us) | Fall FS (us) | Rise 2 FS (us) | Fall 2 FS (us) | Longest (us) | Clip (V) | Release (us) |
 |---|---|---|---|---|---|---|---|---|

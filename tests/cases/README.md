@@ -3,7 +3,7 @@
 These records feed `tests/test_cases.py`. Each one is a response with a
 closed-form answer (a pole, a time constant, a known harmonic), written in
 ngspice's wrdata layout with `wr_vecnames` and `wr_singlescale` so that
-`measure.records.read_wrdata` reads it as it reads a bench's output. A
+`measure.bench_io.read_wrdata` reads it as it reads a bench's output. A
 complex vector takes two columns under the same name. The format has no
 comment syntax, so this page is the only place that says where the records
 come from.
