@@ -12,7 +12,7 @@ BLOCKS := bias tia_opamp tia_feedback out_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 OSDI := build/humtia.osdi
 
-.PHONY: all tools run sim test pytest pending signoff crossings sweeps ranges plots clean
+.PHONY: all tools run sim test pytest pending signoff crossings model-records sweeps ranges plots clean
 
 all: tools $(GDS) $(OSDI)
 
@@ -78,15 +78,29 @@ crossings: all
 	  done & \
 	done; wait
 
-# once, outside CI: the model at every corner with its long records, THD
-# against level, the overload step, and the wake-up and power-on waveforms,
-# three runs at a time
+# once, outside CI: the model at every corner in every range, with its long
+# records, three runs at a time
 # A failed run is listed at the end and fails the target, the others go on.
-sweeps: all
+model-records: all
+	@mkdir -p build/records/model
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/records/model/tree.txt
+	@{ for range in 0 1 2; do for corner in $(CORNERS); do echo $$corner $$range; done; done; } | \
+	xargs -P 3 -L 1 sh -c 'corner=$$0 range=$$1; out=build/records/model/range$$range/$$corner; \
+	  rm -rf $$out $$out.txt; mkdir -p build/records/model/range$$range; \
+	  signoff sim signoff/humtia.toml model --corner $$corner --at range=$$range --samples 0 -j 1 \
+	    --out $$out > $$out.txt 2>&1; \
+	  code=$$?; echo "model $$corner range $$range: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
+	status=$$?; date -u >> build/records/model/tree.txt; \
+	$(PYTHON) -m model.tables build/records/model $(CORNERS) > build/records/model.md || status=1; \
+	[ $$status -eq 0 ] || { echo "model-records: a run failed, see build/records/model/*/*.txt" >&2; exit 1; }
+
+# once, outside CI: the model records above, THD against level, the overload
+# step, and the wake-up and power-on waveforms, three runs at a time
+# A failed run is listed at the end and fails the target, the others go on.
+sweeps: model-records
 	@mkdir -p build/records
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/records/tree.txt
-	@{ for corner in $(CORNERS); do echo model $$corner; done; \
-	  for corner in $(CORNERS); do echo thd_level $$corner --at vdd=1.62; done; \
+	@{ for corner in $(CORNERS); do echo thd_level $$corner --at vdd=1.62; done; \
 	  for corner in $(CORNERS); do echo step $$corner; done; \
 	  for corner in tt ss_cold ff_hot; do echo wakeup $$corner; echo startup $$corner; done; } | \
 	xargs -P 3 -L 1 sh -c 'bench=$$0 corner=$$1; shift; out=build/records/$$bench/$$corner; \
@@ -94,7 +108,6 @@ sweeps: all
 	  signoff sim signoff/humtia.toml $$bench --corner $$corner "$$@" --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
 	  code=$$?; echo "$$bench $$corner: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
 	status=$$?; date -u >> build/records/tree.txt; \
-	$(PYTHON) -m model.tables build/records/model $(CORNERS) > build/records/model.md || status=1; \
 	[ $$status -eq 0 ] || { echo "sweeps: a run failed, see build/records/*/*.txt" >&2; exit 1; }
 
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of

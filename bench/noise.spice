@@ -79,8 +79,8 @@ let r1 = 0.004/(-i(vr1_fb))
 let r2 = 0.012/(-i(vr2_out))
 wrdata resistors.txt rf r1 r2
 
-noise v(out) Iph dec 20 1 100k
+noise v(out) Iph dec 20 1 1meg
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

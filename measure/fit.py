@@ -1,5 +1,6 @@
 """Fits of block records to the parameters of the channel's model."""
 
+import itertools
 import math
 
 import numpy as np
@@ -80,13 +81,6 @@ def fit_two_poles(frequency, gain, low=None, high=None):
     return float(a0), float(min(f1, f2)), float(max(f1, f2))
 
 
-def fit_pole_pair(frequency, gain, low=None, high=None):
-    """DC gain, natural frequency (Hz) and Q of a closed-loop gain."""
-    g0, corner = _first_corner(frequency, gain)
-    _, _, (g0, f0, q) = _fit_complex_log(frequency, gain, pole_pair_gain, [g0, corner, 0.7], low, high)
-    return float(g0), float(f0), float(q)
-
-
 def capacitance(frequency, admittance, at):
     """Imaginary part of an admittance over 2 pi f, at one frequency."""
     frequency, admittance = _check_sweep(frequency, admittance, "admittance")
@@ -122,8 +116,68 @@ def fit_input_noise(frequency, density, admittance, low, high):
     return tuple(float(term) for term in terms)
 
 
-def wake_constant(settle, step, band):
-    """Time constant of a first-order lag that settles a step to a band in `settle`."""
-    if settle <= 0 or step <= band or band <= 0:
-        raise RecordError("the settling time, step and band must be positive, the step above the band")
-    return settle / math.log(step / band)
+def fit_white_flicker(frequency, density, low, high):
+    """White and 1/f terms of a noise density, e^2 = white + flicker / f.
+
+    Fitted by non-negative least squares on the relative error between `low`
+    and `high`, in units of the density squared per hertz and at 1 Hz.
+    """
+    frequency, density = _check_sweep(frequency, density, "noise")
+    if np.any(density <= 0):
+        raise RecordError("a noise density is not positive")
+    keep = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(keep) < 6:
+        raise RecordError("too few points in the band of the noise fit")
+    power = density[keep] ** 2
+    basis = np.column_stack([np.ones(power.size), 1 / frequency[keep]])
+    terms, _ = nnls(basis / power[:, None], np.ones(power.size))
+    return float(terms[0]), float(terms[1])
+
+
+def pole_zero_gain(frequency, a0, f1, f2, fz):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return a0 * (1 + s / fz) / ((1 + s / f1) * (1 + s / f2))
+
+
+def out_amp_gain(frequency, g0, f1, q1, f2, q2, fz):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return pole_pair_gain(frequency, g0, f1, q1) * pole_pair_gain(frequency, 1.0, f2, q2) * (1 + s / fz)
+
+
+def fit_poles_zero(frequency, gain, low=None, high=None):
+    """DC gain, two real poles and a real zero (Hz) of an open-loop gain.
+
+    A Miller op-amp with a nulling resistor has its zero in the left half
+    plane, so the phase comes back before the second pole takes it down.
+    """
+    a0, f1, f2 = fit_two_poles(frequency, gain, low, min(high or np.inf, 10 * _first_corner(frequency, gain)[1]))
+    top = high if high is not None else float(np.max(frequency))
+    _, _, (a0, f1, f2, fz) = _fit_complex_log(frequency, gain, pole_zero_gain, [a0, f1, top / 3, top / 10],
+                                              low, high)
+    return float(a0), float(min(f1, f2)), float(max(f1, f2)), float(fz)
+
+
+def fit_out_amp(frequency, gain, high):
+    """DC gain, two pole pairs (Hz and Q) and a real zero (Hz) of out_amp's closed-loop gain.
+
+    Its AC-coupled path adds a zero below the poles, and a single pole pair
+    misses its magnitude by up to 7% in the ranges' bands. The fit starts
+    from a few guesses and keeps the one with the least residual.
+    """
+    best = None
+    for f1, q1, f2, q2, fz in itertools.product((0.2 * high, 0.4 * high), (0.5, 0.8), (0.75 * high, 1.5 * high),
+                                                (0.5, 1.0), (0.25 * high, high)):
+        try:
+            frequency_kept, gain_kept, values = _fit_complex_log(frequency, gain, out_amp_gain,
+                                                                 [gain[0].real, f1, q1, f2, q2, fz], None, high)
+        except RecordError:
+            continue
+        residual = float(np.sum(np.abs(np.log(out_amp_gain(frequency_kept, *values) / gain_kept)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, values)
+    if best is None:
+        raise RecordError("no start of the out_amp fit converged")
+    g0, f1, q1, f2, q2, fz = (float(value) for value in best[1])
+    if f2 < f1:
+        f1, q1, f2, q2 = f2, q2, f1, q1
+    return g0, f1, q1, f2, q2, fz

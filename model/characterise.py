@@ -1,4 +1,4 @@
-"""The channel's model, fitted to block runs at one corner and set against the channel."""
+"""The channel's model, fitted to block runs at one corner and range and set against the channel."""
 
 import argparse
 import math
@@ -15,16 +15,32 @@ BAND = (10.0, 40e3)
 PHOTODIODE = {"capacitance": 50e-12, "shunt": 1e9}
 WAKE_LIGHT = 0.3e-6
 WAKE_BAND = 3e-3
-WAKE_STEPS = 3
-TRANSIMPEDANCE = 1e6
+WAKE_EDGE = 100e-6
 
-# out_amp's response is fitted to three times the channel's widest bandwidth
-OUT_AMP_BAND = 300e3
+# the overdrive edges of model/out_amp_swing.spice and the end of each level
+SWING_RISE = (130e-6, 160e-6)
+SWING_FALL = (160e-6, 190e-6)
+
+# The block runs and the dark channel settle within 150 us of the supply
+# ramp, and the analyses check that their operating point then stays put.
+REST_US = 150
+
+# out_amp's response is fitted to three times the widest bandwidth of the
+# ranges, range 2's 400 kHz, and the TIA op-amp's to above the crossing of
+# its loop
+OUT_AMP_BAND = 1.2e6
+TIA_BAND = 5e6
+
+# Rf units and Cf units that each range uses
+RF_UNITS = (25, 5, 1)
+CF_UNITS = (4, 5, 10)
 
 # res_xhigh_po body law in the kit; its heads are under 2% of a unit and left out
 XHIGH_SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
 XHIGH_TC2 = 2.7e-6
 XHIGH_TNOM = 25.0
+
+SUPPLY = "v.xchannel.xpins.vsupply#branch"
 
 
 def deck(*parts):
@@ -45,71 +61,216 @@ def printed(output, name):
     return float(match.group(1))
 
 
+def suffix(setting):
+    return "" if setting == 0 else f"_{setting}"
+
+
+def exponential_tail(time, excess, low, high):
+    """Amplitude at time zero and time constant of an exponential decay,
+    fitted where `excess` lies between `low` and `high` after its peak."""
+    peak = int(np.argmax(excess))
+    keep = np.zeros(time.size, dtype=bool)
+    keep[peak:] = True
+    keep &= (excess > low) & (excess < high)
+    if np.count_nonzero(keep) < 5:
+        raise RecordError("too few points on the decay after the wake-up peak")
+    slope, intercept = np.polyfit(time[keep], np.log(excess[keep]), 1)
+    if slope >= 0:
+        raise RecordError("the excess after the wake-up peak does not decay")
+    return math.exp(intercept), -1 / slope
+
+
+def wake_response(time, tau_wake, tau_kick, tau):
+    """Excess at the TIA output when a unit charge reaches Cf through two
+    lags in cascade and leaves through Rf Cf, per unit of charge over Cf.
+
+    It is tau / ((1 + s tau_wake) (1 + s tau_kick) (1 + s tau)), summed over
+    its three poles.
+    """
+    constants = [tau_wake, tau_kick * (1.001 if abs(tau_kick - tau_wake) < 1e-3 * tau_wake else 1), tau]
+    response = np.zeros_like(time)
+    for index, own in enumerate(constants):
+        weight = 1.0
+        for other in constants[:index] + constants[index + 1:]:
+            weight *= own / (own - other)
+        response += weight / own * np.exp(-time / own)
+    return tau * response
+
+
+def kick_lag(peak_time, tau_wake, tau):
+    """Lag of the wake-up charge behind the enable state that puts the
+    peak of the TIA output where the block run has it."""
+    time = np.linspace(0, 10 * tau, 4000)
+
+    def peak(lag):
+        return time[int(np.argmax(wake_response(time, tau_wake, lag, tau)))]
+
+    low, high = tau * 1e-3, tau * 0.99
+    if not peak(low) < peak_time < peak(high):
+        raise RecordError(f"no lag below Rf Cf puts the wake-up peak at {peak_time * 1e6:.3g} us "
+                          f"(enable lag {tau_wake * 1e6:.3g} us, decay {tau * 1e6:.3g} us)")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if peak(middle) < peak_time:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 # block runs
 
-def tia_block(folder):
+def tia_block(folder, setting, temperature):
+    """The op-amp loaded by its range's feedback, and a spare network of that range."""
     path = deck("model", "tia_ac.spice")
-    start = operating.rest_point(path, folder, "tia", "0.5u")
-    operating.analyse(path, folder, "tia", "0.5u", start, {"operating.txt": "tia_operating.txt"})
-    return read_tia(folder)
+    start = operating.rest_point(path, folder, "tia", "0", stop_us=REST_US, range_index=setting)
+    operating.analyse(path, folder, "tia", "0", start,
+                      {"operating.txt": "tia_operating.txt", "tia_noise.txt": "tia_noise.txt"},
+                      range_index=setting)
 
-
-def read_tia(folder):
-    # out_amp's response moves with its output level, so it is run where the TIA puts it
-    point = operating.node_voltages(os.path.join(folder, "tia_operating.txt"), last=False)
-    level = point["tia_out"] - point["vref"]
     rf = float(read_wrdata(os.path.join(folder, "feedback_dc.txt"))["rf"][0])
-
     record = os.path.join(folder, "tia.txt")
     columns = read_wrdata(record)
     frequency = column(columns, "frequency", record)
-    a0, f1, f2 = fit.fit_two_poles(frequency, column(columns, "gain", record), high=10e6)
+    a0, f1, f2, fz = fit.fit_poles_zero(frequency, column(columns, "gain", record), high=TIA_BAND)
     cf = fit.capacitance(frequency, column(columns, "through", record), 30e3)
     cin = (fit.capacitance(frequency, column(columns, "admittance", record), 30e3)
            + fit.capacitance(frequency, column(columns, "shunt", record), 30e3) + 0.3e-12)
 
-    return {"rf": rf, "cf": cf, "cin": cin, "a0": a0, "f1": f1, "f2": f2}, level
+    # its noise at the input, with Rf silent as res_xhigh_po is in .noise
+    record = os.path.join(folder, "tia_noise.txt")
+    columns = read_wrdata(record)
+    frequency = column(columns, "frequency", record)
+    admittance = (1 / rf + 1 / PHOTODIODE["shunt"]
+                  + 2j * math.pi * frequency * (PHOTODIODE["capacitance"] + cin + cf))
+    white, flicker, current = fit.fit_input_noise(frequency, column(columns, "inoise_spectrum", record),
+                                                  admittance, 1.0, 1e5)
+    end = suffix(setting)
+    return {f"rf{end}": rf, f"cf{end}": cf, f"cin{end}": cin, f"a0{end}": a0, f"f1{end}": f1, f"f2{end}": f2, f"fz{end}": fz,
+            f"vnoise_white{end}": white, f"vnoise_flicker{end}": flicker, f"inoise_white{end}": current}
 
 
-def out_amp_block(folder, r1, level):
+def out_amp_block(folder, r1):
+    """out_amp at a gain of 4 with its output at vref, as the dark channel has it."""
     path = deck("model", "out_amp_ac.spice")
-    start = operating.rest_point(path, folder, "out_amp", f"{level:.6f}", parameter="level")
-    operating.analyse(path, folder, "out_amp", f"{level:.6f}", start, {}, parameter="level")
-    path = spice.corner_deck(deck("model", "out_amp_swing.spice"), folder, "out_amp_swing.sp")
-    output = spice.run(path, folder)
-    with open(os.path.join(folder, "out_amp_swing.txt"), "w") as handle:
-        handle.write(output)
-    return read_out_amp(folder, r1)
-
-
-def read_out_amp(folder, r1):
+    start = operating.rest_point(path, folder, "out_amp", "0", stop_us=REST_US, parameter="level")
+    operating.analyse(path, folder, "out_amp", "0", start, {"out_amp_noise.txt": "out_amp_noise.txt"},
+                      parameter="level")
     ratio = float(read_wrdata(os.path.join(folder, "network.txt"))["ratio"][0])
 
     record = os.path.join(folder, "out_amp.txt")
     columns = read_wrdata(record)
-    frequency = column(columns, "frequency", record)
-    gain = column(columns, "gain", record)
-    gain_dc, f0, q = fit.fit_pole_pair(frequency, gain, high=OUT_AMP_BAND)
+    gain_dc, f1, q1, f2, q2, zero = fit.fit_out_amp(column(columns, "frequency", record),
+                                                    column(columns, "gain", record), OUT_AMP_BAND)
 
     record = os.path.join(folder, "output_impedance.txt")
+    rout = float(np.real(column(read_wrdata(record), "impedance", record)[0]))
+
+    record = os.path.join(folder, "out_amp_noise.txt")
     columns = read_wrdata(record)
-    rout = float(np.real(column(columns, "impedance", record)[0]))
+    white, flicker = fit.fit_white_flicker(column(columns, "frequency", record),
+                                           column(columns, "inoise_spectrum", record), 1.0, 1e5)
+    return {"r1": r1, "r2": ratio * r1, "loop_error": gain_dc / (1 + ratio), "out_f1": f1, "out_q1": q1,
+            "out_f2": f2, "out_q2": q2, "out_zero": zero, "rout": rout,
+            "out_amp_white": white, "out_amp_flicker": flicker}
 
-    with open(os.path.join(folder, "out_amp_swing.txt")) as handle:
-        output = handle.read()
-    low, high = printed(output, "out_low"), printed(output, "out_high")
+
+def out_amp_transients(folder):
+    """out_amp waking at the wake-up bench's level, then overdriven both ways."""
+    path = spice.corner_deck(deck("model", "out_amp_swing.spice"), folder, "out_amp_swing.sp")
+    spice.run(path, folder)
+    record = os.path.join(folder, "out_amp_swing.txt")
+    columns = read_wrdata(record)
+    time, out = column(columns, "time", record), column(columns, "v(out)", record)
+    current = column(columns, "i(vin)", record)
+
+    def window(start, stop):
+        return (time >= start) & (time <= stop)
+
+    def mean(start, stop):
+        return float(np.mean(out[window(start, stop)]))
+
+    # the charge that its input pushes out as it wakes, onto Cf in the channel
+    before, after = window(WAKE_EDGE - 10e-6, WAKE_EDGE), window(WAKE_EDGE, WAKE_EDGE + 10e-6)
+    charge = float(np.trapezoid(current[after] - np.mean(current[before]), time[after]))
+
+    # its wake-up lag, from the half-way point of its output
+    rest, awake = mean(WAKE_EDGE - 10e-6, WAKE_EDGE), mean(WAKE_EDGE + 20e-6, WAKE_EDGE + 25e-6)
+    later = time >= WAKE_EDGE
+    half = settle.rising_crossing(time[later], out[later], 0.5 * (rest + awake)) - WAKE_EDGE
+
+    slope = np.diff(out) / np.diff(time)
+    rising, falling = window(*SWING_RISE)[1:], window(*SWING_FALL)[1:]
     vdd = float(environment("SIGNOFF_VDD"))
-    return {"r1": r1, "r2": ratio * r1, "loop_error": gain_dc / (1 + ratio), "fo": f0, "q": q, "rout": rout,
-            "out_floor": low, "out_headroom": vdd - high}
+    return {"out_floor": mean(SWING_FALL[1] - 10e-6, SWING_FALL[1]),
+            "out_headroom": vdd - mean(SWING_RISE[1] - 10e-6, SWING_RISE[1]),
+            "slew_rise": float(np.max(slope[rising])), "slew_fall": -float(np.min(slope[falling])),
+            "tau_wake": half / math.log(2)}, charge
 
 
-def supply(folder):
-    path = spice.corner_deck(deck("bench", "supply.spice"), folder, "supply.sp")
-    output = spice.run(path, folder)
-    return {"idd_on": printed(output, "active_ua") * 1e-6, "idd_off": printed(output, "powerdown_na") * 1e-9}
+def tia_wake(folder, cf, tau_wake):
+    """The TIA block waking with the wake-up bench's light: the charge it
+    leaves on Cf, and its lag behind the enable state."""
+    path = spice.corner_deck(deck("model", "tia_wake.spice"), folder, "tia_wake.sp")
+    spice.run(path, folder)
+    record = os.path.join(folder, "tia_wake.txt")
+    columns = read_wrdata(record)
+    time, tia_out = column(columns, "time", record), column(columns, "v(tia_out)", record)
+    after = time >= WAKE_EDGE
+    final = float(np.mean(tia_out[time > time[-1] - 2e-6]))
+    excess = tia_out[after] - final
+    peak_time = float(time[after][np.argmax(excess)]) - WAKE_EDGE
+    amplitude, tau = exponential_tail(time[after] - WAKE_EDGE, excess, 2e-3, 0.5 * float(np.max(excess)))
+    lag = kick_lag(peak_time, tau_wake, tau)
+    # through the two lags the tail at time zero is q / Cf / ((1 - tau_wake / tau) (1 - lag / tau))
+    return amplitude * cf * (1 - tau_wake / tau) * (1 - lag / tau), lag
 
 
-def wake_up(folder, name, extra=""):
+# the channel on transistors, the reference
+
+def channel_noise(folder, setting):
+    """Input noise and transimpedance of the dark channel, from one noise run."""
+    path = deck("bench", "noise.spice")
+    start = operating.rest_point(path, folder, "noise", "0", stop_us=REST_US, range_index=setting)
+    operating.analyse(path, folder, "noise", "0", start, {"noise.txt": "channel_noise.txt"}, range_index=setting)
+    record = os.path.join(folder, "channel_noise.txt")
+    columns = read_wrdata(record)
+    values = read_wrdata(os.path.join(folder, "resistors.txt"))
+    frequency = column(columns, "frequency", record)
+    density = column(columns, "inoise_spectrum", record)
+    transimpedance = column(columns, "onoise_spectrum", record) / density
+    supply = -float(read_wrdata(os.path.join(folder, "rest_noise.txt"))[SUPPLY][-1])
+    return (frequency, density, transimpedance, {name: float(values[name][0]) for name in ("rf", "r1", "r2")},
+            supply)
+
+
+def channel_wakeup(folder):
+    """The wake-up bench's deck, ended once the output has long settled."""
+    with open(deck("bench", "wakeup.spice")) as handle:
+        lines = handle.read().splitlines()
+    control = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(control) != 1:
+        raise RecordError("bench/wakeup.spice no longer has one tran line")
+    lines[control[0]] = "tran 200n 160u 0 200n uic"
+    source = os.path.join(folder, "channel_wakeup.source")
+    with open(source, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    path = spice.corner_deck(source, folder, "channel_wakeup.sp", base=deck("bench"))
+    return wake_up(folder, os.path.basename(path))
+
+
+def channel_powerdown(folder):
+    """Supply current of the dark channel 150 us into power-down.
+
+    It comes from a transient with Gear integration, because the
+    trapezoidal rule rings the supply current by microamperes from step to
+    step at the wake-up bench's steps.
+    """
+    operating.rest_point(deck("model", "powerdown.spice"), folder, "powerdown", "0", stop_us=REST_US)
+    return -float(read_wrdata(os.path.join(folder, "rest_powerdown.txt"))[SUPPLY][-1])
+
+
+def wake_up(folder, name):
     path = os.path.join(folder, name)
     record = os.path.join(folder, "wakeup.txt")
     spice.run(path, folder)
@@ -122,33 +283,6 @@ def wake_up(folder, name, extra=""):
     return result
 
 
-# the channel on transistors, the reference
-
-def channel_noise(folder):
-    path = deck("bench", "noise.spice")
-    start = operating.rest_point(path, folder, "noise", "0")
-    operating.analyse(path, folder, "noise", "0", start, {"noise.txt": "channel_noise.txt"})
-    record = os.path.join(folder, "channel_noise.txt")
-    columns = read_wrdata(record)
-    values = read_wrdata(os.path.join(folder, "resistors.txt"))
-    return (column(columns, "frequency", record), column(columns, "inoise_spectrum", record),
-            {name: float(values[name][0]) for name in ("rf", "r1", "r2")})
-
-
-def channel_ac(folder):
-    path = deck("bench", "ac.spice")
-    start = operating.rest_point(path, folder, "ac", "0.5")
-    operating.analyse(path, folder, "ac", "0.5", start, {"ac.txt": "channel_ac.txt"})
-    record = os.path.join(folder, "channel_ac.txt")
-    columns = read_wrdata(record)
-    return column(columns, "frequency", record), column(columns, "zt", record)
-
-
-def channel_wakeup(folder):
-    path = spice.corner_deck(deck("bench", "wakeup.spice"), folder, "channel_wakeup.sp")
-    return wake_up(folder, os.path.basename(path))
-
-
 def added_thermal(resistors, temperature):
     """Input density of Rf and R1 as the noise bench adds it."""
     rf, r1, r2 = resistors["rf"], resistors["r1"], resistors["r2"]
@@ -159,7 +293,7 @@ def added_thermal(resistors, temperature):
 
 # the model
 
-MODEL_DECK = """* humtia model at {corner}
+MODEL_DECK = """* humtia model at {corner}, range {setting}
 .include {header}
 .include {fixtures}
 .model chan humtia {parameters}
@@ -168,9 +302,13 @@ Vdd vdd 0 DC {{vdd}} PWL(0 0 10u {{vdd}})
 Xref vref reference
 Ven en_source 0 {enable}
 Ren en_source en 1k
+Vrange0 range0 0 {rng0}
+Rrange0 range0 rng0 1k
+Vrange1 range1 0 {rng1}
+Rrange1 range1 rng1 1k
 Xpd pd photodiode
 Iph pd 0 {light}
-Nchan vdd 0 en vref pd out chan
+Nchan vdd 0 en rng0 rng1 vref pd out chan
 Xload out adc_load
 
 .control
@@ -192,28 +330,30 @@ setplot noise1
 wrdata {tag}_noise.txt inoise_spectrum"""
 
 WAKEUP = """save v(out) v(en)
-tran 20n 300u 0 20n uic
+tran 20n 160u 0 20n uic
 wrdata wakeup.txt v(out) v(en)"""
 
 
-def model_deck(folder, name, parameters, analyses, enable, light):
+def model_deck(folder, name, parameters, analyses, enable, light, setting):
     osdi = deck("build", "humtia.osdi")
     if not os.path.exists(osdi):
         raise RecordError(f"{osdi} is missing; make all compiles the model")
-    text = MODEL_DECK.format(corner=os.environ.get("SIGNOFF_CORNER", ""), header=environment("SIGNOFF_HEADER"),
-                             fixtures=deck("bench", "fixtures.spice"), osdi=osdi, analyses=analyses,
-                             parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()),
-                             enable=enable, light=light)
+    rng0 = "DC {vdd}" if setting >= 1 else "DC 0"
+    rng1 = "DC {vdd}" if setting >= 2 else "DC 0"
+    text = MODEL_DECK.format(corner=os.environ.get("SIGNOFF_CORNER", ""), setting=setting,
+                             header=environment("SIGNOFF_HEADER"), fixtures=deck("bench", "fixtures.spice"),
+                             osdi=osdi, analyses=analyses, enable=enable, light=light, rng0=rng0, rng1=rng1,
+                             parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
     return path
 
 
-def model_response(folder, tag, parameters):
-    """Transimpedance, bandwidth and input noise of the model."""
+def model_response(folder, tag, parameters, setting):
+    """Transimpedance, bandwidth and input noise of the dark model."""
     path = model_deck(folder, f"{tag}.sp", parameters, ANALYSES.format(tag=tag),
-                      "DC {vdd} PWL(0 0 10u {vdd})", "DC 0.5u AC 1")
+                      "DC {vdd} PWL(0 0 10u {vdd})", "DC 0 AC 1", setting)
     spice.run(path, folder)
     record = os.path.join(folder, f"{tag}_ac.txt")
     columns = read_wrdata(record)
@@ -226,7 +366,7 @@ def model_response(folder, tag, parameters):
 
 def model_wakeup(folder, tag, parameters):
     path = model_deck(folder, f"{tag}.sp", parameters, WAKEUP,
-                      "PWL(0 0 100u 0 100.01u {vdd})", f"{WAKE_LIGHT:g}")
+                      f"PWL(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + 10e-9:g} {{vdd}})", f"{WAKE_LIGHT:g}", 0)
     return wake_up(folder, os.path.basename(path))
 
 
@@ -237,60 +377,70 @@ def silicon_law(parameters, sheet):
     return restored
 
 
+def range_card(parameters, setting):
+    """The parameters of one range written under range 0's names as well,
+    so that a run of one range drives the model in that range alone."""
+    end = suffix(setting)
+    card = dict(parameters)
+    for name in ("rf", "cf", "cin", "a0", "f1", "f2", "fz", "vnoise_white", "vnoise_flicker", "inoise_white", "idd_on"):
+        for other in ("", "_1", "_2"):
+            card.setdefault(f"{name}{other}", parameters[f"{name}{end}"])
+    return card
+
+
 def characterise(folder):
     temperature = float(environment("SIGNOFF_TEMP"))
-    # The model has no range pins yet, and its channel runs are the benches' defaults.
-    if range_index() != 0:
-        raise RecordError("the model is fitted in range 0 only")
+    setting = range_index()
+    end = suffix(setting)
 
-    # block runs, with R1 from the noise bench's spare units
-    frequency, density, resistors = channel_noise(folder)
+    # the channel, dark: its noise and transimpedance, and the units of Rf and R1
+    frequency, density, transimpedance, resistors, supply_on = channel_noise(folder, setting)
+    reference_bw = bandwidth.bandwidth(frequency, transimpedance)
+    reference_zt = 20 * math.log10(bandwidth.gain_at(frequency, transimpedance, 1e3))
     added = added_thermal(resistors, temperature)
-    parameters, level = tia_block(folder)
-    parameters.update(out_amp_block(folder, resistors["r1"], level))
-    parameters.update(supply(folder))
-    admittance = (1 / parameters["rf"] + 1 / PHOTODIODE["shunt"]
-                  + 2j * math.pi * frequency * (PHOTODIODE["capacitance"] + parameters["cin"] + parameters["cf"]))
-    white, flicker, current = fit.fit_input_noise(frequency, density, admittance, 1.0, 1e5)
-    parameters.update(en_white=white, en_flicker=flicker, in_white=current)
-    reference_wakeup = channel_wakeup(folder)
-    parameters["tau_wake"] = fit.wake_constant(reference_wakeup, WAKE_LIGHT * TRANSIMPEDANCE, WAKE_BAND)
-
-    # reference: the whole channel, run here
-    frequency_ac, transimpedance = channel_ac(folder)
-    reference_bw = bandwidth.bandwidth(frequency_ac, transimpedance)
     reference_noise = noise.integrate_rms(frequency, np.sqrt(density**2 + added**2), *BAND)
 
-    # the model at this corner, with the simulator's resistor law
-    zt, bw, model_noise = model_response(folder, "model", parameters)
-    wakeup = model_wakeup(folder, "model_wakeup", parameters)
-    # the loops add a nearly fixed time to the lag's, so a few additive steps close the gap
-    for _ in range(WAKE_STEPS):
-        if abs(wakeup / reference_wakeup - 1) <= 0.02:
-            break
-        parameters["tau_wake"] += (reference_wakeup - wakeup) / math.log(WAKE_LIGHT * TRANSIMPEDANCE / WAKE_BAND)
-        if parameters["tau_wake"] <= 0:
-            raise RecordError("the model's loops alone take longer to wake than the channel")
-        wakeup = model_wakeup(folder, "model_wakeup", parameters)
+    # block runs
+    parameters = tia_block(folder, setting, temperature)
+    parameters.update(out_amp_block(folder, resistors["r1"]))
+    parameters[f"idd_on{end}"] = supply_on
 
+    # the wake-up, range 0 only
+    wakeup = reference_wakeup = None
+    if setting == 0:
+        transients, out_amp_charge = out_amp_transients(folder)
+        parameters.update(transients)
+        tia_charge, lag = tia_wake(folder, parameters["cf"], parameters["tau_wake"])
+        parameters.update(q_wake=tia_charge + out_amp_charge, tau_kick=lag)
+        parameters["idd_off"] = channel_powerdown(folder)
+        reference_wakeup = channel_wakeup(folder)
+
+    card = range_card(parameters, setting)
     with open(os.path.join(folder, "parameters.txt"), "w") as handle:
         handle.writelines(f"{key} = {value:.9g}\n" for key, value in parameters.items())
 
+    # the model at this corner, with the simulator's resistor law
+    zt, bw, model_noise = model_response(folder, "model", card, setting)
+    if setting == 0:
+        wakeup = model_wakeup(folder, "model_wakeup", card)
+
     # the same with the kit's resistor temperature law, not compared
     sheet = XHIGH_SHEET[os.environ.get("SIGNOFF_RES", "typ")]
-    si_zt, si_bw, si_noise = model_response(folder, "silicon", silicon_law(parameters, sheet))
+    si_zt, si_bw, si_noise = model_response(folder, "silicon", silicon_law(card, sheet), setting)
 
     print_figure("bw_error_pct", abs(bw / reference_bw - 1) * 100)
     print_figure("bw_error_signed_pct", (bw / reference_bw - 1) * 100)
     print_figure("bw_khz", bw / 1e3)
     print_figure("reference_bw_khz", reference_bw / 1e3)
     print_figure("zt_dbohm", zt)
-    print_figure("reference_zt_dbohm", 20 * math.log10(bandwidth.gain_at(frequency_ac, transimpedance, 1e3)))
+    print_figure("reference_zt_dbohm", reference_zt)
     print_figure("noise_pa", model_noise * 1e12)
     print_figure("reference_noise_pa", reference_noise * 1e12)
     print_figure("noise_error_pct", abs(model_noise / reference_noise - 1) * 100)
-    print_figure("wakeup_us", wakeup * 1e6)
-    print_figure("reference_wakeup_us", reference_wakeup * 1e6)
+    if setting == 0:
+        print_figure("wakeup_us", wakeup * 1e6)
+        print_figure("reference_wakeup_us", reference_wakeup * 1e6)
+        print_figure("wakeup_error_pct", abs(wakeup / reference_wakeup - 1) * 100)
     print_figure("silicon_zt_dbohm", si_zt)
     print_figure("silicon_bw_khz", si_bw / 1e3)
     print_figure("silicon_noise_pa", si_noise * 1e12)

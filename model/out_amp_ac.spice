@@ -1,4 +1,4 @@
-* humtia model: out_amp block at a gain of 4, gain and output impedance
+* humtia model: out_amp block at a gain of 4, gain, output impedance and input noise
 .include ../bench/fixtures.spice
 
 * DC values serve the analysis, the ramps the settling transient before it
@@ -27,7 +27,8 @@ Cw_sleep_late sleep_late 0 0.15p
 Cw_wake_late wake_late 0 0.15p
 
 .control
-.options num_threads=1
+* KLU breaks .noise
+.options sparse num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
@@ -38,6 +39,10 @@ wrdata network.txt ratio
 ac dec 20 10 100meg
 let gain = v(out)/(v(inp) - v(vref))
 wrdata out_amp.txt gain
+
+noise v(out) Vin dec 20 1 1meg
+setplot noise1
+wrdata out_amp_noise.txt inoise_spectrum
 
 alter Vin acmag = 0
 alter Iout acmag = 1

@@ -1,14 +1,16 @@
-* humtia model: out_amp block overdriven both ways, for its output swing
+* humtia model: out_amp block waking, then overdriven both ways
 .include ../bench/fixtures.spice
 
 Vdd vdd 0 PWL(0 0 10u {vdd})
-Ven en_source 0 PWL(0 0 10u {vdd})
+Ven en_source 0 PWL(0 0 100u 0 100.01u {vdd})
 Ren en_source en 1k
 Xref vref reference
 Xbias vdd 0 en vbp vbn sleep wake sleep_late wake_late bias
 
-* mid scale, then 0.6 V above it and 0.4 V below it, as from the TIA output
-Vin source 0 PWL(0 0.425 60u 0.425 61u 1.025 90u 1.025 91u 0.025 120u 0.025)
+* The input sits where the TIA puts it at the wake-up bench's 0.3 uA while
+* en rises at 100 us, then steps 0.6 V up at 130 us and 0.95 V down at
+* 160 us. model/characterise.py reads the record at these times.
+Vin source 0 PWL(0 0.375 130u 0.375 130.1u 0.975 160u 0.975 160.1u 0.025 190u 0.025)
 Rin source inp 100
 
 Xdut vdd 0 inp fb fb out out vref vbp vbn sleep_late wake_late out_amp
@@ -27,13 +29,11 @@ Cw_wake_late wake_late 0 0.15p
 .options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) i(vin)
 * Start from rest with every supply at zero. The operating point at t = 0
 * can otherwise land on a false point of the res_xhigh_po law.
-tran 100n 120u 0 100n uic
-meas tran high avg v(out) from=80u to=90u
-meas tran low avg v(out) from=110u to=120u
-echo "out_high = $&high"
-echo "out_low = $&low"
+* The largest step is a small part of the wake-up and of the slewing edges.
+tran 200n 190u 0 200n uic
+wrdata out_amp_swing.txt v(out) i(vin)
 .endc
 .end

@@ -1,4 +1,4 @@
-* humtia model: TIA block, loaded gain and input admittance in the closed loop
+* humtia model: TIA block, loaded gain, input admittance and input noise in the closed loop
 .include ../bench/fixtures.spice
 
 * DC values serve the analysis, the ramps the settling transient before it
@@ -10,10 +10,12 @@ Xbias vdd 0 en vbp vbn sleep wake sleep_late wake_late bias
 Xpd pd photodiode
 Iph pd 0 DC {light} AC 1
 
-* range 0: both range pins low through 1 kOhm
-Vrange range_low 0 0
-Rrange0 range_low rng0 1k
-Rrange1 range_low rng1 1k
+* range pins through 1 kOhm, rising with the supply
+.param range = 0
+Vrange0 range0 0 DC {range >= 1 ? vdd : 0} PWL(0 0 10u {range >= 1 ? vdd : 0})
+Rrange0 range0 rng0 1k
+Vrange1 range1 0 DC {range >= 2 ? vdd : 0} PWL(0 0 10u {range >= 2 ? vdd : 0})
+Rrange1 range1 rng1 1k
 
 * the op-amp input current flows through Vsense
 Vsense pd inn 0
@@ -32,7 +34,7 @@ Cw_wake wake 0 0.1p
 Cw_rng0 rng0 0 0.1p
 Cw_rng1 rng1 0 0.15p
 
-* a spare feedback network, 50 mV across it, driven from its pd end
+* a spare feedback network of the same range, 50 mV across it, driven from its pd end
 * Its idle Cf plates are held at a quiet 0.3 V of their own, so that their
 * current counts in shunt as it would load pd, and never reaches vref.
 Vrf_pd rf_pd 0 DC 0.3 AC 1
@@ -41,7 +43,8 @@ Vrf_ref rf_ref 0 0.3
 Xrf rf_pd rf_out vdd 0 rf_ref rng0 rng1 tia_feedback
 
 .control
-.options num_threads=1
+* KLU breaks .noise
+.options sparse num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
@@ -56,6 +59,10 @@ let through = i(vrf_out)
 let shunt = -i(vrf_pd) - i(vrf_out)
 let zt = v(tia_out)
 wrdata tia.txt gain admittance through shunt zt
+
+noise v(tia_out) Iph dec 20 1 1meg
+setplot noise1
+wrdata tia_noise.txt inoise_spectrum
 
 .endc
 .end

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import headroom, operating
@@ -100,9 +101,35 @@ def test_node_voltages_skip_branches_and_device_nodes(tmp_path):
 
 # model
 
-def test_the_model_refuses_a_range_it_has_no_pins_for(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_RANGE", "1.0")
-    with pytest.raises(RecordError, match="range 0"):
-        characterise.characterise(str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+def test_a_range_card_drives_the_model_in_that_range_alone():
+    names = ("rf", "cf", "cin", "a0", "f1", "f2", "fz", "vnoise_white", "vnoise_flicker", "inoise_white", "idd_on")
+    fitted = {f"{name}_2": index + 1.0 for index, name in enumerate(names)}
+    fitted["out_f1"] = 7e5
+    card = characterise.range_card(fitted, 2)
+    for index, name in enumerate(names):
+        assert card[name] == card[f"{name}_1"] == card[f"{name}_2"] == index + 1.0
+    assert card["out_f1"] == 7e5
+
+
+def test_the_wake_up_lag_puts_the_peak_where_the_block_has_it():
+    tau_wake, tau = 1.3e-6, 2.1e-6
+    lag = characterise.kick_lag(2.26e-6, tau_wake, tau)
+    time = np.linspace(0, 20e-6, 20001)
+    response = characterise.wake_response(time, tau_wake, lag, tau)
+    assert time[np.argmax(response)] == pytest.approx(2.26e-6, abs=15e-9)
+    # the tail is the one that tia_wake turns back into a charge
+    late = np.array([0.0, 60e-6])
+    tail = characterise.wake_response(late, tau_wake, lag, tau)[-1] * np.exp(late[-1] / tau)
+    assert tail == pytest.approx(1 / ((1 - tau_wake / tau) * (1 - lag / tau)), rel=1e-6)
+
+
+def test_a_wake_up_peak_earlier_than_the_enable_lag_allows_fails():
+    with pytest.raises(RecordError):
+        characterise.kick_lag(0.2e-6, 1.3e-6, 2.1e-6)
+
+
+def test_an_exponential_tail_is_read_back():
+    time = np.linspace(0, 20e-6, 2001)
+    excess = 0.76 * np.exp(-time / 2.1e-6) - 0.5 * np.exp(-time / 0.4e-6)
+    amplitude, tau = characterise.exponential_tail(time, excess, 2e-3, 0.5 * np.max(excess))
+    assert (amplitude, tau) == (pytest.approx(0.76, rel=2e-3), pytest.approx(2.1e-6, rel=2e-3))

@@ -32,12 +32,20 @@ def test_a_doubled_second_pole_is_seen():
     assert f2 != pytest.approx(20e6, rel=0.2)
 
 
-def test_pole_pair_is_recovered():
-    gain = fit.pole_pair_gain(FREQUENCY, 4.0, 320e3, 0.82)
-    g0, f0, q = fit.fit_pole_pair(FREQUENCY, gain, high=1e6)
-    assert g0 == pytest.approx(4.0, rel=1e-4)
-    assert f0 == pytest.approx(320e3, rel=1e-3)
-    assert q == pytest.approx(0.82, rel=1e-3)
+def test_poles_and_zero_are_recovered():
+    gain = fit.pole_zero_gain(FREQUENCY, 3000, 2600, 3.2e6, 1.8e6)
+    a0, f1, f2, fz = fit.fit_poles_zero(FREQUENCY, gain, high=5e6)
+    assert (a0, f1, f2, fz) == (pytest.approx(3000, rel=1e-3), pytest.approx(2600, rel=1e-3),
+                                pytest.approx(3.2e6, rel=1e-2), pytest.approx(1.8e6, rel=1e-2))
+
+
+def test_out_amp_response_is_recovered_in_its_band():
+    gain = fit.out_amp_gain(FREQUENCY, 4.0, 7.1e5, 0.76, 7.2e5, 0.27, 2.9e5)
+    values = fit.fit_out_amp(FREQUENCY, gain, 1.2e6)
+    band = FREQUENCY <= 1.2e6
+    error = np.abs(fit.out_amp_gain(FREQUENCY[band], *values) / gain[band] - 1)
+    assert np.max(error) < 1e-3
+    assert values[1] <= values[3]
 
 
 def test_an_inverted_gain_is_refused():
@@ -48,7 +56,7 @@ def test_an_inverted_gain_is_refused():
 
 def test_a_flat_gain_has_no_pole_to_fit():
     with pytest.raises(RecordError):
-        fit.fit_pole_pair(FREQUENCY, np.full(FREQUENCY.size, 4.0 + 0j))
+        fit.fit_poles_zero(FREQUENCY, np.full(FREQUENCY.size, 4.0 + 0j))
 
 
 @pytest.mark.parametrize("spoil", ["nan", "short", "falling"])
@@ -122,15 +130,16 @@ def test_garbled_noise_records_fail(spoil):
         fit.fit_input_noise(frequency, density, admittance, low, high)
 
 
-# wake-up
+# out_amp noise
 
-def test_wake_constant_of_a_first_order_lag():
-    tau = fit.wake_constant(14.42e-6, 0.3, 3e-3)
-    assert tau == pytest.approx(14.42e-6 / math.log(100), rel=1e-12)
-    assert 0.3 * math.exp(-14.42e-6 / tau) == pytest.approx(3e-3, rel=1e-9)
+def test_white_and_flicker_terms_are_recovered():
+    frequency = np.geomspace(1, 1e6, 121)
+    density = np.sqrt(3e-16 + 4e-13 / frequency)
+    white, flicker = fit.fit_white_flicker(frequency, density, 1, 1e5)
+    assert (white, flicker) == (pytest.approx(3e-16, rel=1e-6), pytest.approx(4e-13, rel=1e-6))
 
 
-@pytest.mark.parametrize("settle, step, band", [(0, 0.3, 3e-3), (1e-5, 3e-3, 0.3), (1e-5, 0.3, 0)])
-def test_wake_constant_refuses_nonsense(settle, step, band):
+def test_a_noise_record_with_a_zero_density_fails():
+    frequency = np.geomspace(1, 1e6, 121)
     with pytest.raises(RecordError):
-        fit.wake_constant(settle, step, band)
+        fit.fit_white_flicker(frequency, np.zeros(frequency.size), 1, 1e5)
