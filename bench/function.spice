@@ -15,12 +15,9 @@ Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} code
 Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 
 .control
-* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
-* law during the supply ramp
+* tight tolerance and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
 * 200 ns steps: the vref peaks at the mode changes are narrow, and 500 ns
 * moved them by up to 2%; the source edges are breakpoints
 tran 200n 420u 0 200n uic

@@ -8,10 +8,8 @@
 Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range}
 Iph pd 0 DC {light*full_scale} AC 1
 
-* res_xhigh_po is silent in .noise, so the bench script adds the thermal
-* noise of Rf and R1. Their values come from spare units here, biased near
-* 0.3 V with 2 mV a unit as in the dark channel, and R2 (res_high_po, which
-* does make its noise) only refers R1's noise to the input.
+* spare units for the added thermal noise (Benches, section res_xhigh_po),
+* biased near 0.3 V with 2 mV a unit as in the dark channel
 
 * Rf: the 25 units of tia_feedback from the pd end; a range uses the units
 * up to its tap (25, 5 or 1), and its switch adds its own noise in the run

@@ -69,10 +69,7 @@ XRp rep_drain_p rep_gate_p rep_supply rep_supply sky130_fd_pr__pfet_01v8 w=40 l=
 .control
 .options num_threads=1
 
-* Operating points come from a 300 us transient. R1 is the behavioural
-* xhigh_po resistor, whose resistance turns negative near 50 V, and Newton,
-* gmin and source stepping from scratch all land now and then on a false
-* point with fb near 360 V.
+* operating points from a 300 us transient (Benches, section res_xhigh_po)
 optran 0 0 0 1u 300u 0
 
 * closed-loop gain at out = vref

@@ -21,13 +21,10 @@ Xoff vdd_off en_off vref_off pd_off out_off tia_out_off tia_out_off fb_off fb_of
 Iph_off pd_off 0 {0.3*full_scale}
 
 .control
-* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
-* law during the supply ramp
+* tight tolerance and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4
 save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off)
 save i(v.xslow.xpins.vsupply) i(v.xfast.xpins.vsupply) i(v.xoff.xpins.vsupply)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
 * the figures are settled averages, so the largest step follows the slow ramp
 tran 2u 1.4m 0 2u uic
 

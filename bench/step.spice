@@ -12,14 +12,11 @@ Iph light 0 PWL(0 0 150u 0 150.01u {full_scale} 250u {full_scale} 250.01u 0
 Vlight pd light 0
 
 .control
-* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
-* law during the supply ramp
+* tight tolerance and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vlight)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
 * largest step a small part of the settling time; the light edges are breakpoints
 tran 200n 550u 0 200n uic
 let light = i(vlight)

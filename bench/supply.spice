@@ -8,14 +8,9 @@ Xchannel vdd en vref pd out tia_out tia_out fb fb out channel range={range} off=
 Iph pd 0 0
 
 .control
-* a tighter tolerance keeps Newton off the false branch of the res_xhigh_po
-* law during the supply ramp
-* Gear integration, because the trapezoidal rule at steps of 1 to 5 us rang
-* the res_xhigh_po string onto its false branch in the long power-down
+* tight tolerance, Gear and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4 method=gear
 save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
 * the currents are averages, so the largest step follows the supply ramp
 tran 5u 2.2m 0 5u uic
 

@@ -13,8 +13,7 @@ Iph pd 0 SIN({0.5*full_scale} {0.5*full_scale} 1k 0.1m)
 set wr_singlescale
 set wr_vecnames
 save v(out)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
+* start from rest (Benches, section res_xhigh_po)
 * 500 points a period at most, the step control keeps the sine finer; the
 * last two periods are analysed, 0.1 ms after the sine starts
 tran 2u 2.2m 0 2u uic

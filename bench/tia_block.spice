@@ -42,8 +42,7 @@ Btemp kelvin 0 V=temper+273.15
 
 .options sparse num_threads=1
 
-* The xhigh_po body turns into a negative resistance at hundreds of volts,
-* and without these the operating point at 1 uA lands there.
+* start values (Benches, section res_xhigh_po)
 .nodeset v(pd)=0.3 v(tia_out)=0.4
 
 .control
@@ -144,8 +143,7 @@ let power = integ(inoise_spectrum^2)
 let in_sim_pa = 1e12*sqrt(power[length(power) - 1])
 echo "in_sim_pa = $&in_sim_pa"
 
-* The xhigh_po body is a behavioural resistor and is silent in .noise, so the
-* part of 4kT/Rf that the run lacks is added over the same band.
+* the part of 4kT/Rf that the silent Rf lacks, over the same band
 let rf_missing = 1e-30*($rf_kt^2 - $rf_noise^2)
 let in_rms_pa = 1e12*sqrt(power[length(power) - 1] + rf_missing*(40e3 - 10))
 echo "in_rms_pa = $&in_rms_pa"
