@@ -245,8 +245,9 @@ netlists as built, again by hand calculation from the netlists and the
 model's fitted parameters. The last row was found afterwards in the first
 simulations of the ranges, which the review had not worked through. Every
 row named in the last column was met at every corner in the CI run on
-commit 8b26edd (README, Results), and the records of ``make ranges`` are
-in the records document (Ranges 1 and 2).
+commit 8b26edd, and again in the sign-off run on e7f465a (records document,
+Channel sign-off run), and the records of ``make ranges`` are in the
+records document (Ranges 1 and 2).
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +301,8 @@ in the records document (Ranges 1 and 2).
        ``function``, ``supply`` and ``range_change``; the wake-up, steps
        and the loop at code 10 are ``make ranges``. The drawn input pair
        is to be a few wide units.
-     - the processor time of each bench, read from ``report.json`` and
-       given in the README
+     - the processor time of each bench, in the records document (Bench
+       cost)
    * - DR19
      - With the wire loads removed once every block is drawn, the range
        rows would never see the straps between the blocks.
@@ -353,6 +354,5 @@ cost of a sign-off run, before the other blocks were drawn.
        every figure within 1% (0.2 dB, 0.5 deg) of before, or the finer
        step kept; Gear integration where the trapezoidal rule rang onto
        the res_xhigh_po false branch.
-     - the processor time before and after, per bench, in the README (CI
-       time) and the figures side by side in the records document (Bench
-       cost)
+     - the processor time before and after, per bench, and the figures
+       side by side in the records document (Bench cost)

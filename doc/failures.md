@@ -333,7 +333,7 @@ checked while drawing with `signoff extract` and one corner of its block
 bench, then with its whole `signoff run`. The figures before each fix come
 from those runs and from short decks run on their own, on the working tree
 of 2026-12-21 before commit cfe027f; those after it from the blocks'
-sign-off runs on e7f465a (README, Drawn blocks).
+sign-off runs on e7f465a (the records document, Drawn blocks).
 
 **A whole met4 plate over each MIM added about 4% to it.** The first
 extraction of tia_feedback coupled `pd` to `tia_out` with 374 fF, to `cf2`
@@ -344,7 +344,9 @@ and tia_opamp's Miller capacitors 188 and 363 fF, which flattered the TIA
 margin by about 1.4 degrees. capm is not between met3 and met4 in Magic's
 plane order, so Magic counts met4 over met3 at 84 aF/um2 across the whole
 plate. Fix: the top plate is reached by a met4 frame and strips over via
-columns about 8 um apart. `pd` then couples 143, 179 and 35 fF, and
+columns about 8 um apart. `pd` then couples 143, 179 and 35 fF to those
+nets, 29 fF to `vss` and under 0.5 fF to anything else (`signoff extract
+signoff/tia_feedback.toml tia_feedback` on the drawing of e7f465a), and
 `feedback_ac` at tt reads 79.59 kHz; out_amp's wiring capacitance fell from
 3,343 to 2,238 fF.
 
