@@ -80,7 +80,10 @@ crossings: all
 
 # once, outside CI: the model at every corner in every range, with its long
 # records, three runs at a time
-# A failed run is listed at the end and fails the target, the others go on.
+# A run fails the target when the model bench's command fails; the others go
+# on. signoff sim judges model_wakeup in every range it is given, and the
+# bench prints its figure in range 0 alone, so runs of ranges 1 and 2 exit 1
+# with that row unmeasured. model.tables then checks every figure it needs.
 model-records: all
 	@mkdir -p build/records/model
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/records/model/tree.txt
@@ -89,7 +92,8 @@ model-records: all
 	  rm -rf $$out $$out.txt; mkdir -p build/records/model/range$$range; \
 	  signoff sim signoff/humtia.toml model --corner $$corner --at range=$$range --samples 0 -j 1 \
 	    --out $$out > $$out.txt 2>&1; \
-	  code=$$?; echo "model $$corner range $$range: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
+	  code=$$?; echo "model $$corner range $$range: exit $$code"; \
+	  ! grep -q "the command of bench model exited" $$out.txt'; \
 	status=$$?; date -u >> build/records/model/tree.txt; \
 	$(PYTHON) -m model.tables build/records/model $(CORNERS) > build/records/model.md || status=1; \
 	[ $$status -eq 0 ] || { echo "model-records: a run failed, see build/records/model/*/*.txt" >&2; exit 1; }

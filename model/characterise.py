@@ -259,17 +259,6 @@ def channel_wakeup(folder):
     return wake_up(folder, os.path.basename(path))
 
 
-def channel_powerdown(folder):
-    """Supply current of the dark channel 150 us into power-down.
-
-    It comes from a transient with Gear integration, because the
-    trapezoidal rule rings the supply current by microamperes from step to
-    step at the wake-up bench's steps.
-    """
-    operating.rest_point(deck("model", "powerdown.spice"), folder, "powerdown", "0", stop_us=REST_US)
-    return -float(read_wrdata(os.path.join(folder, "rest_powerdown.txt"))[SUPPLY][-1])
-
-
 def wake_up(folder, name):
     path = os.path.join(folder, name)
     record = os.path.join(folder, "wakeup.txt")
@@ -364,9 +353,11 @@ def model_response(folder, tag, parameters, setting):
     return (20 * math.log10(bandwidth.gain_at(frequency, gain, 1e3)), bandwidth.bandwidth(frequency, gain), rms)
 
 
-def model_wakeup(folder, tag, parameters):
+def model_wakeup(folder, tag, parameters, setting=0):
+    """Settling time of the model from en, with the wake-up bench's share of full scale."""
+    light = WAKE_LIGHT * 5**setting
     path = model_deck(folder, f"{tag}.sp", parameters, WAKEUP,
-                      f"PWL(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + 10e-9:g} {{vdd}})", f"{WAKE_LIGHT:g}", 0)
+                      f"PWL(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + 10e-9:g} {{vdd}})", f"{light:g}", setting)
     return wake_up(folder, os.path.basename(path))
 
 
@@ -412,7 +403,6 @@ def characterise(folder):
         parameters.update(transients)
         tia_charge, lag = tia_wake(folder, parameters["cf"], parameters["tau_wake"])
         parameters.update(q_wake=tia_charge + out_amp_charge, tau_kick=lag)
-        parameters["idd_off"] = channel_powerdown(folder)
         reference_wakeup = channel_wakeup(folder)
 
     card = range_card(parameters, setting)

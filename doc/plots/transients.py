@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 
 from measure.bench_io import RecordError, column, read_wrdata  # noqa: E402
 from measure.settle import rising_crossing  # noqa: E402
+from model.tables import run_folder  # noqa: E402
 
 RECORDS = os.path.join(ROOT, "build", "records")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -62,9 +63,7 @@ def plot_wakeup(png):
         upper.plot(shifted, column(columns, "v(out)", path), color=COLOURS[corner], linewidth=1, label=corner)
         lower.plot(shifted, enable, color=COLOURS[corner], linewidth=1)
 
-        path = os.path.join(RECORDS, "model", corner, "spec", "model", corner, "model_wakeup.txt")
-        if not os.path.isfile(path):
-            raise RecordError(f"no model wake-up at {corner} ({path}), run make sweeps")
+        path = os.path.join(run_folder(os.path.join(RECORDS, "model"), corner, 0), "model_wakeup.txt")
         columns = read_wrdata(path)
         time = column(columns, "time", path)
         enable = column(columns, "v(en)", path)
