@@ -199,13 +199,27 @@ def out_amp_transients(folder):
     later = time >= WAKE_EDGE
     half = settle.rising_crossing(time[later], out[later], 0.5 * (rest + awake)) - WAKE_EDGE
 
-    slope = np.diff(out) / np.diff(time)
-    rising, falling = window(*SWING_RISE)[1:], window(*SWING_FALL)[1:]
+    high, low = mean(SWING_RISE[1] - 10e-6, SWING_RISE[1]), mean(SWING_FALL[1] - 10e-6, SWING_FALL[1])
     vdd = float(environment("SIGNOFF_VDD"))
-    return {"out_floor": mean(SWING_FALL[1] - 10e-6, SWING_FALL[1]),
-            "out_headroom": vdd - mean(SWING_RISE[1] - 10e-6, SWING_RISE[1]),
-            "slew_rise": float(np.max(slope[rising])), "slew_fall": -float(np.min(slope[falling])),
+    return {"out_floor": low, "out_headroom": vdd - high,
+            "slew_rise": slew_rate(time[window(*SWING_RISE)], out[window(*SWING_RISE)]),
+            "slew_fall": slew_rate(time[window(*SWING_FALL)], out[window(*SWING_FALL)]),
             "tau_wake": half / math.log(2)}, charge
+
+
+def slew_rate(time, out):
+    """Rate of an edge between 20% and 80% of its swing, whichever way it goes."""
+    start, end = float(out[0]), float(np.mean(out[-10:]))
+    sign = 1.0 if end > start else -1.0
+    crossings = []
+    for share in (0.2, 0.8):
+        beyond = np.nonzero(sign * (out - (start + share * (end - start))) >= 0)[0]
+        if beyond.size == 0:
+            raise RecordError("the overdriven edge of out_amp never reaches 80% of its swing")
+        crossings.append(float(time[beyond[0]]))
+    if crossings[1] <= crossings[0]:
+        raise RecordError("the overdriven edge of out_amp has no time between 20% and 80%")
+    return 0.6 * abs(end - start) / (crossings[1] - crossings[0])
 
 
 def tia_wake(folder, cf, tau_wake):
@@ -260,14 +274,17 @@ def channel_wakeup(folder):
 
 
 def wake_up(folder, name):
+    """Settling time and overshoot of out from the rising edge of en."""
     path = os.path.join(folder, name)
     record = os.path.join(folder, "wakeup.txt")
     spice.run(path, folder)
     columns = read_wrdata(record)
     time = column(columns, "time", record)
     enable = column(columns, "v(en)", record)
+    out = column(columns, "v(out)", record)
     start = settle.rising_crossing(time, enable, 0.5 * float(np.max(enable)))
-    result = settle.settling_time(time, column(columns, "v(out)", record), start, WAKE_BAND, hold=5e-6)
+    final = float(np.mean(out[time >= time[-1] - 5e-6]))
+    result = (settle.settling_time(time, out, start, WAKE_BAND, hold=5e-6), settle.overshoot(time, out, start, final))
     os.replace(record, os.path.join(folder, name.replace(".sp", ".txt")))
     return result
 
@@ -428,9 +445,11 @@ def characterise(folder):
     print_figure("reference_noise_pa", reference_noise * 1e12)
     print_figure("noise_error_pct", abs(model_noise / reference_noise - 1) * 100)
     if setting == 0:
-        print_figure("wakeup_us", wakeup * 1e6)
-        print_figure("reference_wakeup_us", reference_wakeup * 1e6)
-        print_figure("wakeup_error_pct", abs(wakeup / reference_wakeup - 1) * 100)
+        print_figure("wakeup_us", wakeup[0] * 1e6)
+        print_figure("reference_wakeup_us", reference_wakeup[0] * 1e6)
+        print_figure("wakeup_error_pct", abs(wakeup[0] / reference_wakeup[0] - 1) * 100)
+        print_figure("overshoot_mv", wakeup[1] * 1e3)
+        print_figure("reference_overshoot_mv", reference_wakeup[1] * 1e3)
     print_figure("silicon_zt_dbohm", si_zt)
     print_figure("silicon_bw_khz", si_bw / 1e3)
     print_figure("silicon_noise_pa", si_noise * 1e12)

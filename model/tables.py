@@ -7,14 +7,14 @@ import re
 
 import numpy as np
 
-from measure import bandwidth, noise, settle
+from measure import bandwidth, noise
 from measure.bench_io import RecordError, column, main_guard, read_wrdata
 
 RANGES = (0, 1, 2)
 
 FIGURES = ["bw_error_signed_pct", "reference_bw_khz", "noise_error_pct", "reference_noise_pa",
            "silicon_zt_dbohm", "silicon_bw_khz", "silicon_noise_pa"]
-WAKE_FIGURES = ["reference_wakeup_us", "wakeup_error_pct"]
+WAKE_FIGURES = ["wakeup_us", "reference_wakeup_us", "wakeup_error_pct", "overshoot_mv", "reference_overshoot_mv"]
 
 
 def run_folder(top, corner, setting):
@@ -55,7 +55,7 @@ def corner_card(top, corner):
     return card
 
 
-def model_figures(folder, setting):
+def model_figures(folder):
     record = os.path.join(folder, "model_ac.txt")
     columns = read_wrdata(record)
     frequency, gain = column(columns, "frequency", record), column(columns, "zt", record)
@@ -74,14 +74,6 @@ def model_figures(folder, setting):
     for tag, at in (("10", 10.0), ("1k", 1e3), ("100k", 1e5)):
         figures[f"density_{tag}_fa"] = float(np.interp(math.log10(at), np.log10(frequency), density)) * 1e15
 
-    if setting == 0:
-        record = os.path.join(folder, "model_wakeup.txt")
-        columns = read_wrdata(record)
-        time, out = column(columns, "time", record), column(columns, "v(out)", record)
-        enable = column(columns, "v(en)", record)
-        start = settle.rising_crossing(time, enable, 0.5 * float(np.max(enable)))
-        figures["wakeup_us"] = settle.settling_time(time, out, start, 3e-3, hold=5e-6) * 1e6
-        figures["wakeup_overshoot_mv"] = (float(np.max(out[time >= start])) - float(out[-1])) * 1e3
     return figures
 
 
@@ -107,7 +99,8 @@ WAKE_ROWS = [
     ("Wake-up to 3 mV, model (us)", "wakeup_us", "{:.2f}"),
     ("Wake-up to 3 mV, transistors (us)", "reference_wakeup_us", "{:.2f}"),
     ("Wake-up error (%)", "wakeup_error_pct", "{:.2f}"),
-    ("Wake-up overshoot, model (mV)", "wakeup_overshoot_mv", "{:.1f}"),
+    ("Wake-up overshoot, model (mV)", "overshoot_mv", "{:.0f}"),
+    ("Wake-up overshoot, transistors (mV)", "reference_overshoot_mv", "{:.0f}"),
 ]
 
 
@@ -129,7 +122,7 @@ def main():
         for corner in arguments.corners:
             folder = run_folder(arguments.top, corner, setting)
             figures[corner] = printed(folder, setting)
-            figures[corner].update(model_figures(folder, setting))
+            figures[corner].update(model_figures(folder))
         print(f"### Range {setting}\n")
         print(table(ROWS + (WAKE_ROWS if setting == 0 else []), figures, arguments.corners) + "\n")
 
