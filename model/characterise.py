@@ -21,9 +21,18 @@ WAKE_EDGE = 100e-6
 SWING_RISE = (130e-6, 160e-6)
 SWING_FALL = (160e-6, 190e-6)
 
-# The block runs and the dark channel settle within 150 us of the supply
-# ramp, and the analyses check that their operating point then stays put.
+# The dark channel settles within 150 us of the supply ramp, and its
+# analyses check that their operating point then stays put.
 REST_US = 150
+
+# The block decks start from the channel's rest point, each node from the
+# same node of the channel. A false point of res_xhigh_po lies volts away,
+# while the blocks' own loads move their bias lines by millivolts.
+TIA_RENAMES = [("xchannel.xpins.xdut.xbias.", "xbias."), ("xchannel.xpins.xdut.xtia.", "xtia."),
+               ("xchannel.xpins.xdut.xfeedback.", "xfeedback."), ("xchannel.xpins.xdut.", ""), ("xchannel.", "")]
+OUT_AMP_RENAMES = [("xchannel.xpins.xdut.xbias.", "xbias."), ("xchannel.xpins.xdut.xout.", "xdut."),
+                   ("xchannel.xpins.xdut.", "")]
+BLOCK_TOLERANCE = 0.02
 
 # out_amp's response is fitted to three times the widest bandwidth of the
 # ranges, range 2's 400 kHz, and the TIA op-amp's to above the crossing of
@@ -120,15 +129,39 @@ def kick_lag(peak_time, tau_wake, tau):
 
 # block runs
 
-def tia_block(folder, setting, temperature):
+def block_start(channel, renames, pins):
+    """Start values for a block deck from the dark channel's rest point.
+
+    `renames` maps a hierarchical prefix in the channel to the block deck's,
+    and `pins` a block deck's node to the channel node that it copies.
+    """
+    start = {}
+    for name, value in channel.items():
+        for prefix, renamed in renames:
+            if name.startswith(prefix):
+                rest = name[len(prefix):]
+                if renamed or "." not in rest:
+                    start[renamed + rest] = value
+                break
+    for node, source in pins.items():
+        if source not in channel:
+            raise RecordError(f"the channel's rest point has no node {source}")
+        start[node] = channel[source]
+    return start
+
+
+def tia_block(folder, setting, channel):
     """The op-amp loaded by its range's feedback, and a spare network of that range."""
     path = deck("model", "tia_ac.spice")
-    start = operating.rest_point(path, folder, "tia", "0", stop_us=REST_US, range_index=setting)
+    start = block_start(channel, TIA_RENAMES, {"pd": "pd", "inn": "pd", "tia_out": "tia_out", "vref": "vref"})
     operating.analyse(path, folder, "tia", "0", start,
                       {"operating.txt": "tia_operating.txt", "tia_noise.txt": "tia_noise.txt"},
-                      range_index=setting)
+                      tolerance=BLOCK_TOLERANCE, range_index=setting)
 
     rf = float(read_wrdata(os.path.join(folder, "feedback_dc.txt"))["rf"][0])
+    nominal = noise.RF_RANGE0 / 5**setting
+    if abs(rf / nominal - 1) > noise.RF_SPREAD:
+        raise RecordError(f"the spare network's Rf is {rf:.4g} Ohm, not near range {setting}'s {nominal:.4g} Ohm")
     record = os.path.join(folder, "tia.txt")
     columns = read_wrdata(record)
     frequency = column(columns, "frequency", record)
@@ -150,12 +183,12 @@ def tia_block(folder, setting, temperature):
             f"vnoise_white{end}": white, f"vnoise_flicker{end}": flicker, f"inoise_white{end}": current}
 
 
-def out_amp_block(folder, r1):
+def out_amp_block(folder, r1, channel):
     """out_amp at a gain of 4 with its output at vref, as the dark channel has it."""
     path = deck("model", "out_amp_ac.spice")
-    start = operating.rest_point(path, folder, "out_amp", "0", stop_us=REST_US, parameter="level")
+    start = block_start(channel, OUT_AMP_RENAMES, {"inp": "tia_out", "fb": "fb", "out": "out", "vref": "vref"})
     operating.analyse(path, folder, "out_amp", "0", start, {"out_amp_noise.txt": "out_amp_noise.txt"},
-                      parameter="level")
+                      tolerance=BLOCK_TOLERANCE, parameter="level")
     ratio = float(read_wrdata(os.path.join(folder, "network.txt"))["ratio"][0])
 
     record = os.path.join(folder, "out_amp.txt")
@@ -243,7 +276,7 @@ def tia_wake(folder, cf, tau_wake):
 # the channel on transistors, the reference
 
 def channel_noise(folder, setting):
-    """Input noise and transimpedance of the dark channel, from one noise run."""
+    """Input noise and transimpedance of the dark channel, from one noise run, and its rest point."""
     path = deck("bench", "noise.spice")
     start = operating.rest_point(path, folder, "noise", "0", stop_us=REST_US, range_index=setting)
     operating.analyse(path, folder, "noise", "0", start, {"noise.txt": "channel_noise.txt"}, range_index=setting)
@@ -253,9 +286,10 @@ def channel_noise(folder, setting):
     frequency = column(columns, "frequency", record)
     density = column(columns, "inoise_spectrum", record)
     transimpedance = column(columns, "onoise_spectrum", record) / density
-    supply = -float(read_wrdata(os.path.join(folder, "rest_noise.txt"))[SUPPLY][-1])
+    rest = os.path.join(folder, "rest_noise.txt")
+    supply = -float(read_wrdata(rest)[SUPPLY][-1])
     return (frequency, density, transimpedance, {name: float(values[name][0]) for name in ("rf", "r1", "r2")},
-            supply)
+            supply, operating.node_voltages(rest))
 
 
 def channel_wakeup(folder):
@@ -402,15 +436,15 @@ def characterise(folder):
     end = suffix(setting)
 
     # the channel, dark: its noise and transimpedance, and the units of Rf and R1
-    frequency, density, transimpedance, resistors, supply_on = channel_noise(folder, setting)
+    frequency, density, transimpedance, resistors, supply_on, channel = channel_noise(folder, setting)
     reference_bw = bandwidth.bandwidth(frequency, transimpedance)
     reference_zt = 20 * math.log10(bandwidth.gain_at(frequency, transimpedance, 1e3))
     added = added_thermal(resistors, temperature)
     reference_noise = noise.integrate_rms(frequency, np.sqrt(density**2 + added**2), *BAND)
 
     # block runs
-    parameters = tia_block(folder, setting, temperature)
-    parameters.update(out_amp_block(folder, resistors["r1"]))
+    parameters = tia_block(folder, setting, channel)
+    parameters.update(out_amp_block(folder, resistors["r1"], channel))
     parameters[f"idd_on{end}"] = supply_on
 
     # the wake-up, range 0 only

@@ -73,7 +73,7 @@ module humtia(vdd, vss, en, rng0, rng1, vref, pd, out);
     parameter real idd_on = 280e-6 from [0:inf);
     parameter real idd_on_1 = 280e-6 from [0:inf);
     parameter real idd_on_2 = 340e-6 from [0:inf);
-    parameter real idd_off = 0.25e-9 from [0:inf);
+    parameter real idd_off = 0.23e-9 from [0:inf);
     parameter real pin_threshold = 0.5 from (0:1);
     parameter real pin_width = 0.03 from (0:inf);
     parameter real tau_wake = 1e-6 from (0:inf);

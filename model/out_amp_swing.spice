@@ -30,8 +30,7 @@ Cw_wake_late wake_late 0 0.15p
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vin)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
+* tight tolerance and a start from rest (Benches, section res_xhigh_po)
 * The largest step is a small part of the wake-up and of the slewing edges.
 tran 200n 190u 0 200n uic
 wrdata out_amp_swing.txt v(out) i(vin)

@@ -34,8 +34,7 @@ Cw_rng1 rng1 0 0.15p
 set wr_singlescale
 set wr_vecnames
 save v(tia_out)
-* Start from rest with every supply at zero. The operating point at t = 0
-* can otherwise land on a false point of the res_xhigh_po law.
+* tight tolerance and a start from rest (Benches, section res_xhigh_po)
 * The largest step is a small part of the wake-up peak and of Rf Cf.
 tran 200n 125u 0 200n uic
 wrdata tia_wake.txt v(tia_out)

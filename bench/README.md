@@ -101,7 +101,11 @@ analysis, whose `.op` must then stay there. The `supply` deck and that
 settling transient use Gear integration, because the trapezoidal rule at
 steps of 1 to 5 us rang the string's internal nodes onto the false branch.
 Of the block decks, `out_block` takes its operating points from `optran`,
-and `tia_block` sets `.nodeset` start values.
+and `tia_block` sets `.nodeset` start values. A Gear transient of the dark
+channel held in power-down from the start, at 1 us steps, ended on the
+false branch at ss_cold (`vref` at -0.22 V and 400 uA flowing back into the
+supply after 150 us), so no bench takes an operating point of the channel
+in power-down.
 
 It makes no thermal noise in `.noise`, which the `xhigh_noise` deck shows
 against `res_high_po` and an ideal resistor of the same value (records
