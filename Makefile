@@ -5,6 +5,7 @@ CHANNEL_BENCHES := function ac noise tia_loop out_loop startup bias wakeup suppl
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
+JOBS ?= 3
 
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
@@ -79,7 +80,7 @@ crossings: all
 	done; wait
 
 # once, outside CI: the model at every corner in every range, with its long
-# records, three runs at a time
+# records, three runs at a time (JOBS=1 for one, to read its processor time)
 # A run fails the target when the model bench's command fails; the others go
 # on. signoff sim judges model_wakeup in every range it is given, and the
 # bench prints its figure in range 0 alone, so runs of ranges 1 and 2 exit 1
@@ -88,7 +89,7 @@ model-records: all
 	@mkdir -p build/records/model
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/records/model/tree.txt
 	@{ for range in 0 1 2; do for corner in $(CORNERS); do echo $$corner $$range; done; done; } | \
-	xargs -P 3 -L 1 sh -c 'corner=$$0 range=$$1; out=build/records/model/range$$range/$$corner; \
+	xargs -P $(JOBS) -L 1 sh -c 'corner=$$0 range=$$1; out=build/records/model/range$$range/$$corner; \
 	  rm -rf $$out $$out.txt; mkdir -p build/records/model/range$$range; \
 	  signoff sim signoff/humtia.toml model --corner $$corner --at range=$$range --samples 0 -j 1 \
 	    --out $$out > $$out.txt 2>&1; \
