@@ -12,7 +12,7 @@ BLOCKS := bias tia_opamp tia_feedback out_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 OSDI := build/humtia.osdi
 
-.PHONY: all tools run sim test pytest pending signoff crossings sweeps ranges plots clean
+.PHONY: all tools run sim test pytest pending signoff crossings sweeps ranges range-ratio plots clean
 
 all: tools $(GDS) $(OSDI)
 
@@ -100,7 +100,7 @@ sweeps: all
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of
 # full scale and the steps to full scale and to overload both ways, and the
 # TIA loop and the power-down hold at 25 uA at the invalid code 10, three
-# runs at a time
+# runs at a time, then range-ratio
 # A failed run is listed at the end and fails the target, the others go on.
 ranges: all
 	@mkdir -p build/ranges
@@ -120,7 +120,28 @@ ranges: all
 	status=$$?; date -u >> build/ranges/tree.txt; \
 	grep -h -E '^(wakeup|step|tia_loop_code10|function) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
 	cat build/ranges/figures.txt; \
+	$(MAKE) --no-print-directory range-ratio || status=1; \
 	[ $$status -eq 0 ] || { echo "ranges: a run failed, see build/ranges/*/*.txt" >&2; exit 1; }
+
+# the transimpedance of every range at every corner and over the same 8
+# mismatch samples, and the ratios between adjacent ranges, three runs at a
+# time; also run by ranges
+# The mismatch run of each range draws sample k from seed k, so sample k is
+# the same draw in every range and its ratios can be taken.
+range-ratio: all
+	@mkdir -p build/ranges
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/ratio-tree.txt
+	@{ for range in 0 1 2; do echo $$range mismatch tt 8; done; \
+	  for range in 0 1 2; do for corner in $(CORNERS); do echo $$range $$corner $$corner 0; done; done; } | \
+	xargs -P 3 -L 1 sh -c 'range=$$0 tag=$$1 corner=$$2 samples=$$3; \
+	  out=build/ranges/ac-range$$range/$$tag; rm -rf $$out $$out.txt; mkdir -p build/ranges/ac-range$$range; \
+	  signoff sim signoff/humtia.toml ac --corner $$corner --at range=$$range --samples $$samples -j 1 \
+	    --out $$out > $$out.txt 2>&1; \
+	  code=$$?; echo "ac-range$$range $$tag: exit $$code"; [ $$code -eq 0 ] || exit 1'; \
+	status=$$?; date -u >> build/ranges/ratio-tree.txt; \
+	$(PYTHON) -m measure.ratio build/ranges > build/ranges/ratio.md || status=1; \
+	cat build/ranges/ratio.md; \
+	[ $$status -eq 0 ] || { echo "range-ratio: a run failed, see build/ranges/ac-range*/*.txt" >&2; exit 1; }
 
 # the curves of doc/datasheet.md, from the runs of sweeps
 plots: $(GDS)
