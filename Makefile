@@ -100,9 +100,9 @@ sweeps: all
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of
 # full scale and the steps to full scale and to overload both ways, and the
 # TIA loop and the power-down hold at 25 uA at the invalid code 10, three
-# runs at a time, then range-ratio
+# runs at a time, after range-ratio
 # A failed run is listed at the end and fails the target, the others go on.
-ranges: all
+ranges: all range-ratio
 	@mkdir -p build/ranges
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/tree.txt
 	@{ for range in 1 2; do for corner in $(CORNERS); do \
@@ -120,12 +120,11 @@ ranges: all
 	status=$$?; date -u >> build/ranges/tree.txt; \
 	grep -h -E '^(wakeup|step|tia_loop_code10|function) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
 	cat build/ranges/figures.txt; \
-	$(MAKE) --no-print-directory range-ratio || status=1; \
 	[ $$status -eq 0 ] || { echo "ranges: a run failed, see build/ranges/*/*.txt" >&2; exit 1; }
 
 # the transimpedance of every range at every corner and over the same 8
 # mismatch samples, and the ratios between adjacent ranges, three runs at a
-# time; also run by ranges
+# time
 # The mismatch run of each range draws sample k from seed k, so sample k is
 # the same draw in every range and its ratios can be taken. signoff sim
 # exits 1 in ranges 1 and 2, because range 0's transimpedance row (117 to
