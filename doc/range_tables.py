@@ -181,6 +181,14 @@ def range_table(folder, setting):
     return table.lines
 
 
+def change_table(folder):
+    table = Table(folder, 0)
+    table.add("Range change settling", "00 to 01 and back at 0.8 uA, 01 to 11 and back at 4 uA, to 3 mV",
+              "range_change_settling", "us", 2, "high")
+    table.add("vref peak current", "at a range change", "range_change_vref_peak", "uA", 1, "high")
+    return table.lines
+
+
 MISMATCH = [("Supply current, active", "supply_active_mismatch", "uA", 1),
             ("Wake-up", "wakeup_mismatch", "us", 2),
             ("THD at 1.62 V", "thd_mismatch", "dBc", 2),
@@ -218,6 +226,7 @@ def main():
         for setting in (0, 1, 2):
             parts += ["", f"Range {setting}, code {CODES[setting]}, Rf {RF_KOHM[setting]} kOhm, "
                       f"full scale {FULL_SCALE_UA[setting]:g} uA", ""] + range_table(folder, setting)
+        parts += ["", "Range change", ""] + change_table(folder)
         parts += ["", "Range 0 over 8 mismatch samples at tt", ""] + mismatch_table(folder)
     except RunError as error:
         sys.exit(f"error: {error}")

@@ -198,7 +198,8 @@ signoff sim signoff/humtia.toml BENCH --corner CORNER --at range=RANGE --samples
 ```
 
 and the code 10 runs took `--at range=2 --at code=2` in place of the
-range.
+range. Since commit 6280add `make ranges` first runs `make range-ratio`,
+which has its own run (Transimpedance ratio, below).
 
 ### Wake-up
 
@@ -274,6 +275,88 @@ did before the second hold's `rng1` switch was added.
 The hold is at most 3.47 mV (ss_hot) against the 10 mV of the range rows,
 where the 1.5 kOhm hold alone would have given 25 to 37 mV. A change back
 to a valid code was not simulated at code 10.
+
+### Transimpedance ratio
+
+The ranges are 5 apart by design, set only by how well the Rf units
+match: range 0 is all 25 units, range 1 the 5 nearest `pd` and range 2
+the one nearest `pd`. A system that stitches ranges together needs that
+ratio at every corner and over mismatch. `make range-ratio`, which
+`make ranges` runs first, runs the `ac` bench in ranges 0, 1 and 2 at
+every corner and over 8 mismatch samples at tt, three runs at a time into
+`build/ranges/ac-rangeRANGE/`, and then
+`python3 -m measure.ratio build/ranges` prints the tables below from the
+`zt_dbohm` that each run printed (its `command.log`). It ran on commit
+a0d5267 (circuits as CI signed them off on ace397d, every block
+extracted) on 2026-12-21 from 14:51:36 to 14:58:24 UTC, beside a few other
+runs on the machine. The runs were
+
+```
+signoff sim signoff/humtia.toml ac --corner CORNER --at range=RANGE --samples 0 -j 1 --out build/ranges/ac-rangeRANGE/CORNER
+signoff sim signoff/humtia.toml ac --corner tt --at range=RANGE --samples 8 -j 1 --out build/ranges/ac-rangeRANGE/mismatch
+```
+
+Every run printed its figures. signoff sim exits 1 in ranges 1 and 2,
+because the locked `transimpedance` row (117 to 123 dBOhm) reads the same
+`ac.zt_dbohm` at whatever range `--at` sets, so the target lists the exit
+status and lets `measure.ratio` fail on a run that printed no
+transimpedance. No row of the `ac` bench has samples, but `--samples 8`
+runs 8 samples of the bench all the same. An earlier run of the same 18
+runs on commit bea12c9 (14:01:37 to 14:07:07 UTC) gave the same
+figures to the last printed digit.
+
+| Corner | Zt range 0 (dBOhm) | Zt range 1 (dBOhm) | Zt range 2 (dBOhm) | Range 0 / 1 | Error (%) | Range 1 / 2 | Error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 120.000 | 106.023 | 92.044 | 4.9986 | -0.03 | 4.9999 | -0.00 |
+| ss_cold | 120.959 | 106.984 | 93.006 | 4.9975 | -0.05 | 4.9991 | -0.02 |
+| ss_hot | 121.302 | 107.327 | 93.350 | 4.9975 | -0.05 | 4.9987 | -0.03 |
+| ff_cold | 118.529 | 104.550 | 90.570 | 4.9998 | -0.00 | 5.0005 | +0.01 |
+| ff_hot | 118.873 | 104.895 | 90.916 | 4.9992 | -0.02 | 4.9997 | -0.01 |
+| least | | | | 4.9975 | -0.05 | 4.9987 | -0.03 |
+| greatest | | | | 4.9998 | -0.00 | 5.0005 | +0.01 |
+
+Over the corners the ratios stay within 0.05% of 5. Both ranges share
+out_amp and the unit next to `pd`, so only the range switches (tens of
+ohms in series with 50 or 10 kOhm) and the units themselves are left to
+move them, and a corner moves every unit alike.
+
+| Sample | Seed | vbn (V) | Zt range 0 (dBOhm) | Zt range 1 (dBOhm) | Zt range 2 (dBOhm) | Range 0 / 1 | Error (%) | Range 1 / 2 | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 0.615282 | 120.013 | 105.987 | 92.075 | 5.0269 | +0.54 | 4.9615 | -0.77 |
+| 2 | 2 | 0.620142 | 120.078 | 106.097 | 91.998 | 5.0009 | +0.02 | 5.0694 | +1.39 |
+| 3 | 3 | 0.608573 | 119.995 | 106.043 | 92.106 | 4.9843 | -0.31 | 4.9755 | -0.49 |
+| 4 | 4 | 0.614250 | 119.990 | 105.915 | 91.834 | 5.0553 | +1.11 | 5.0589 | +1.18 |
+| 5 | 5 | 0.616721 | 119.926 | 105.904 | 92.012 | 5.0246 | +0.49 | 4.9499 | -1.00 |
+| 6 | 6 | 0.615931 | 119.972 | 106.052 | 91.721 | 4.9659 | -0.68 | 5.2064 | +4.13 |
+| 7 | 7 | 0.615461 | 120.045 | 106.077 | 92.243 | 4.9934 | -0.13 | 4.9168 | -1.66 |
+| 8 | 8 | 0.613438 | 119.997 | 106.001 | 92.014 | 5.0096 | +0.19 | 5.0044 | +0.09 |
+| least | | | | | | 4.9659 | -0.68 | 4.9168 | -1.66 |
+| greatest | | | | | | 5.0553 | +1.11 | 5.2064 | +4.13 |
+
+A ratio per sample means something only if sample k is the same draw in
+all three ranges. signoff writes `.option seed=k` into the header of
+sample k, and ngspice draws every AGAUSS of the kit in netlist order from
+it, so the same seed and the same netlist give the same draw.
+`measure.ratio` checks both for every sample: the header, `cells.spice`
+and the two decks of the three ranges must be the same once the range
+lines, the title and the run's own folder are left out (only the AC
+deck's nodesets, each range's own operating point, may differ). It then
+compares the bias cell's `vbn` at the operating point, which no range
+switch touches. In every sample the three ranges gave the same `vbn` to
+1e-11 V, the resolution of the record, while it moved by 11.6 mV from
+sample to sample (0.6086 to 0.6201 V), so each row above is one draw.
+
+Over mismatch the ratios spread much more than over the corners, range 0
+to 1 from -0.68 to +1.11% (standard deviation 0.56%) and range 1 to 2
+from -1.66 to +4.13% (1.85%, sample 6 alone above 1.7%). The kit gives
+the body of each `res_xhigh_po` unit a mismatch of 4.64% over the square
+root of its area in um2, 1.5% for the 1.41 x 6.74 um unit. Unit matching
+alone then gives about 0.6% for range 0 to 1 (25 units over the 5 that
+both use) and 1.35% for range 1 to 2 (5 units over the one that both
+use), so the spread is what the units give. Stitching ranges to better
+than about 1% therefore needs the ratio measured on each part. The
+transimpedance is printed to 0.001 dB, so every ratio is good to about
+0.02%.
 
 ## Bench cost
 
