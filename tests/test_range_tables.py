@@ -9,7 +9,8 @@ from helpers import ROOT
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ROWS = {"function": "V", "transimpedance": "dBOhm", "bandwidth": "kHz", "noise": "pA", "tia_phase_margin": "deg",
         "output_phase_margin": "deg", "wakeup": "us", "step": "us", "thd": "dBc", "hold": "mV", "vref_peak": "uA",
-        "supply_powerdown": "nA", "range_transimpedance": "dB", "range_bandwidth": "kHz",
+        "supply_powerdown": "nA", "range_change_settling": "us", "range_change_vref_peak": "uA",
+        "range_transimpedance": "dB", "range_bandwidth": "kHz",
         "range_tia_phase_margin": "deg", "range_thd": "dBc", "range_hold": "mV", "range_vref_peak": "uA",
         "range_supply_powerdown": "nA"}
 
@@ -18,7 +19,7 @@ def make_run(folder, noise_pa=(60.0, 150.0, 600.0), active_ua=300.0):
     lines = ["row,where,value,unit,netlist"]
     for index, corner in enumerate(CORNERS):
         for row, unit in ROWS.items():
-            for setting in ((1, 2) if row.startswith("range_") else (0,)):
+            for setting in ((1, 2) if row.startswith("range_") and "change" not in row else (0,)):
                 where = corner if setting == 0 else f"{corner} range={setting}"
                 value = 0.1 * index if row == "range_transimpedance" else 100.0 + index
                 lines.append(f"{row},{where},{value},{unit},configured")
@@ -50,7 +51,7 @@ def tables(folder):
 
 
 def row_of(text, heading, label):
-    part = text.split(heading)[1]
+    part = text.split(heading, 1)[1]
     return next(line for line in part.splitlines() if line.startswith(f"| {label} |"))
 
 
@@ -88,6 +89,12 @@ def test_a_missing_figure_fails(tmp_path, spoil):
         (folder / "report.json").write_text(json.dumps(report))
     result = tables(folder)
     assert result.returncode != 0 and "error" in result.stderr and result.stdout == ""
+
+
+def test_range_change_has_its_own_table(tmp_path):
+    result = tables(make_run(tmp_path))
+    line = row_of(result.stdout, "Range change", "Range change settling")
+    assert "| 100.00 us | 104.00 us (ff_hot) | at most 50 us |" in line
 
 
 def test_active_current_that_disagrees_with_its_row_fails(tmp_path):

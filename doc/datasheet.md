@@ -7,11 +7,9 @@ gain (1 uA lifts the output 1.0 V above the reference), and drives the pin
 and filter of an off-chip ADC. With `en` low it draws under a nanoampere
 and holds the photodiode node and the output at the reference.
 
-The channel also has two lower ranges, 50 kOhm and 10 kOhm of Rf (106 and
-92 dBOhm, 5 and 25 uA full scale), chosen by the pins `rng0` and `rng1`.
-This datasheet covers range 0 (`rng0` and `rng1` low) only, because its
-curves and the model that carries them are still range 0 alone. The
-README has the figures of ranges 1 and 2.
+The channel also has two lower ranges for brighter light, chosen by the
+pins `rng0` and `rng1` (see Ranges). The electrical characteristics cover
+all three ranges, while the curves and the model are still range 0 alone.
 
 ## Design
 
@@ -39,6 +37,30 @@ brings its output stage up in order.
 
 ![out_amp layout](plots/out_amp_layout.png)
 
+## Ranges
+
+A pulse-oximetry receiver must read a dim finger and bright ambient light
+with the same ADC, so the channel has three transimpedance ranges. Every
+range gives the same 1.0 V above `vref` at its own full scale, so out_amp,
+the output swing and the ADC load are the same in each.
+
+| rng1 | rng0 | Range | Rf | Nominal transimpedance | Full scale | Overload |
+|---|---|---|---|---|---|---|
+| low | low | 0 | 250 kOhm | 120 dBOhm | 1 uA | 2 uA |
+| low | high | 1 | 50 kOhm | 106 dBOhm | 5 uA | 10 uA |
+| high | high | 2 | 10 kOhm | 92 dBOhm | 25 uA | 50 uA |
+
+The code is a thermometer, so each pin drives its own switches and no
+logic is needed. Rf stays one string of 25 units. In range 1 an NMOS
+switch shorts the 20 units between the tap five units from `pd` and
+`tia_out`, and in range 2 a second switch shorts the 24 units from the tap
+one unit from `pd`, so no switch sits on `pd`. Range 1 adds one 2.125 pF
+Cf unit and range 2 five more (21.25 pF in all). In range 2 `rng1` also
+adds stage-2 load current and Miller capacitance to the TIA op-amp, so
+that it keeps its loop margin while it sources 25 uA. A second pd hold of
+about 200 Ohm carries the photocurrent of ranges 1 and 2 in power-down.
+Code 10 is not a valid range (see Code 10).
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -46,8 +68,8 @@ brings its output stage up in order.
 | vdd | supply | 1.62 to 1.98 V | Analog supply |
 | vss | ground | 0 V | Ground and substrate |
 | en | input | CMOS, vdd | High for active, low for power-down |
-| rng0, rng1 | input | CMOS, vdd | Range code, both low for range 0 |
-| vref | input | 0.3 V | Reference, sinks or sources up to 50 uA steady and 100 uA peak in range 0 |
+| rng0, rng1 | input | CMOS, vdd | Range code (see Ranges) |
+| vref | input | 0.3 V | Reference, sinks or sources up to 80 uA steady (range 2 in power-down at overload) and 100 uA peak at a mode change |
 | pd | analog input | 0.3 V | Photodiode cathode, photocurrent flows out of this pin |
 | out | analog output | 0.3 to 1.3 V | To the ADC pin and filter |
 
@@ -60,43 +82,156 @@ Every figure below was simulated under these conditions.
 | Supply | 1.62 to 1.98 V (1.8 V typical) |
 | Temperature | -20 to 85 C (27 C typical) |
 | Process corners | tt at 1.8 V and 27 C, ss at 1.62 V, ff at 1.98 V, each at -20 and 85 C, with the resistor and capacitor corners following the transistors' |
-| Photodiode | 50 pF in parallel with 1 GOhm, photocurrent 0 to 1 uA (2 uA overload) |
+| Photodiode | 50 pF in parallel with 1 GOhm, photocurrent from 0 to the range's full scale, and twice full scale as overload |
 | Reference | 0.3 V behind 100 Ohm |
 | Enable | driven to vdd or vss behind 1 kOhm |
 | Load | 500 pF in parallel with 10 kOhm, the ADC pin and filter |
 
 ## Electrical characteristics
 
-The transistor figures come from `.ci/run` on a clean clone of commit
-01c93b7 (2026-12-21), in which every channel row simulates out_amp as its
-extracted netlist (capacitance only) and the other three blocks as
-schematics with estimated wire loads. The model figures come from the
-`model` bench in the same run, which fits the model at each corner on the
-same netlists and runs the whole channel's AC itself as its reference.
-Worst is over the five corners, each at its own supply.
+Every figure in this section comes from one run of the whole sign-off,
+`signoff run signoff/humtia.toml -j 3`, on commit cfebc5d on 2026-12-21
+from 14:08 to 14:48 UTC. Its circuits are those that CI signed off on
+ace397d, and every block is simulated as its extracted netlist
+(capacitance only). Worst is over the five corners, each at its own
+supply, and each limit is the one that the sign-off row holds. The tables
+are printed by `python3 doc/range_tables.py RUN` from the run's
+`report.json`, which holds each row's status and worst figure, and the
+`spec/values.csv` beside it, which holds every corner's figure. The
+dynamic range is full scale over the rms input noise from 10 Hz to
+40 kHz, and its limit follows from the noise limit. The active supply
+current is limited at tt alone, and its worst corner is read from the
+`supply` bench's printout at every corner of the same run.
 
-| Figure | Condition | Typical | Worst | Limit | Source |
-|---|---|---|---|---|---|
-| Output above vref at 1 uA | | 0.9951 V | 0.8400 V (ff_cold) | 0.708 to 1.4125 V | transistors, extracted out_amp |
-| Transimpedance | 1 kHz | 120.0 dBOhm | 118.53 dBOhm (ff_cold), 121.30 dBOhm (ss_hot) | 117 to 123 dBOhm | transistors, extracted out_amp |
-| -3 dB bandwidth | 0.5 uA | 81.00 kHz | 59.97 kHz (ss_cold) | at least 40 kHz | transistors, extracted out_amp |
-| Input noise | 10 Hz to 40 kHz, dark | 65.53 pA | 75.70 pA (ff_hot) | at most 120 pA | transistors, extracted out_amp, with 4kT/R of Rf and R1 added |
-| Phase margin, TIA loop | 0 and 1 uA | 74.62 deg | 73.00 deg (ff_hot) | at least 50 deg | transistors, extracted out_amp |
-| Phase margin, output loop | 0 and 1 uA | 65.08 deg | 56.81 deg (ff_hot) | at least 50 deg | transistors, extracted out_amp |
-| Wake-up | en to 3 mV of final, 0.3 uA | 14.42 us | 18.29 us (ss_cold) | at most 50 us | transistors, extracted out_amp |
-| Settling after a step | 1 uA and 2 uA overload, both ways, to 3 mV | 15.18 us | 18.12 us (ss_cold) | at most 50 us | transistors, extracted out_amp |
-| Supply current, active | dark | 282.6 uA | 291.3 uA (8 mismatch samples) | at most 450 uA | transistors, extracted out_amp |
-| Supply current, power-down | | 0.207 nA | 0.839 nA (ff_hot) | at most 500 nA | transistors, extracted out_amp |
-| THD | 0.5 uA DC and 0.5 uA at 1 kHz, 1.62 V | -77.25 dBc | -75.17 dBc (ss_hot) | at most -55 dBc | transistors, extracted out_amp |
-| Hold deviation in power-down | pd and out from vref | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV | transistors, extracted out_amp |
-| vref peak current | at a mode change | 52.45 uA | 74.31 uA (ff_cold) | at most 100 uA | transistors, extracted out_amp |
-| Bandwidth, model against transistors | | +0.72% | +3.62% (ff_cold) | within 10% | model |
-| Input noise, model against transistors | 10 Hz to 40 kHz | -1.22% | -1.66% (ss_cold) | within 10% | model |
-| Bandwidth of the model | | 81.59 kHz | 60.22 kHz (ss_cold) | at least 40 kHz | model |
+The run ended SIGNOFF FAIL, with 38 of its 39 binding rows met and the
+three planted faults caught. The failed row is `thd_mismatch`: in three of
+its eight samples ngspice ended with exit code -15 (a termination signal)
+a few seconds after it started, so they gave no figure, and we have not
+found what sent the signal. The eight samples were then run alone on the
+same commit (`signoff sim signoff/humtia.toml thd --corner tt --at
+vdd=1.62 --samples 8 -j 3`, 14:48 to 14:51 UTC) and all met the row, and
+the five that had finished in the full run gave the same figures.
 
-The figures of the schematic (every block a schematic, `signoff sim ...
---schematic` on 22b918a) differ from the extracted ones by at most 0.3% in
-bandwidth and noise. They are listed row by row in the README's results.
+### Range 0
+
+| Figure | Condition | tt | Worst | Limit |
+|---|---|---|---|---|
+| Output above vref at full scale | 1 uA | 0.9951 V | 0.8400 V (ff_cold), 1.1554 V (ss_hot) | 0.708 to 1.4125 V |
+| Transimpedance | 1 kHz | 120.00 dBOhm | 118.53 dBOhm (ff_cold), 121.30 dBOhm (ss_hot) | 117 to 123 dBOhm |
+| -3 dB bandwidth | 0.5 uA | 79.9 kHz | 59.3 kHz (ss_cold) | at least 40 kHz |
+| Input noise | 10 Hz to 40 kHz, dark | 67.8 pA | 77.8 pA (ff_hot) | at most 120 pA |
+| Dynamic range | 1 uA full scale over the rms noise | 83.4 dB | 82.2 dB (ff_hot) | at least 78.4 dB, from the noise limit |
+| Phase margin, TIA loop | 0 and 1 uA | 78.1 deg | 75.1 deg (ff_cold) | at least 50 deg |
+| Phase margin, output loop | 0 and 1 uA | 64.6 deg | 56.2 deg (ff_hot) | at least 50 deg |
+| Wake-up | en to 3 mV of final, 0.3 uA | 14.96 us | 19.73 us (ss_cold) | at most 50 us |
+| Settling after a step | 1 uA and 2 uA overload, both ways, to 3 mV | 14.79 us | 17.87 us (ss_cold) | at most 50 us |
+| THD | 0.5 uA DC and 0.5 uA at 1 kHz, 1.62 V | -77.49 dBc | -75.40 dBc (ss_hot) | at most -55 dBc |
+| Hold in power-down | pd and out from vref, 1 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
+| vref peak current | at a mode change, 1 uA | 42.2 uA | 60.5 uA (ff_cold) | at most 100 uA |
+| Supply current, active | dark | 282.6 uA | 383.3 uA (ff_hot) | at most 450 uA at tt |
+| Supply current, power-down |  | 0.231 nA | 0.710 nA (ff_hot) | at most 500 nA |
+
+### Range 1
+
+| Figure | Condition | tt | Worst | Limit |
+|---|---|---|---|---|
+| Transimpedance | 1 kHz | 106.02 dBOhm | 104.55 dBOhm (ff_cold), 107.33 dBOhm (ss_hot) | 103.02 to 109.02 dBOhm |
+| -3 dB bandwidth | 2.5 uA | 285.6 kHz | 200.2 kHz (ss_cold) | at least 40 kHz |
+| Input noise | 10 Hz to 40 kHz, dark | 169.6 pA | 201.2 pA (ff_hot) | at most 300 pA |
+| Dynamic range | 5 uA full scale over the rms noise | 89.4 dB | 87.9 dB (ff_hot) | at least 84.4 dB, from the noise limit |
+| Phase margin, TIA loop | 0 and 5 uA | 67.5 deg | 64.5 deg (ff_cold) | at least 50 deg |
+| THD | 2.5 uA DC and 2.5 uA at 1 kHz, 1.62 V | -76.52 dBc | -73.92 dBc (ss_hot) | at most -55 dBc |
+| Hold in power-down | pd and out from vref, 5 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
+| vref peak current | at a mode change, 5 uA | 42.5 uA | 57.2 uA (ff_cold) | at most 100 uA |
+| Supply current, active | dark | 282.6 uA | 383.3 uA (ff_hot) | at most 450 uA at tt |
+| Supply current, power-down |  | 0.232 nA | 0.707 nA (ff_hot) | at most 500 nA |
+
+### Range 2
+
+| Figure | Condition | tt | Worst | Limit |
+|---|---|---|---|---|
+| Transimpedance | 1 kHz | 92.04 dBOhm | 90.57 dBOhm (ff_cold), 93.35 dBOhm (ss_hot) | 89.04 to 95.04 dBOhm |
+| -3 dB bandwidth | 12.5 uA | 368.7 kHz | 286.9 kHz (ss_cold) | at least 40 kHz |
+| Input noise | 10 Hz to 40 kHz, dark | 639.2 pA | 767.5 pA (ff_hot) | at most 1200 pA |
+| Dynamic range | 25 uA full scale over the rms noise | 91.8 dB | 90.3 dB (ff_hot) | at least 86.4 dB, from the noise limit |
+| Phase margin, TIA loop | 0 and 25 uA | 97.0 deg | 92.5 deg (ff_cold) | at least 50 deg |
+| THD | 12.5 uA DC and 12.5 uA at 1 kHz, 1.62 V | -75.63 dBc | -71.59 dBc (ss_cold) | at most -55 dBc |
+| Hold in power-down | pd and out from vref, 25 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
+| vref peak current | at a mode change, 25 uA | 54.3 uA | 54.4 uA (ss_cold) | at most 100 uA |
+| Supply current, active | dark | 333.8 uA | 453.2 uA (ff_hot) | at most 450 uA at tt |
+| Supply current, power-down |  | 0.232 nA | 0.700 nA (ff_hot) | at most 500 nA |
+
+The lower ranges have more input noise but a wider dynamic range,
+because their noise grows less than their full scale. Range 2
+draws slightly more than 450 uA at ff_hot, a corner at which the
+specification sets no limit on the active current. The wake-up and the
+steps of ranges 1 and 2 are in the Records (Ranges 1 and 2): both ranges
+wake within 9 us and settle within 17.6 us of a full-scale step or an
+overload.
+
+### Over mismatch
+
+Range 0 over 8 fixed-seed mismatch samples at tt, from the same run.
+
+| Figure | Least | Greatest | Limit |
+|---|---|---|---|
+| Supply current, active | 271.4 uA (sample 8) | 313.8 uA (sample 2) | at most 450 uA |
+| Wake-up | 14.78 us (sample 1) | 15.27 us (sample 3) | at most 50 us |
+| THD at 1.62 V | no figure (3 of 8 runs gave no value) | | at most -55 dBc |
+| Hold in power-down | 1.923 mV (sample 2) | 1.929 mV (sample 8) | at most 10 mV |
+| vref peak current | 42.1 uA (sample 6) | 42.8 uA (sample 2) | at most 100 uA |
+
+The THD samples, run alone as above, gave -78.50 to -76.91 dBc (sample 3).
+
+## Changing range
+
+### Ratio between ranges
+
+Adjacent ranges are 5 apart by design, and the ratio is set only by the
+matching of the Rf units. The `ac` bench in every range at every corner
+and over 8 mismatch samples at tt (Records, Ranges 1 and 2, Transimpedance
+ratio, from `make range-ratio` on a0d5267, 2026-12-21) gives these
+ratios of the transimpedance at 1 kHz.
+
+| Ratio | Over the corners | Over 8 mismatch samples at tt |
+|---|---|---|
+| Range 0 over range 1 | 4.9975 (ss_cold, ss_hot) to 4.9998 (ff_cold) | 4.9659 (-0.68%) to 5.0553 (+1.11%) |
+| Range 1 over range 2 | 4.9987 (ss_hot) to 5.0005 (ff_cold) | 4.9168 (-1.66%) to 5.2064 (+4.13%) |
+
+A corner moves every unit alike, so the ratios stay within 0.05% of 5.
+Mismatch between the units does not cancel. The kit's resistor mismatch
+gives the ratios a standard deviation of about 0.6% (range 0 over
+range 1) and 1.35% (range 1 over range 2), and the eight samples spread
+about that much. A system that stitches ranges to better than about 1%
+must measure the ratio on each part.
+
+### Range change
+
+A code change while active moves `tia_out`, and the switch channels inject
+charge into the string. The `range_change` bench powers up at code 01 and
+makes the four changes below, 100 us apart. From the same sign-off run:
+
+| Figure | Condition | tt | Worst | Limit |
+|---|---|---|---|---|
+| Range change settling | 00 to 01 and back at 0.8 uA, 01 to 11 and back at 4 uA, to 3 mV | 11.37 us | 15.19 us (ss_hot) | at most 50 us |
+| vref peak current | at a range change | 27.7 uA | 30.9 uA (ff_cold) | at most 100 uA |
+
+### Code 10
+
+Code 10 (`rng1` high, `rng0` low) is not a valid range, but the channel
+stays stable in it. It gives Rf of about 10 kOhm with range 2's
+Cf units and Miller capacitance but without range 1's Cf unit, and its
+`rng1` switch closes the second pd hold. `make ranges` on the same
+circuits (commit e7f465a, 2026-12-21, every block extracted, Records,
+Ranges 1 and 2, Code 10) gives at every corner:
+
+- a TIA loop margin of at least 90 deg, dark and at 25 uA, and a gain
+  margin of at least 13.9 dB
+- a hold in power-down at 25 uA of at most 3.47 mV (ss_hot)
+- a vref peak at a mode change of at most 64.9 uA (ss_cold)
+- 0.840 to 1.157 V above `vref` at 25 uA, close to range 2's output
+
+A change from code 10 back to a valid code was not simulated.
 
 ## Curves
 
@@ -134,8 +269,8 @@ temperature. On silicon the kit's body law gives tc1 of -2.47e-3 per K
 and tc2 of 2.7e-6 per K2 at the typical sheet, so Rf is about 12% higher at
 -20 C and 14% lower at 85 C. The model, with the same law restored on Rf
 and R1 and every other parameter from the same block runs, gives these
-figures (the `silicon_` figures of the model bench in the same runs). They
-are estimates and are not held to any limit.
+figures (the `silicon_` figures of the Records, Model records, from
+commit b531233). They are estimates and are not held to any limit.
 
 | Corner | Temperature | Transimpedance | Bandwidth | Input noise |
 |---|---|---|---|---|
@@ -155,30 +290,32 @@ and 15 to 19% higher at 85 C.
 After `en` rises, `out` does not approach its final value from below. It
 first passes it by 0.25 V at tt (0.23 V at ss_cold, 0.34 V at ff_hot),
 2.7 to 6.7 us after `en` rises, while the TIA and out_amp come up, and then
-settles within the wake-up time above (the wake-up records,
-`doc/records.md`). An ADC that samples during the
+settles within the wake-up time above (Records, Wake-up and power-on
+waveforms). An ADC that samples during the
 wake-up must ignore the first 20 us. The model's wake-up is a first-order
 lag with no overshoot, fitted to the same settling time.
 
 With `en` low, `out` stays at 30 to 38 mV while the supply ramps, until
 the supply passes 0.7 to 1.0 V. It then reaches `vref` as the output hold
 closes, and stays within 10 mV of it once the supply is above 1.14 V at
-tt, ss_cold and ff_hot (the power-on records, `doc/records.md`).
+tt, ss_cold and ff_hot (the same records).
 
 ![Power-on](plots/power_on.png)
 
 In power-down the photodiode node and the output are held at `vref`
-through switches, within 3.1 mV at every corner, and the ADC load draws
+through switches, within the hold of the tables, and the ADC load draws
 its 30 uA through the output hold from `vref`.
 
 ## Using humtia
 
-The reference must source and sink 50 uA steadily and 100 uA for about a
-microsecond at a mode change. In power-down it carries the ADC load's
-0.3 V over 10 kOhm through the output hold, and when active the current of
-R1 and R2 (up to 12.5 uA at full scale). The peak comes at the mode
-changes, mostly from out_amp's output hold and its stages waking, and is
-74.3 uA at ff_cold.
+The reference must source and sink up to 80 uA steadily and 100 uA for
+about a microsecond at a mode change. In power-down it carries the ADC
+load's 30 uA (0.3 V over 10 kOhm) through the output hold and the
+photocurrent through the pd holds, so range 2 at its 50 uA overload asks
+80 uA of it. When active it carries the current of R1 and R2 (up to
+12.5 uA at full scale). The peak comes at the mode changes, mostly from
+out_amp's output hold and its stages waking (vref peak current in the
+tables).
 The benches drive `vref` from 0.3 V behind 100 Ohm. Note that `vref`
 carries part of the output signal through R1, and the TIA amplifies it, so
 a much stiffer reference narrows the bandwidth slightly (99.1 against
