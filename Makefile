@@ -13,7 +13,7 @@ BLOCKS := bias tia_opamp tia_feedback out_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 OSDI := build/humtia.osdi
 
-.PHONY: all tools run sim test pytest pending signoff crossings model-records sweeps ranges plots clean
+.PHONY: all tools run sim test pytest pending signoff crossings model-records sweeps ranges range-ratio plots clean
 
 all: tools $(GDS) $(OSDI)
 
@@ -118,9 +118,9 @@ sweeps: model-records
 # once, outside CI: ranges 1 and 2 at every corner, the wake-up with 0.3 of
 # full scale and the steps to full scale and to overload both ways, and the
 # TIA loop and the power-down hold at 25 uA at the invalid code 10, three
-# runs at a time
+# runs at a time, after range-ratio
 # A failed run is listed at the end and fails the target, the others go on.
-ranges: all
+ranges: all range-ratio
 	@mkdir -p build/ranges
 	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/tree.txt
 	@{ for range in 1 2; do for corner in $(CORNERS); do \
@@ -139,6 +139,29 @@ ranges: all
 	grep -h -E '^(wakeup|step|tia_loop_code10|function) ' build/ranges/*/*.txt | sort > build/ranges/figures.txt; \
 	cat build/ranges/figures.txt; \
 	[ $$status -eq 0 ] || { echo "ranges: a run failed, see build/ranges/*/*.txt" >&2; exit 1; }
+
+# the transimpedance of every range at every corner and over the same 8
+# mismatch samples, and the ratios between adjacent ranges, three runs at a
+# time
+# The mismatch run of each range draws sample k from seed k, so sample k is
+# the same draw in every range and its ratios can be taken. signoff sim
+# exits 1 in ranges 1 and 2, because range 0's transimpedance row (117 to
+# 123 dBOhm) reads the same figure there, so its exit status is only listed
+# and measure.ratio fails on any run that printed no transimpedance.
+range-ratio: all
+	@mkdir -p build/ranges
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/ranges/ratio-tree.txt
+	@{ for range in 0 1 2; do echo $$range mismatch tt 8; done; \
+	  for range in 0 1 2; do for corner in $(CORNERS); do echo $$range $$corner $$corner 0; done; done; } | \
+	xargs -P 3 -L 1 sh -c 'range=$$0 tag=$$1 corner=$$2 samples=$$3; \
+	  out=build/ranges/ac-range$$range/$$tag; rm -rf $$out $$out.txt; mkdir -p build/ranges/ac-range$$range; \
+	  signoff sim signoff/humtia.toml ac --corner $$corner --at range=$$range --samples $$samples -j 1 \
+	    --out $$out > $$out.txt 2>&1; \
+	  echo "ac-range$$range $$tag: exit $$?"'; \
+	date -u >> build/ranges/ratio-tree.txt; \
+	$(PYTHON) -m measure.ratio build/ranges > build/ranges/ratio.md || \
+	  { echo "range-ratio: a run failed, see build/ranges/ac-range*/*.txt" >&2; exit 1; }; \
+	cat build/ranges/ratio.md
 
 # the curves of doc/datasheet.md, from the runs of sweeps
 plots: $(GDS)
