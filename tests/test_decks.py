@@ -111,6 +111,21 @@ def test_a_range_card_drives_the_model_in_that_range_alone():
     assert card["out_f1"] == 7e5
 
 
+def test_a_block_starts_from_the_same_nodes_of_the_channel():
+    channel = {"pd": 0.3, "tia_out": 0.31, "xchannel.xpins.xdut.vbp": 0.9, "xchannel.xpins.xdut.xtia.tail": 1.1,
+               "xchannel.xpins.xdut.xbias.kick": 0.0, "xchannel.xpins.xdut.xout.stage": 0.7,
+               "xchannel.xpins.enable": 1.8, "xchannel.rng0": 0.0}
+    start = characterise.block_start(channel, characterise.TIA_RENAMES, {"inn": "pd", "tia_out": "tia_out"})
+    assert start == {"vbp": 0.9, "xtia.tail": 1.1, "xbias.kick": 0.0, "rng0": 0.0, "inn": 0.3, "tia_out": 0.31}
+    start = characterise.block_start(channel, characterise.OUT_AMP_RENAMES, {"inp": "tia_out"})
+    assert start == {"vbp": 0.9, "xdut.stage": 0.7, "xbias.kick": 0.0, "inp": 0.31}
+
+
+def test_a_block_pin_missing_from_the_channel_fails():
+    with pytest.raises(RecordError):
+        characterise.block_start({"pd": 0.3}, characterise.TIA_RENAMES, {"tia_out": "tia_out"})
+
+
 def test_the_wake_up_lag_puts_the_peak_where_the_block_has_it():
     tau_wake, tau = 1.3e-6, 2.1e-6
     lag = characterise.kick_lag(2.26e-6, tau_wake, tau)
