@@ -27,7 +27,7 @@ from .bench_io import RecordError, read_wrdata
 # (time step too small on the idle node between the second pd hold's
 # switches, as the supply ramp ended).
 REST = """.control
-.options num_threads=1 reltol=1e-4 method=gear
+.options num_threads=1 reltol={reltol} method=gear
 set wr_singlescale
 set wr_vecnames
 tran 1u {stop}u {start}u 1u uic
@@ -73,22 +73,34 @@ def settings(parameter, value, range_index, code=None):
     return lines
 
 
+# No node of a channel or block deck lies outside these in a true operating
+# point, while a false point of the res_xhigh_po law puts nodes at tens of
+# volts.
+RAILS = (-0.5, 2.5)
+
+
 def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
-           code=None, extra=""):
+               code=None, extra="", reltol=1e-4):
     """Final node voltages of a transient from rest of the deck's netlist.
 
     `extra` lines go after signoff's cells, for the schematics of blocks
-    that a block's own configuration does not supply.
+    that a block's own configuration does not supply. A node outside RAILS
+    fails the run.
     """
     title, netlist, _ = split_deck(deck)
     netlist = netlist + settings(parameter, light, range_index, code)
-    control = REST.format(stop=stop_us, start=stop_us - 0.5).splitlines()
+    control = REST.format(stop=stop_us, start=stop_us - 0.5, reltol=f"{reltol:g}").splitlines()
     source = write_deck(os.path.join(folder, f"rest_{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"rest_{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
     spice.run(path, folder)
     record = os.path.join(folder, f"rest_{tag}.txt")
     os.replace(os.path.join(folder, "rest.txt"), record)
-    return node_voltages(record)
+    voltages = node_voltages(record)
+    outside = sorted(name for name, value in voltages.items() if not RAILS[0] <= value <= RAILS[1])
+    if outside:
+        raise RecordError(f"{tag}: the transient from rest ended with {outside[0]} at "
+                          f"{voltages[outside[0]]:.4g} V, on a false point of the res_xhigh_po law")
+    return voltages
 
 
 def analyse(deck, folder, tag, light, start, outputs, tolerance=1e-3, base=None, parameter="light",

@@ -99,6 +99,31 @@ def test_node_voltages_skip_branches_and_device_nodes(tmp_path):
     assert operating.node_voltages(record, last=False) == {"out": 0.0, "pd": 0.0}
 
 
+def fake_rest(tmp_path, monkeypatch, record):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* title\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(operating.spice, "corner_deck",
+                        lambda source, folder, name, extra="", base=None: str(tmp_path / name))
+
+    def run(path, folder):
+        (tmp_path / "rest.txt").write_text(record)
+        return ""
+
+    monkeypatch.setattr(operating.spice, "run", run)
+    return str(deck)
+
+
+def test_a_rest_point_within_the_rails_is_kept(tmp_path, monkeypatch):
+    deck = fake_rest(tmp_path, monkeypatch, "time pd fb xtia.tail\n1e-4 0.3 0.31 1.2\n")
+    assert operating.rest_point(deck, str(tmp_path), "dark", "0") == {"pd": 0.3, "fb": 0.31, "xtia.tail": 1.2}
+
+
+def test_a_rest_point_on_the_false_branch_fails(tmp_path, monkeypatch):
+    deck = fake_rest(tmp_path, monkeypatch, "time pd xfeedback.r12\n1e-4 0.3 41.2\n")
+    with pytest.raises(RecordError, match="xfeedback.r12 at 41.2 V"):
+        operating.rest_point(deck, str(tmp_path), "dark", "0")
+
+
 # model
 
 def test_a_range_card_drives_the_model_in_that_range_alone():

@@ -105,9 +105,9 @@ current is limited at tt alone, and its worst corner is read from the
 
 The run ended SIGNOFF FAIL, with 38 of its 39 binding rows met and the
 three planted faults caught. The failed row is `thd_mismatch`: in three of
-its eight samples ngspice ended with exit code -15 (a termination signal)
-a few seconds after it started, so they gave no figure, and we have not
-found what sent the signal. The eight samples were then run alone on the
+its eight samples ngspice ended with exit code -15 at 14:21 UTC, a few
+seconds after it started, because a `pkill ngspice` that stopped another
+set of runs on the same machine ended them too, so they gave no figure. The eight samples were then run alone on the
 same commit (`signoff sim signoff/humtia.toml thd --corner tt --at
 vdd=1.62 --samples 8 -j 3`, 14:48 to 14:51 UTC) and all met the row, and
 the five that had finished in the full run gave the same figures.
