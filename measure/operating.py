@@ -27,7 +27,7 @@ from .bench_io import RecordError, read_wrdata
 # (time step too small on the idle node between the second pd hold's
 # switches, as the supply ramp ended).
 REST = """.control
-.options num_threads=1 reltol={reltol} method=gear
+.options num_threads=1 reltol=1e-4 trtol={trtol} method=gear
 set wr_singlescale
 set wr_vecnames
 tran 1u {stop}u {start}u 1u uic
@@ -80,16 +80,17 @@ RAILS = (-0.5, 2.5)
 
 
 def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
-               code=None, extra="", reltol=1e-4):
+               code=None, extra="", trtol=7):
     """Final node voltages of a transient from rest of the deck's netlist.
 
     `extra` lines go after signoff's cells, for the schematics of blocks
-    that a block's own configuration does not supply. A node outside RAILS
-    fails the run.
+    that a block's own configuration does not supply. `trtol` scales the
+    truncation error that sets the time step, 7 by ngspice's default. A node
+    outside RAILS fails the run.
     """
     title, netlist, _ = split_deck(deck)
     netlist = netlist + settings(parameter, light, range_index, code)
-    control = REST.format(stop=stop_us, start=stop_us - 0.5, reltol=f"{reltol:g}").splitlines()
+    control = REST.format(stop=stop_us, start=stop_us - 0.5, trtol=f"{trtol:g}").splitlines()
     source = write_deck(os.path.join(folder, f"rest_{tag}.source"), title, netlist, control)
     path = spice.corner_deck(source, folder, f"rest_{tag}.sp", extra=extra, base=base or os.path.dirname(deck))
     spice.run(path, folder)

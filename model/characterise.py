@@ -23,11 +23,12 @@ SWING_FALL = (160e-6, 190e-6)
 
 # The dark channel settles within 150 us of the supply ramp. Its rest point
 # only starts the analysis, whose operating point must then stay within
-# 1 mV of it, so the transient runs at ngspice's own tolerance, which takes
-# 40% less time than 1e-4 and moved no node by more than 0.1 mV at
-# ss_cold. rest_point fails a rest point that has left the rails.
+# 1 mV of it, so the transient takes its steps at a truncation tolerance
+# of 50 instead of 7. That took a quarter less time and moved no node by
+# more than 0.16 mV in four runs across the corners and ranges. A looser
+# reltol of 1e-3 was cheaper still, but put pd at 7.8 V in range 1 at tt.
 REST_US = 150
-REST_RELTOL = 1e-3
+REST_TRTOL = 50
 
 # The block decks start from the channel's rest point, each node from the
 # same node of the channel. A false point of res_xhigh_po lies volts away,
@@ -283,7 +284,7 @@ def channel_noise(folder, setting):
     """Input noise and transimpedance of the dark channel, from one noise run, and its rest point."""
     path = deck("bench", "noise.spice")
     start = operating.rest_point(path, folder, "noise", "0", stop_us=REST_US, range_index=setting,
-                                 reltol=REST_RELTOL)
+                                 trtol=REST_TRTOL)
     operating.analyse(path, folder, "noise", "0", start, {"noise.txt": "channel_noise.txt"}, range_index=setting)
     record = os.path.join(folder, "channel_noise.txt")
     columns = read_wrdata(record)
