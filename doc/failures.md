@@ -326,6 +326,23 @@ flowing back into the supply. Fix: `idd_off` is a design value, 0.23 nA, the
 (records document, section Channel sign-off run), and no bench takes an
 operating point of the channel in power-down.
 
+**A looser tolerance put pd on the false branch.** To cut the model
+bench's cost, the dark channel's rest transient ran at ngspice's own
+reltol of 1e-3, 40% cheaper at ss_cold with no node moved by more than
+0.1 mV there. In range 1 at tt it ended with `pd` at 7.8 V (`make
+model-records` on a821f90), and only the new check in `rest_point`, which
+fails a rest point with any node outside -0.5 to 2.5 V, stopped the run.
+Fix: reltol stays at 1e-4 and the step is set by a truncation tolerance of
+50 instead of 7, which leaves Newton's own tolerance alone.
+
+**The model cost more in three ranges than it had in one.** The first cut
+ran a rest transient for each block deck and the channel in every range,
+and the bench's ngspice time came to 12% above the range-0 bench's, run
+side by side. Fix: the block decks start from the dark channel's rest
+point (most of a block run's cost was its own start-up), the power-down
+rest point went, and the channel's rest transient takes the looser time
+step above.
+
 ## Bench cost
 
 The transients first took a largest step near their sources' edge time.
