@@ -105,11 +105,14 @@ of which ended SIGNOFF PASS on the same tree (section Drawn blocks).
 
 ## Model
 
-`model/humtia.va` is a Verilog-A model of the whole channel, compiled by
-OpenVAF and fitted at each corner by the `model` bench from block runs of
-the same sign-off run. The humtia datasheet (section Model) gives its
-equations and parameters, and the records document (section Model
-records) the long records that it carries.
+`model/humtia.va` is a Verilog-A model of the whole channel in its three
+ranges, compiled by OpenVAF, with the eight pins of the `humtia`
+subcircuit. The `model` bench fits it at each corner and range from block
+runs and sets it against the transistors in the same sign-off run. Over
+the three ranges the bench's ngspice time is 86% of what the range-0
+bench's was, run side by side (501 against 581 s over the five corners,
+records document, section Model records). The humtia datasheet (section
+Model) gives its equations, parameters and accuracy.
 
 ## Commands
 
@@ -120,9 +123,10 @@ records) the long records that it carries.
 | `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing (`signoff sim signoff/humtia.toml ac --corner tt --at range=2` for another range) |
 | `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
-| `make sweeps` | The long records outside CI: the model bench at every corner with its spectra, response and wake-up, THD against level, the overload step, and the wake-up and power-on waveforms, three runs at a time into `build/records/` |
-| `make ranges` | The wake-up and steps of ranges 1 and 2 at every corner, and the TIA loop and the power-down hold at code 10, outside CI, three runs at a time into `build/ranges/` |
-| `make plots` | Redraws the plots in `doc/plots/` from the GDS files and the runs of `make sweeps` (needs matplotlib) |
+| `make model-records` | The model bench at every corner in every range, with its spectra, response and wake-up, and its card at each corner, outside CI, three runs at a time into `build/records/model/` (`JOBS=1` for one) |
+| `make sweeps` | The other long records outside CI, after `make model-records`: THD against level, the overload step, and the wake-up and power-on waveforms, three runs at a time into `build/records/` |
+| `make ranges` | The transimpedance of every range at every corner and over 8 mismatch samples (`make range-ratio`), the wake-up and steps of ranges 1 and 2 at every corner, and the TIA loop and the power-down hold at code 10, outside CI, three runs at a time into `build/ranges/` |
+| `make plots` | Redraws the plots in `doc/plots/` from the GDS files and the runs of `make model-records`, `make ranges` and `make sweeps` (needs matplotlib) |
 | `signoff extract signoff/BLOCK.toml BLOCK` | The LVS match of a drawn block in seconds, while drawing |
 
 The channel is judged by `signoff`, the sign-off command that this project

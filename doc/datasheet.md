@@ -8,8 +8,8 @@ and filter of an off-chip ADC. With `en` low it draws under a nanoampere
 and holds the photodiode node and the output at the reference.
 
 The channel also has two lower ranges for brighter light, chosen by the
-pins `rng0` and `rng1` (see Ranges). The electrical characteristics cover
-all three ranges, while the curves and the model are still range 0 alone.
+pins `rng0` and `rng1` (see Ranges). The electrical characteristics, the
+curves and the model cover all three ranges.
 
 ## Design
 
@@ -235,23 +235,36 @@ A change from code 10 back to a valid code was not simulated.
 
 ## Curves
 
-The curves come from the long records (`doc/records.md`, which names each
-run), the model's from commit b531233 and the transistors' from `make
-sweeps` on commit 16cae08, and are drawn by `make plots`.
+The response, noise and wake-up curves below show the model (dashed) over
+the transistors at every corner in each range, from `make model-records`
+on 588ce2d. The transistors' wake-up in ranges 1 and 2 comes from `make
+ranges` on the same tree, and the model's there is run by the plot script
+with the card of each corner. The other curves come from `make sweeps` on
+16cae08, before the blocks were drawn (records document, which names each
+run). `make plots` draws them all.
 
-The frequency response of the model lies over the transistors' to within
-4% in bandwidth at every corner. Above the bandwidth the TIA loop and
-out_amp's pole pair act together, and at tt the model's response is 42 dB
-down at 1 MHz and 112 dB down at 10 MHz.
+The response is that of the dark channel into 500 pF and 10 kOhm. Range 0
+is set by Rf Cf near 75 kHz, and ranges 1 and 2 reach 175 to 580 kHz, where
+the TIA loop and out_amp's poles act together. The model's bandwidth is
+within 0.9% of the transistors' in every range and corner.
 
 ![Frequency response](plots/response.png)
 
-The input noise is flat near 300 fA/rtHz from 1 to 20 kHz at tt, which is
-mostly the thermal noise of Rf. Below 100 Hz the 1/f noise of the TIA pair
-rises, and above 20 kHz the op-amp's voltage noise across the 63 pF at the
-input does. The model's dashed lines follow both.
+In range 0 the input noise is flat near 300 fA/rtHz from 1 to 20 kHz at
+tt, mostly the thermal noise of Rf. Below 100 Hz the 1/f noise of the TIA
+pair rises, and above 20 kHz the op-amp's voltage noise across the 65 pF
+at the input does. In ranges 1 and 2 the smaller Rf makes the floor 1.0
+and 4.4 pA/rtHz at 1 kHz, and in range 2 out_amp's own noise and R1's,
+referred through 10 kOhm, are a large part of it.
 
 ![Noise spectrum](plots/noise.png)
+
+After `en` rises the output passes its final value in every range before
+it settles. In range 0 the model carries that overshoot, from the charge
+that the waking TIA leaves on Cf and out_amp's slew rate (Wake-up,
+power-on and power-down).
+
+![Wake-up in each range](plots/wakeup_ranges.png)
 
 ![Wake-up](plots/wakeup.png)
 
@@ -269,21 +282,25 @@ temperature. On silicon the kit's body law gives tc1 of -2.47e-3 per K
 and tc2 of 2.7e-6 per K2 at the typical sheet, so Rf is about 12% higher at
 -20 C and 14% lower at 85 C. The model, with the same law restored on Rf
 and R1 and every other parameter from the same block runs, gives these
-figures (the `silicon_` figures of the Records, Model records, from
-commit b531233). They are estimates and are not held to any limit.
+figures (the `silicon_` figures of `make model-records` on 588ce2d). They
+are estimates and are not held to any limit.
 
-| Corner | Temperature | Transimpedance | Bandwidth | Input noise |
+| Corner | Temperature | Range 0 | Range 1 | Range 2 |
 |---|---|---|---|---|
-| tt | 27 C | 120.00 dBOhm | 82.04 kHz | 64.86 pA |
-| ss_cold | -20 C | 121.24 dBOhm | 53.41 kHz | 55.28 pA |
-| ss_hot | 85 C | 120.99 dBOhm | 72.88 kHz | 70.66 pA |
-| ff_cold | -20 C | 118.77 dBOhm | 96.37 kHz | 61.54 pA |
-| ff_hot | 85 C | 118.60 dBOhm | 119.47 kHz | 79.64 pA |
+| tt | 27 C | 120.00 dBOhm, 73.9 kHz, 66.0 pA | 106.03 dBOhm, 229.9 kHz, 168.8 pA | 92.05 dBOhm, 401.1 kHz, 632 pA |
+| ss_cold | -20 C | 121.24 dBOhm, 50.6 kHz, 56.5 pA | 107.27 dBOhm, 163.4 kHz, 135.0 pA | 93.29 dBOhm, 291.9 kHz, 496 pA |
+| ss_hot | 85 C | 120.99 dBOhm, 66.0 kHz, 72.8 pA | 107.02 dBOhm, 197.4 kHz, 186.7 pA | 93.04 dBOhm, 316.6 kHz, 697 pA |
+| ff_cold | -20 C | 118.78 dBOhm, 89.4 kHz, 62.0 pA | 104.80 dBOhm, 287.8 kHz, 159.2 pA | 90.82 dBOhm, 544.1 kHz, 600 pA |
+| ff_hot | 85 C | 118.60 dBOhm, 111.7 kHz, 81.1 pA | 104.63 dBOhm, 313.8 kHz, 220.5 pA | 90.65 dBOhm, 488.7 kHz, 846 pA |
 
-Every figure still meets the specification's limits. The transimpedance
-moves by about 0.3 dB at most, because R1 follows Rf and the gain of
-out_amp falls as Rf rises. The bandwidth follows 1/Rf, 11% lower at -20 C
-and 15 to 19% higher at 85 C.
+Each entry is the transimpedance at 1 kHz, the dark -3 dB bandwidth and
+the input noise from 10 Hz to 40 kHz. Every figure still meets the
+specification's limits (noise at most 120, 300 and 1200 pA). The
+transimpedance moves by about 0.3 dB at most, because R1 follows Rf and
+the gain of out_amp falls as Rf rises. In range 0 the bandwidth follows
+1/Rf, 10 to 11% lower at -20 C and 14 to 17% higher at 85 C. Ranges 1 and
+2 move less, 5 to 12%, because the amplifiers set part of their
+bandwidth.
 
 ## Wake-up, power-on and power-down
 
@@ -292,8 +309,9 @@ first passes it by 0.25 V at tt (0.23 V at ss_cold, 0.34 V at ff_hot),
 2.7 to 6.7 us after `en` rises, while the TIA and out_amp come up, and then
 settles within the wake-up time above (Records, Wake-up and power-on
 waveforms). An ADC that samples during the
-wake-up must ignore the first 20 us. The model's wake-up is a first-order
-lag with no overshoot, fitted to the same settling time.
+wake-up must ignore the first 20 us. The model's wake-up passes its final
+value too, because it carries the charge that the waking TIA leaves on Cf
+and out_amp's slew rate, both from block runs (Model).
 
 With `en` low, `out` stays at 30 to 38 mV while the supply ramps, until
 the supply passes 0.7 to 1.0 V. It then reaches `vref` as the output hold
@@ -328,34 +346,86 @@ referred to `vdd`, and it may be tied high.
 
 ## Model
 
-`model/humtia.va` is a Verilog-A model of the channel with the same six
-pins, compiled by OpenVAF into `build/humtia.osdi` by `make all`. It has no
-events. Load it in ngspice with `pre_osdi build/humtia.osdi` (or signoff's
-`osdi` key) and write `.model chan humtia` with the parameters below and
-`N1 vdd vss en vref pd out chan`.
+`model/humtia.va` is a Verilog-A model of the channel with the same eight
+pins as the `humtia` subcircuit, compiled by OpenVAF into
+`build/humtia.osdi` by `make all`. It has no events, so it runs in AC,
+noise and transient analyses alike. Load it in ngspice with `pre_osdi
+build/humtia.osdi`, write `.model chan humtia` with a corner's card, and
+place `N1 vdd vss en rng0 rng1 vref pd out chan`. `make model-records`
+fits a card at every corner in every range, and `python3 -m model.tables`
+prints it (records document, section Model records, for the figures of
+one such run).
 
-| Part | Equations | Parameters, tt values |
+`rng0` and `rng1` are read through the same law as `en`, a tanh of the
+pin against half the supply, and pick the parameters of their range.
+Those of range 0 have no suffix, those of ranges 1 and 2 end in `_1` and
+`_2`. `rng1` picks range 2 whatever `rng0` is, as in the circuit, so the
+model takes code 10 as range 2. The circuit's code 10 has one Cf unit less
+(19.1 against 21.25 pF).
+
+| Part | Equations | Parameters, tt, ranges 0 / 1 / 2 |
 |---|---|---|
-| Feedback network | Rf in parallel with Cf from `pd` to `tia_out`, Rf with `white_noise(4kT/Rf)` | rf 250.07 kOhm, cf 8.51 pF |
-| Input | Cin from `pd` to `vss`, the op-amp input and wiring | cin 3.89 pF |
-| TIA op-amp | a0 / ((1 + s/2 pi f1)(1 + s/2 pi f2)), first stage limited to slew_rate / (2 pi f1), output limited at the rails | a0 17,699, f1 1.478 kHz, f2 13.93 MHz |
-| Amplifier noise | white and 1/f voltage in series with the op-amp input, white current at `pd` | en_white 1.72e-16 V2/Hz, en_flicker 1.12e-12 V2, in_white 1.1e-26 A2/Hz |
-| out_amp | loop_error (1 + R2/R1) / (1 + s/(q w0) + s2/w0^2), R1 with `white_noise(4kT/R1)`, R1 and R2 from `out` to `vref`, output limited to the rails less out_floor and out_headroom, then rout | r1 20.01 kOhm, r2 59.91 kOhm, loop_error 1.0013, fo 314.6 kHz, q 0.817, rout 0.39 Ohm |
-| Enable | a state that follows a tanh of `en` against half the supply through a first-order lag, gating the TIA and the output, and releasing the pd hold | tau_wake 2.63 us |
-| Supply | idd_off + state (idd_on - idd_off) | idd_on 282.6 uA, idd_off 0.21 nA |
+| Feedback network | Rf in parallel with Cf from `pd` to `tia_out`, with `white_noise(4kT/Rf)`; Rf includes the range switch | rf 250.1 / 50.02 / 10.01 kOhm, cf 8.76 / 10.85 / 21.65 pF |
+| Input | Cin from `pd` to `vss`, the op-amp's input and the wiring | cin 15.6 / 13.5 / 4.1 pF |
+| TIA op-amp | a0 (1 + s/2 pi fz) / ((1 + s/2 pi f1)(1 + s/2 pi f2)), its first stage limited to slew_rate / (2 pi f1), its output to the rails | a0 15,720 / 6,688 / 2,995, f1 1.60 / 3.66 / 2.64 kHz, f2 12.6 / 9.92 / 3.24 MHz, fz above 10^16 Hz in ranges 0 and 1 (no zero in the band), 1.81 MHz in range 2 |
+| TIA noise | white and 1/f voltage in series with the op-amp input, white current at `pd` | vnoise_white 1.57e-16 / 1.02e-16 / 0 V2/Hz, vnoise_flicker 6.8e-13 / 7.2e-13 / 7.5e-13 V2, inoise_white 5.9e-27 / 2.5e-26 / 8.6e-25 A2/Hz |
+| out_amp | loop_error (1 + R2/R1) (1 + s/2 pi out_zero) over two pole pairs (out_f1, out_q1) and (out_f2, out_q2), the first slewing at no more than slew_rise and slew_fall; R1 and R2 from `out` to `vref`; the output limited to the rails less out_floor and out_headroom, then rout | r1 20.01 kOhm, r2 59.91 kOhm, loop_error 1.002, out_f1 712 kHz, out_q1 0.76, out_f2 719 kHz, out_q2 0.27, out_zero 295 kHz, slew_rise 0.164 V/us, slew_fall 0.144 V/us, rout 5 mOhm |
+| out_amp noise | R1 with `white_noise(4kT/R1)` through R2, and white and 1/f voltage at out_amp's input, R2's noise included | out_amp_white 3.1e-16 V2/Hz, out_amp_flicker 4.4e-13 V2 |
+| Enable and wake-up | a state that follows the tanh of `en` through a lag tau_wake and gates both amplifiers, the output and the pd hold; a second lag tau_kick behind it draws the charge q_wake from `pd` as the TIA wakes | tau_wake 1.30 us, tau_kick 0.49 us, q_wake 2.65 pC |
+| Supply | idd_off + state (idd_on - idd_off), idd_on of the range | idd_on 282.6 / 282.6 / 333.8 uA, idd_off 0.23 nA |
 | Resistor law | Rf and R1 times 1 + tc1 dT + tc2 dT2 from tnom | tc1 and tc2 zero for the compared instance |
 
 slew_rate (20 V/us, the TIA's tail current over its Miller capacitor),
-r_hold (1.5 kOhm, the pd hold), knee, en_threshold and en_width are
-design values, not fitted. Every other parameter is fitted at each corner
-by `model/characterise.py` from block runs: the TIA with the bias cell and
-the photodiode (its loaded gain, input admittance and feedback network),
-out_amp with the bias cell at the output level that the TIA gives at
-0.5 uA (its gain, output impedance, and its swing from an overdrive both
-ways), the supply and wake-up runs of the channel, and the channel's noise,
-to which only the amplifier terms are fitted after the same 4kT/R addition
-that the `noise` bench makes.
+r_hold (1.5 kOhm, the pd hold), knee, pin_threshold and pin_width are
+design values, and idd_off is the `supply` bench's power-down current at
+tt. Every other parameter is fitted by `model/characterise.py` at each
+corner, from block runs that start from the dark channel's operating
+point:
+
+- the TIA op-amp with the bias cell, the photodiode and its range's
+  feedback network, with out_amp's input as 1 pF: its loaded gain up to
+  5 MHz, its input admittance, a spare feedback network for Rf and Cf,
+  and its input noise, to which the three noise terms are fitted with Rf
+  silent, as `res_xhigh_po` is in `.noise`;
+- out_amp with the bias cell at a gain of 4, its output at `vref` as in
+  the dark channel: its gain up to 1.2 MHz, three times range 2's
+  bandwidth, its output impedance and its input noise;
+- out_amp waking with its input where 0.3 uA puts it, then overdriven
+  0.6 V up and 0.95 V down: the lag to half of its swing (tau_wake), the
+  charge its input pushes out as it wakes, its 20% to 80% slew rates and
+  its output swing;
+- the TIA waking with 0.3 uA in range 0: the charge that it leaves on Cf,
+  read from the tail of `tia_out` as it decays through Rf Cf, and the lag
+  that puts its peak where the block has it (q_wake adds out_amp's
+  charge).
+
+The bench then sets the model against the dark channel on transistors in
+the same range: its transimpedance (as the output noise over the input
+noise of one noise run), its input noise with 4kT/R of Rf and R1 added as
+the `noise` bench adds them, and, in range 0, the `wakeup` deck's settling
+time. The noise of Rf and R1 is part of the model, and so is out_amp's
+own, which alone gives about 400 pA rms of the 630 pA that the model
+gives in range 2 at tt.
+
+| Model against the transistors | Range 0 | Range 1 | Range 2 | Limit |
+|---|---|---|---|---|
+| -3 dB bandwidth | -0.50 to +0.27% | +0.65 to +0.90% | -0.39 to +0.59% | within 10% |
+| Input noise, 10 Hz to 40 kHz | -3.67 to -2.41% | -1.05 to -0.68% | -2.30 to -0.64% | within 10% |
+| Wake-up to 3 mV, 0.3 uA | +2.43 to +7.39% | | | within 20% |
+| Wake-up overshoot | 73 to 420 mV, transistors 136 to 374 mV | | | none |
+
+The ranges are over the five corners, from `make model-records` on
+588ce2d (records document, section Model records). The model is 0.13 to
+0.50% narrower than the transistors in range 0 and up to 0.90% wider in
+range 1, and its noise is 0.6 to 3.7% low. Its density lies within 7% of
+the transistors' from 10 Hz to 30 kHz at tt in range 0, and within 11% in
+range 2, where it is lowest near 1 kHz, the turn from the 1/f terms to
+the white ones. Its wake-up settles 2.4 to
+7.4% later than the transistors', with an overshoot within 50 mV of
+theirs at four corners; at ss_hot the TIA block leaves half the charge of
+the other corners (1.31 pC) and the model passes its final value by 73
+against 136 mV.
 
 The model is linear between its limits, so it shows neither the THD nor
-the class-AB crossover of out_amp, and its wake-up has no overshoot. Those
-stay on the transistor records.
+out_amp's class-AB crossover, and its range change moves Cf at once with
+no charge. Those stay on the transistor records.

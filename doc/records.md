@@ -200,55 +200,173 @@ plots` draws the plots from those folders.
 
 ## Model records
 
-The `model` bench at the five corners, run on commit b531233 on 2026-12-21
-from 03:28:01 to 03:31:59 UTC, the five corners side by side with one
-ngspice thread each, all with exit 0. Each run fits the model at its corner
-from block runs, runs the channel's AC, noise and wake-up on transistors as
-its reference, and simulates the model. The table was printed by
-`model/tables.py` from those run folders.
+`make model-records` ran the `model` bench at the five corners in each
+range on commit 588ce2d on 2026-12-21 from 15:35:00 to 15:48:42 UTC, one
+run at a time (`JOBS=1`), with the range-0 bench of 8fd2648 running beside
+it one corner at a time for the cost below. Each run fits the model at its
+corner from block runs in its range, runs the dark channel's noise deck on
+transistors as its reference (and in range 0 the wake-up deck), and
+simulates the model. The tables were printed by `python3 -m model.tables
+build/records/model tt ss_cold ss_hot ff_cold ff_hot` from those run
+folders. The runs of ranges 1 and 2 exit 1, because `signoff sim --at
+range=R` judges `model_wakeup` in that range too and the bench prints its
+figure in range 0 alone; every other figure was printed, and the table
+script checks each one it reads.
 
 ```
-signoff sim signoff/humtia.toml model --corner CORNER --samples 0 -j 1 --out build/records/model/CORNER
-python3 -m model.tables build/records/model tt ss_cold ss_hot ff_cold ff_hot
+signoff sim signoff/humtia.toml model --corner CORNER --at range=RANGE --samples 0 -j 1 --out build/records/model/rangeRANGE/CORNER
 ```
+
+Bandwidth and noise errors are the model's against the dark channel's
+noise run in the same bench, whose transimpedance is the output noise over
+the input noise. The silicon figures restore the kit's `res_xhigh_po`
+temperature law on Rf and R1 and are not held to any limit. The card
+takes each range's parameters from its own run and those that no range
+moves from range 0's (they come out the same in every range's run).
+
+### Model in range 0
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Transimpedance at 1 kHz (dBOhm) | 120.01 | 120.97 | 121.31 | 118.53 | 118.88 |
-| Bandwidth, model (kHz) | 81.59 | 60.22 | 61.37 | 108.10 | 103.69 |
-| Bandwidth, transistors (kHz) | 81.00 | 59.97 | 60.97 | 104.32 | 101.10 |
-| Bandwidth error (%) | +0.72 | +0.42 | +0.65 | +3.62 | +2.56 |
+| Transimpedance at 1 kHz (dBOhm) | 120.01 | 120.97 | 121.31 | 118.54 | 118.88 |
+| Bandwidth, model (kHz) | 73.55 | 56.68 | 56.63 | 99.22 | 97.74 |
+| Bandwidth, transistors (kHz) | 73.64 | 56.96 | 56.91 | 99.02 | 97.47 |
+| Bandwidth error (%) | -0.13 | -0.50 | -0.49 | +0.20 | +0.27 |
 | Peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Response at 1 MHz (dB) | -42.5 | -45.5 | -47.3 | -31.4 | -29.6 |
-| Response at 10 MHz (dB) | -112.1 | -116.7 | -118.0 | -98.8 | -94.4 |
-| Input noise 10 Hz to 40 kHz, model (pA) | 64.73 | 57.64 | 66.36 | 64.21 | 75.02 |
-| Input noise 10 Hz to 40 kHz, transistors (pA) | 65.53 | 58.62 | 67.17 | 64.98 | 75.70 |
-| Noise error (%) | 1.22 | 1.66 | 1.22 | 1.19 | 0.90 |
-| Input noise density at 10 Hz, model (fA/rtHz) | 1367 | 1187 | 1218 | 1523 | 1658 |
-| Input noise density at 1 kHz, model (fA/rtHz) | 318 | 275 | 315 | 326 | 378 |
-| Input noise density at 100 kHz, model (fA/rtHz) | 610 | 598 | 672 | 564 | 651 |
-| Input noise density at 1 MHz, model (fA/rtHz) | 5225 | 5282 | 5912 | 4708 | 5400 |
-| Wake-up to 3 mV, model (us) | 14.54 | 18.56 | 15.42 | 11.11 | 9.94 |
-| Wake-up to 3 mV, transistors (us) | 14.42 | 18.29 | 15.24 | 11.13 | 9.84 |
-| Wake-up overshoot, model (mV) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| Silicon transimpedance, kit's tc (dBOhm) | 120.00 | 121.24 | 120.99 | 118.77 | 118.60 |
-| Silicon bandwidth, kit's tc (kHz) | 82.04 | 53.41 | 72.88 | 96.37 | 119.47 |
-| Silicon noise, kit's tc (pA) | 64.86 | 55.28 | 70.66 | 61.54 | 79.64 |
+| Response at 1 MHz (dB) | -32.8 | -38.8 | -38.5 | -26.3 | -27.7 |
+| Input noise 10 Hz to 40 kHz, model (pA) | 65.89 | 59.03 | 68.10 | 64.96 | 75.93 |
+| Input noise 10 Hz to 40 kHz, transistors (pA) | 67.85 | 61.28 | 70.14 | 66.84 | 77.81 |
+| Noise error (%) | 2.89 | 3.67 | 2.91 | 2.82 | 2.41 |
+| Input noise density at 10 Hz, model (fA/rtHz) | 1370 | 1190 | 1220 | 1529 | 1667 |
+| Input noise density at 1 kHz, model (fA/rtHz) | 317 | 274 | 314 | 325 | 377 |
+| Input noise density at 100 kHz, model (fA/rtHz) | 676 | 666 | 756 | 619 | 716 |
+| Silicon transimpedance, kit's tc (dBOhm) | 120.00 | 121.24 | 120.99 | 118.78 | 118.60 |
+| Silicon bandwidth, kit's tc (kHz) | 73.91 | 50.59 | 66.02 | 89.43 | 111.71 |
+| Silicon noise, kit's tc (pA) | 66.03 | 56.48 | 72.77 | 62.02 | 81.07 |
+| Wake-up to 3 mV, model (us) | 15.46 | 20.20 | 18.11 | 12.28 | 11.49 |
+| Wake-up to 3 mV, transistors (us) | 14.96 | 19.73 | 17.56 | 11.96 | 10.70 |
+| Wake-up error (%) | 3.35 | 2.43 | 3.15 | 2.66 | 7.39 |
+| Wake-up overshoot, model (mV) | 287 | 249 | 73 | 420 | 321 |
+| Wake-up overshoot, transistors (mV) | 288 | 230 | 136 | 374 | 288 |
 
-Bandwidth and noise errors are the model's against the whole channel's AC
-and noise runs that the bench makes itself at the same corner. The model's
-noise spectra run from 1 Hz to 1 MHz and its response from 1 Hz to 10 MHz
-(`model_noise.txt` and `model_ac.txt` in each run folder). Above the
-bandwidth the input-referred density rises with the op-amp's voltage noise
-across the input capacitance, to about 5 pA/rtHz at 1 MHz, so an integral
-to 1 MHz says nothing about the channel in use and is not given. The
-silicon figures restore the kit's `res_xhigh_po` temperature law on Rf and
-R1 and are not held to any limit. The model's wake-up is a first-order lag
-fitted to the transistors' settling time, so it has no overshoot.
+### Model in range 1
 
-![Frequency response](plots/response.png)
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Transimpedance at 1 kHz (dBOhm) | 106.04 | 107.00 | 107.34 | 104.56 | 104.90 |
+| Bandwidth, model (kHz) | 229.04 | 178.48 | 176.12 | 312.99 | 285.47 |
+| Bandwidth, transistors (kHz) | 227.50 | 177.33 | 174.88 | 310.56 | 282.93 |
+| Bandwidth error (%) | +0.68 | +0.65 | +0.71 | +0.78 | +0.90 |
+| Peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Response at 1 MHz (dB) | -20.4 | -26.3 | -26.0 | -14.2 | -15.6 |
+| Input noise 10 Hz to 40 kHz, model (pA) | 168.22 | 145.77 | 167.64 | 171.12 | 199.86 |
+| Input noise 10 Hz to 40 kHz, transistors (pA) | 169.56 | 147.31 | 168.79 | 172.88 | 201.24 |
+| Noise error (%) | 0.80 | 1.05 | 0.68 | 1.02 | 0.68 |
+| Input noise density at 10 Hz, model (fA/rtHz) | 6862 | 5969 | 6080 | 7686 | 8349 |
+| Input noise density at 1 kHz, model (fA/rtHz) | 1029 | 891 | 984 | 1088 | 1236 |
+| Input noise density at 100 kHz, model (fA/rtHz) | 928 | 848 | 988 | 891 | 1055 |
+| Silicon transimpedance, kit's tc (dBOhm) | 106.03 | 107.27 | 107.02 | 104.80 | 104.63 |
+| Silicon bandwidth, kit's tc (kHz) | 229.89 | 163.37 | 197.35 | 287.79 | 313.78 |
+| Silicon noise, kit's tc (pA) | 168.78 | 135.02 | 186.73 | 159.24 | 220.51 |
 
-![Noise spectrum](plots/noise.png)
+### Model in range 2
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Transimpedance at 1 kHz (dBOhm) | 92.06 | 93.02 | 93.36 | 90.58 | 90.93 |
+| Bandwidth, model (kHz) | 400.19 | 308.49 | 297.42 | 575.38 | 464.66 |
+| Bandwidth, transistors (kHz) | 400.87 | 308.09 | 295.68 | 577.65 | 462.17 |
+| Bandwidth error (%) | -0.17 | +0.13 | +0.59 | -0.39 | +0.54 |
+| Peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Response at 1 MHz (dB) | -14.2 | -20.2 | -19.8 | -8.4 | -9.9 |
+| Input noise 10 Hz to 40 kHz, model (pA) | 629.96 | 542.59 | 615.63 | 651.50 | 757.00 |
+| Input noise 10 Hz to 40 kHz, transistors (pA) | 639.22 | 550.94 | 619.61 | 666.87 | 767.55 |
+| Noise error (%) | 1.45 | 1.51 | 0.64 | 2.30 | 1.38 |
+| Input noise density at 10 Hz, model (fA/rtHz) | 34582 | 30104 | 30584 | 38777 | 41992 |
+| Input noise density at 1 kHz, model (fA/rtHz) | 4397 | 3807 | 4101 | 4740 | 5311 |
+| Input noise density at 100 kHz, model (fA/rtHz) | 2765 | 2380 | 2785 | 2774 | 3305 |
+| Silicon transimpedance, kit's tc (dBOhm) | 92.05 | 93.29 | 93.04 | 90.82 | 90.65 |
+| Silicon bandwidth, kit's tc (kHz) | 401.06 | 291.86 | 316.63 | 544.13 | 488.71 |
+| Silicon noise, kit's tc (pA) | 632.40 | 496.02 | 697.12 | 600.18 | 845.63 |
+
+### Model card
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `a0` | 1.572e+04 | 1.799e+04 | 1.33e+04 | 1.79e+04 | 1.244e+04 |
+| `a0_1` | 6688 | 7525 | 5852 | 7473 | 5492 |
+| `a0_2` | 2995 | 3420 | 2635 | 3320 | 2407 |
+| `cf` | 8.762e-12 | 9.817e-12 | 9.818e-12 | 7.76e-12 | 7.76e-12 |
+| `cf_1` | 1.085e-11 | 1.216e-11 | 1.216e-11 | 9.62e-12 | 9.619e-12 |
+| `cf_2` | 2.165e-11 | 2.424e-11 | 2.423e-11 | 1.92e-11 | 1.92e-11 |
+| `cin` | 1.561e-11 | 1.759e-11 | 1.725e-11 | 1.402e-11 | 1.368e-11 |
+| `cin_1` | 1.349e-11 | 1.523e-11 | 1.49e-11 | 1.213e-11 | 1.179e-11 |
+| `cin_2` | 4.127e-12 | 4.261e-12 | 4.163e-12 | 4.23e-12 | 4.03e-12 |
+| `f1` | 1599 | 1068 | 1541 | 1902 | 2813 |
+| `f1_1` | 3659 | 2491 | 3411 | 4430 | 6189 |
+| `f1_2` | 2635 | 1765 | 2435 | 3223 | 4543 |
+| `f2` | 1.257e+07 | 1.1e+07 | 1.132e+07 | 1.412e+07 | 1.41e+07 |
+| `f2_1` | 9.917e+06 | 8.618e+06 | 8.781e+06 | 1.136e+07 | 1.13e+07 |
+| `f2_2` | 3.236e+06 | 2.773e+06 | 2.798e+06 | 3.824e+06 | 3.924e+06 |
+| `fz` | 6.297e+16 | 1.5e+17 | 3.856e+19 | 6.191e+18 | 6.132e+18 |
+| `fz_1` | 1.122e+18 | 3.113e+19 | 5.502e+16 | 9.84e+18 | 1.034e+19 |
+| `fz_2` | 1.814e+06 | 1.305e+06 | 1.356e+06 | 2.416e+06 | 2.374e+06 |
+| `idd_on` | 0.0002826 | 0.0002154 | 0.0002776 | 0.0003006 | 0.0003833 |
+| `idd_on_1` | 0.0002826 | 0.0002154 | 0.0002776 | 0.0003006 | 0.0003833 |
+| `idd_on_2` | 0.0003338 | 0.0002537 | 0.0003274 | 0.0003553 | 0.0004532 |
+| `inoise_white` | 5.87e-27 | 5.312e-27 | 5.354e-27 | 6.205e-27 | 6.582e-27 |
+| `inoise_white_1` | 2.529e-26 | 2.45e-26 | 2.117e-26 | 2.679e-26 | 2.23e-26 |
+| `inoise_white_2` | 8.632e-25 | 6.719e-25 | 8.399e-25 | 8.905e-25 | 1.169e-24 |
+| `loop_error` | 1.002 | 1.002 | 1.001 | 1.002 | 1.001 |
+| `out_amp_flicker` | 4.399e-13 | 4.421e-13 | 4.6e-13 | 4.006e-13 | 5.124e-13 |
+| `out_amp_white` | 3.075e-16 | 2.991e-16 | 4.011e-16 | 2.268e-16 | 3.265e-16 |
+| `out_f1` | 7.123e+05 | 5.657e+05 | 5.786e+05 | 9.072e+05 | 8.642e+05 |
+| `out_f2` | 7.187e+05 | 5.902e+05 | 5.859e+05 | 9.141e+05 | 8.837e+05 |
+| `out_floor` | 0.0002339 | 0.0002991 | 0.0003081 | 0.0001662 | 0.0002343 |
+| `out_headroom` | 0.006722 | 0.007298 | 0.008237 | 0.005554 | 0.006443 |
+| `out_q1` | 0.7602 | 0.7238 | 0.2627 | 0.8324 | 0.2767 |
+| `out_q2` | 0.2698 | 0.2566 | 0.689 | 0.2797 | 0.7559 |
+| `out_zero` | 2.945e+05 | 2.191e+05 | 2.193e+05 | 4.012e+05 | 3.888e+05 |
+| `q_wake` | 2.649e-12 | 2.746e-12 | 1.314e-12 | 3.441e-12 | 2.063e-12 |
+| `r1` | 2.001e+04 | 2.3e+04 | 2.298e+04 | 1.701e+04 | 1.699e+04 |
+| `r2` | 5.991e+04 | 6.626e+04 | 6.988e+04 | 5.043e+04 | 5.318e+04 |
+| `rf` | 2.501e+05 | 2.875e+05 | 2.871e+05 | 2.126e+05 | 2.124e+05 |
+| `rf_1` | 5.002e+04 | 5.751e+04 | 5.745e+04 | 4.253e+04 | 4.249e+04 |
+| `rf_2` | 1.001e+04 | 1.15e+04 | 1.15e+04 | 8507 | 8502 |
+| `rout` | 0.004966 | 0.006857 | 0.007443 | 0.00349 | 0.008026 |
+| `slew_fall` | 1.44e+05 | 1.008e+05 | 1.272e+05 | 1.746e+05 | 2.117e+05 |
+| `slew_rise` | 1.635e+05 | 2.288e+05 | 1.458e+05 | 1.969e+05 | 2.275e+05 |
+| `tau_kick` | 4.854e-07 | 7.096e-07 | 5.938e-07 | 6.314e-07 | 6.137e-07 |
+| `tau_wake` | 1.299e-06 | 1.841e-06 | 1.97e-06 | 8.395e-07 | 8.223e-07 |
+| `vnoise_flicker` | 6.81e-13 | 6.772e-13 | 6.959e-13 | 6.186e-13 | 6.89e-13 |
+| `vnoise_flicker_1` | 7.232e-13 | 7.212e-13 | 7.4e-13 | 6.57e-13 | 7.306e-13 |
+| `vnoise_flicker_2` | 7.499e-13 | 7.499e-13 | 7.659e-13 | 6.819e-13 | 7.539e-13 |
+| `vnoise_white` | 1.566e-16 | 1.461e-16 | 1.887e-16 | 1.358e-16 | 1.827e-16 |
+| `vnoise_white_1` | 1.02e-16 | 9.747e-17 | 1.328e-16 | 8.015e-17 | 1.154e-16 |
+| `vnoise_white_2` | 0 | 0 | 0 | 0 | 0 |
+
+### Cost
+
+ngspice's processor time, read through a timing wrapper on `PATH`, summed
+over the runs of each bench, with the two benches run side by side one
+run at a time on one 8-core machine (15:35 to 15:49 UTC):
+
+| Corner | Range-0 bench of 8fd2648 (s) | This bench, range 0 (s) | Range 1 (s) | Range 2 (s) | Three ranges (s) |
+|---|---|---|---|---|---|
+| tt | 114.0 | 52.8 | 17.7 | 16.5 | 87.0 |
+| ss_cold | 131.2 | 67.1 | 19.8 | 20.2 | 107.1 |
+| ss_hot | 109.1 | 59.8 | 17.4 | 14.3 | 91.5 |
+| ff_cold | 128.6 | 61.1 | 29.3 | 36.8 | 127.2 |
+| ff_hot | 98.6 | 60.2 | 14.7 | 13.3 | 88.2 |
+| all | 581.5 | 301.0 | 98.9 | 101.1 | 500.8 |
+
+The three ranges take 86% of the range-0 bench's ngspice time. Each run
+also spends about 4 s in Python (3 s of it importing numpy and scipy, read
+with `/usr/bin/time` on one run of range 1 at tt), 15 runs against 5, so
+the whole command's time is about 93% of the old bench's. The same pair
+run earlier in the afternoon under other load gave the old bench 481 s
+and, before its rest transient took the looser step, this bench 537 s,
+so the figures move by a fifth from one load to another.
 
 ## THD against input level
 
