@@ -1,11 +1,8 @@
 """Operating points from a settled transient, for the AC and noise benches.
 
-Newton, gmin and source stepping, and ngspice's own transient fallback, now
-and then land on false points where the res_xhigh_po law turns negative at
-tens of volts. A transient from rest with the supply ramped never does. So
-each analysis deck is first run as a transient of the same netlist, and its
-final node voltages become the .nodeset start of the analysis, which must
-then stay at that point.
+Each analysis deck is first run as a transient from rest of the same
+netlist (Benches, section res_xhigh_po), and its final node voltages become
+the .nodeset start of the analysis, which must then stay at that point.
 
 An analysis deck is a plain deck whose netlist uses one parameter for its
 input ({light} for the photocurrent, unless another name is given) and a

@@ -93,7 +93,7 @@ def plot_spectrum(png):
 
 
 def plot_levels(png):
-    levels = [2 * float(level.rstrip("u")) for _, level in LEVELS]
+    levels = [2 * share for _, share in LEVELS]
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for corner in CORNERS:
         axes.plot(levels, printed_figures(corner), "o-", label=corner)

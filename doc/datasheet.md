@@ -238,10 +238,10 @@ A change from code 10 back to a valid code was not simulated.
 The response, noise and wake-up curves below show the model (dashed) over
 the transistors at every corner in each range, from `make model-records`
 on 588ce2d. The transistors' wake-up in ranges 1 and 2 comes from `make
-ranges` on the same tree, and the model's there is run by the plot script
-with the card of each corner. The other curves come from `make sweeps` on
-16cae08, before the blocks were drawn (records document, which names each
-run). `make plots` draws them all.
+ranges` on a8966e9, and the model's there is run by the plot script with
+the card of each corner. The other curves come from `make sweeps` on
+a8966e9 (records document, which names each run). `make plots` draws them
+all.
 
 The response is that of the dark channel into 500 pF and 10 kOhm. Range 0
 is set by Rf Cf near 75 kHz, and ranges 1 and 2 reach 175 to 580 kHz, where
@@ -305,8 +305,8 @@ bandwidth.
 ## Wake-up, power-on and power-down
 
 After `en` rises, `out` does not approach its final value from below. It
-first passes it by 0.25 V at tt (0.23 V at ss_cold, 0.34 V at ff_hot),
-2.7 to 6.7 us after `en` rises, while the TIA and out_amp come up, and then
+first passes it by 0.29 V at tt (0.23 V at ss_cold, 0.29 V at ff_hot),
+3.7 to 7.9 us after `en` rises, while the TIA and out_amp come up, and then
 settles within the wake-up time above (Records, Wake-up and power-on
 waveforms). An ADC that samples during the
 wake-up must ignore the first 20 us. The model's wake-up passes its final
@@ -315,7 +315,7 @@ and out_amp's slew rate, both from block runs (Model).
 
 With `en` low, `out` stays at 30 to 38 mV while the supply ramps, until
 the supply passes 0.7 to 1.0 V. It then reaches `vref` as the output hold
-closes, and stays within 10 mV of it once the supply is above 1.14 V at
+closes, and stays within 10 mV of it once the supply is above 1.15 V at
 tt, ss_cold and ff_hot (the same records).
 
 ![Power-on](plots/power_on.png)

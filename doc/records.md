@@ -189,14 +189,15 @@ so THD against input level and the 2 uA overload step stay on the
 transistors, as do the wake-up and power-on waveforms that the datasheet
 describes.
 
-`make sweeps` runs them all, three runs at a time with one ngspice thread
-each, into `build/records/BENCH/CORNER` with the printout beside it in
-`build/records/BENCH/CORNER.txt`, and writes the model's table with
-`python3 -m model.tables`. A failed run fails the target. It last ran
-before the other blocks were drawn, so in the records of the next four
-sections out_amp is its extracted netlist (capacitance only) and the other
-blocks are schematics, which is why signoff says "on the schematic". `make
-plots` draws the plots from those folders.
+`make model-records` runs the model (next section), and `make sweeps` runs
+the others, three runs at a time with one ngspice thread each, into
+`build/records/BENCH/CORNER` with the printout beside it in
+`build/records/BENCH/CORNER.txt`. A failed run fails the target. It last
+ran on commit a8966e9 on 2026-12-21 from 15:50:19 to 16:00:23 UTC, every
+block extracted, and all 16 runs ended with exit 0.
+`python3 doc/sweep_tables.py` prints the tables of the next three sections
+from those printouts, and `make plots` draws the plots from the run
+folders.
 
 ## Model records
 
@@ -377,8 +378,7 @@ row hold. The widest, 0.5 uA of DC and of amplitude, is the condition of
 that row and reaches the 1 uA full scale. The supply is 1.62 V at every
 corner. THD is taken over the last two periods, up to the ninth harmonic.
 
-From `make sweeps` on commit 16cae08, 2026-12-21 from 03:08:44 to
-03:26:46 UTC (all 23 runs of the target ended with exit 0):
+From `make sweeps` on commit a8966e9:
 
 ```
 signoff sim signoff/humtia.toml thd_level --corner CORNER --at vdd=1.62 --samples 0 -j 1 --out build/records/thd_level/CORNER
@@ -386,16 +386,16 @@ signoff sim signoff/humtia.toml thd_level --corner CORNER --at vdd=1.62 --sample
 
 | Corner | 0.1 uA | 0.2 uA | 0.3 uA | 0.5 uA | 0.7 uA | 1.0 uA |
 |---|---|---|---|---|---|---|
-| tt | -127.21 | -118.17 | -111.74 | -86.26 | -77.41 | -77.25 |
-| ss_cold | -112.82 | -104.38 | -84.05 | -74.57 | -75.38 | -77.17 |
-| ss_hot | -116.44 | -112.94 | -109.17 | -77.06 | -74.44 | -75.17 |
-| ff_cold | -126.63 | -119.45 | -114.73 | -106.51 | -83.67 | -80.33 |
-| ff_hot | -89.28 | -85.19 | -83.43 | -82.14 | -81.97 | -80.58 |
+| tt | -126.75 | -118.01 | -111.72 | -86.51 | -77.64 | -77.49 |
+| ss_cold | -113.04 | -104.57 | -84.18 | -74.78 | -75.60 | -77.39 |
+| ss_hot | -118.28 | -113.14 | -108.80 | -77.35 | -74.69 | -75.40 |
+| ff_cold | -126.86 | -119.59 | -114.83 | -106.57 | -83.88 | -80.58 |
+| ff_hot | -89.49 | -85.29 | -83.51 | -82.21 | -82.03 | -80.71 |
 
 THD is in dBc, and the 1.0 uA column agrees with the `thd` figures of the
-sign-off run on e9e225e (section Bench cost), whose circuits these are, to
-0.01 dB. The worst at any level below full
-scale is -74.4 dBc (ss_hot at 0.7 uA), against the specification's -55 dBc.
+sign-off run on cfebc5d (datasheet, Electrical characteristics), whose
+circuits these are, to 0.01 dB. The worst at any level below full scale is
+-74.7 dBc (ss_hot at 0.7 uA), against the specification's -55 dBc.
 Note that the deck's tolerances hold the simulator's own error near
 -80 dBc, so lower figures say only that THD is at least that low.
 
@@ -432,7 +432,7 @@ step, and `release_over_us` the time from the falling 2 uA edge until `out`
 has come 10% of the way back to its final value, which is when it leaves
 the rail.
 
-From the same `make sweeps` on 16cae08:
+From the same `make sweeps` on a8966e9:
 
 ```
 signoff sim signoff/humtia.toml step --corner CORNER --samples 0 -j 1 --out build/records/step/CORNER
@@ -440,13 +440,13 @@ signoff sim signoff/humtia.toml step --corner CORNER --samples 0 -j 1 --out buil
 
 | Corner | vdd (V) | Rise 1 uA (us) | Fall 1 uA (us) | Rise 2 uA (us) | Fall 2 uA (us) | Longest (us) | Clip (V) | Release (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 11.96 | 12.02 | 12.77 | 15.18 | 15.18 | 1.7932 | 4.90 |
-| ss_cold | 1.62 | 15.55 | 15.59 | 13.49 | 18.12 | 18.12 | 1.6121 | 5.06 |
-| ss_hot | 1.62 | 16.07 | 16.07 | 12.71 | 17.17 | 17.17 | 1.6117 | 5.54 |
-| ff_cold | 1.98 | 8.58 | 8.67 | 17.68 | 15.43 | 17.68 | 1.9738 | 4.18 |
-| ff_hot | 1.98 | 8.78 | 8.94 | 10.89 | 14.03 | 14.03 | 1.9734 | 4.17 |
+| tt | 1.80 | 12.19 | 12.25 | 12.45 | 14.79 | 14.79 | 1.7932 | 4.80 |
+| ss_cold | 1.62 | 15.87 | 15.87 | 13.23 | 17.87 | 17.87 | 1.6121 | 5.00 |
+| ss_hot | 1.62 | 16.33 | 16.33 | 12.41 | 17.10 | 17.10 | 1.6117 | 5.47 |
+| ff_cold | 1.98 | 8.79 | 8.86 | 17.21 | 15.15 | 17.21 | 1.9738 | 4.07 |
+| ff_hot | 1.98 | 8.96 | 9.10 | 10.59 | 13.75 | 13.75 | 1.9734 | 4.06 |
 
-At 2 uA `out` clips 6 to 9 mV below vdd and recovers within 18.2 us of the
+At 2 uA `out` clips 6 to 9 mV below vdd and recovers within 17.9 us of the
 edge at every corner. ff_cold has the least gain (0.84 V for 1 uA), so 2 uA
 asks for about 1.98 V there, right at the rail, and its rising 2 uA edge is
 the slowest of its four.
@@ -458,29 +458,25 @@ the slowest of its four.
 The `wakeup` bench raises `en` 100 us after the supply with 0.3 uA of
 photocurrent. The `startup` bench ramps the supply over 1 ms, and its
 instance with `en` low gives the power-on record. Both ran in the same
-`make sweeps` on 16cae08 at tt, ss_cold and ff_hot:
+`make sweeps` on a8966e9 at tt, ss_cold and ff_hot:
 
 ```
 signoff sim signoff/humtia.toml wakeup --corner CORNER --samples 0 -j 1 --out build/records/wakeup/CORNER
 signoff sim signoff/humtia.toml startup --corner CORNER --samples 0 -j 1 --out build/records/startup/CORNER
 ```
 
-The overshoot and power-on figures were computed afterwards from those
-folders by `measure.settle` and `measure.power_on` of commit b531233 (the
-scripts that now run after these benches), with `SIGNOFF_DIR` set to each
-run folder.
-
 | Corner | Wake-up to 3 mV (us) | Overshoot above final (mV) | Supply from which out stays within 10 mV of vref (V) | out below 0.5 V of supply (mV) |
 |---|---|---|---|---|
-| tt | 14.42 | 252.1 | 1.141 | 33.3 |
-| ss_cold | 18.29 | 229.7 | 1.133 | 30.2 |
-| ff_hot | 9.84 | 335.7 | 1.105 | 37.7 |
+| tt | 14.96 | 287.9 | 1.151 | 33.3 |
+| ss_cold | 19.73 | 230.1 | 1.138 | 30.2 |
+| ff_hot | 10.70 | 287.9 | 1.107 | 37.7 |
 
-`out` passes its final value by 0.23 to 0.34 V, 2.7 to 6.7 us after `en`
-rises, before it settles. During power-on with `en` low, it stays at 30 to
+`out` passes its final value by 0.23 to 0.29 V, 3.7 to 7.9 us after `en`
+rises (the model bench's copy of the same deck, section Model records),
+before it settles. During power-on with `en` low, it stays at 30 to
 38 mV until the supply passes 0.68 V (ff_hot) to 0.98 V (ss_cold), rises to
 the reference as the output hold closes, and stays within 10 mV of it from
-1.1 to 1.14 V of supply on. At ff_hot the reference itself dips by 38 mV
+1.11 to 1.15 V of supply on. At ff_hot the reference itself dips by 38 mV
 near 0.97 V of supply.
 
 ![Wake-up](plots/wakeup.png)
@@ -494,7 +490,10 @@ corner, and the TIA loop and the power-down hold at the invalid code 10,
 three runs at a time into `build/ranges/`. It ran on the circuits of commit
 e7f465a, every block extracted (the work tree differed in documents only),
 on 2026-12-21 from 12:41:22 to 12:51:25 UTC, beside other sign-off runs.
-Every one of the 35 runs exited 0. Each was
+Every one of its 30 runs exited 0. It ran again on a8966e9, whose circuits
+and these benches are the same, from 15:54:35 to 16:04:04 UTC, and its 30
+runs printed the same figures to the last digit; the datasheet's wake-up
+curves of ranges 1 and 2 come from that run. Each was
 
 ```
 signoff sim signoff/humtia.toml BENCH --corner CORNER --at range=RANGE --samples 0 -j 1 --out build/ranges/BENCH-rangeRANGE/CORNER
