@@ -100,20 +100,16 @@ def fit_input_noise(frequency, density, admittance, low, high):
     non-negative least squares on the relative error. Returns the white and
     1/f voltage terms (V^2/Hz, V^2) and the white current term (A^2/Hz).
     """
-    frequency, density = _check_sweep(frequency, density, "noise")
+    frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance)
     if admittance.size != frequency.size:
         raise RecordError("the admittance and the noise record differ in length")
-    if np.any(density <= 0):
-        raise RecordError("a noise density is not positive")
-    keep = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(keep) < 6:
-        raise RecordError("too few points in the band of the noise fit")
-    power = density[keep] ** 2
-    gain = np.abs(admittance[keep]) ** 2
-    basis = np.column_stack([gain, gain / frequency[keep], np.ones(power.size)])
-    terms, _ = nnls(basis / power[:, None], np.ones(power.size))
-    return tuple(float(term) for term in terms)
+
+    def basis(keep):
+        gain = np.abs(admittance[keep]) ** 2
+        return np.column_stack([gain, gain / frequency[keep], np.ones(gain.size)])
+
+    return tuple(_fit_power(frequency, density, low, high, basis))
 
 
 def fit_white_flicker(frequency, density, low, high):
@@ -122,6 +118,15 @@ def fit_white_flicker(frequency, density, low, high):
     Fitted by non-negative least squares on the relative error between `low`
     and `high`, in units of the density squared per hertz and at 1 Hz.
     """
+    frequency = np.asarray(frequency, dtype=float)
+    white, flicker = _fit_power(frequency, density, low, high,
+                                lambda keep: np.column_stack([np.ones(np.count_nonzero(keep)), 1 / frequency[keep]]))
+    return white, flicker
+
+
+def _fit_power(frequency, density, low, high, basis):
+    """Non-negative terms of a noise power, fitted on the relative error
+    between `low` and `high`; `basis` gives the columns for the kept points."""
     frequency, density = _check_sweep(frequency, density, "noise")
     if np.any(density <= 0):
         raise RecordError("a noise density is not positive")
@@ -129,9 +134,8 @@ def fit_white_flicker(frequency, density, low, high):
     if np.count_nonzero(keep) < 6:
         raise RecordError("too few points in the band of the noise fit")
     power = density[keep] ** 2
-    basis = np.column_stack([np.ones(power.size), 1 / frequency[keep]])
-    terms, _ = nnls(basis / power[:, None], np.ones(power.size))
-    return float(terms[0]), float(terms[1])
+    terms, _ = nnls(basis(keep) / power[:, None], np.ones(power.size))
+    return [float(term) for term in terms]
 
 
 def pole_zero_gain(frequency, a0, f1, f2, fz):

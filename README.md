@@ -43,12 +43,13 @@ review and the design failures give the reasons behind them.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/humtia.toml -j 4` on the
-tree of commit e7f465a, run on 2026-12-21 from 12:06 to 12:35 UTC. It ended
-SIGNOFF PASS with 39 of 39 rows met and the three planted faults caught.
-Every channel row simulated the four drawn blocks as their extracted
-netlists (capacitance only), joined by the top `humtia_open` with estimated
-wire loads between them, which stay until the macro is assembled and
+Every figure below comes from the sign-off in CI, `.ci/run` on a clean
+clone of commit 4c4c906, run on 2026-12-21 from 16:06:01 to 16:28:28 UTC.
+It ended SIGNOFF PASS with 42 of 42 rows met and the three planted faults
+caught, and every configuration of the drawn blocks passed too. Every
+channel row simulated the four drawn blocks as their extracted netlists
+(capacitance only), joined by the top `humtia_open` with estimated wire
+loads between them, which stay until the macro is assembled and
 extracted. Worst is over the five corners (tt at 1.8 V and 27 C, ss at
 1.62 V and ff at 1.98 V, each at -20 and 85 C), or over 8 fixed-seed
 mismatch samples at tt for the mismatch rows. A range row names the range
@@ -94,9 +95,12 @@ same run.
 | `range_supply_powerdown` | Supply current in power-down, ranges 1 and 2 | at most 500 nA | 0.7067 nA (ff_hot, range 1) | met |
 | `range_change_settling` | Settling to 3 mV after the code changes 00 to 01 and back at 0.8 uA and 01 to 11 and back at 4 uA | at most 50 us | 15.19 us (ss_hot) | met |
 | `range_change_vref_peak` | vref peak at a range change | at most 100 uA | 30.89 uA (ff_cold) | met |
-| `model_bandwidth` | Model -3 dB bandwidth against the transistors | at most 10 % | 3.586 % (ff_cold) | met |
-| `model_noise` | Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added | at most 10 % | 2.034 % (ss_cold) | met |
-| `model_own_bandwidth` | The model's own -3 dB bandwidth | at least 40 kHz | 59.32 kHz (ss_cold) | met |
+| `model_bandwidth` | Model -3 dB bandwidth against the transistors, dark | at most 10 % | 0.5019 % (ss_cold) | met |
+| `model_noise` | Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added | at most 10 % | 3.674 % (ss_cold) | met |
+| `model_own_bandwidth` | The model's own -3 dB bandwidth | at least 40 kHz | 56.63 kHz (ss_hot) | met |
+| `model_wakeup` | Model settling time from `en`, 0.3 uA, against the transistors' | at most 20 % | 7.389 % (ff_hot) | met |
+| `range_model_bandwidth` | Model -3 dB bandwidth against the transistors, ranges 1 and 2 | at most 10 % | 0.8977 % (ff_hot, range 1) | met |
+| `range_model_noise` | Model input noise against the transistors', ranges 1 and 2 | at most 10 % | 2.304 % (ff_cold, range 2) | met |
 
 The records document gives the same run's typical figures beside those of
 the schematic (section Channel sign-off run), the planted faults (section

@@ -89,28 +89,22 @@ Every figure below was simulated under these conditions.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of the whole sign-off,
-`signoff run signoff/humtia.toml -j 3`, on commit cfebc5d on 2026-12-21
-from 14:08 to 14:48 UTC. Its circuits are those that CI signed off on
-ace397d, and every block is simulated as its extracted netlist
-(capacitance only). Worst is over the five corners, each at its own
-supply, and each limit is the one that the sign-off row holds. The tables
-are printed by `python3 doc/range_tables.py RUN` from the run's
-`report.json`, which holds each row's status and worst figure, and the
-`spec/values.csv` beside it, which holds every corner's figure. The
+Every figure in this section comes from the sign-off of the channel in
+CI, `.ci/run` on a clean clone of commit 4c4c906 on 2026-12-21 from
+16:06:01 to 16:28:28 UTC, which ended SIGNOFF PASS with 42 of 42 rows met
+and the three planted faults caught. Every block is simulated as its
+extracted netlist (capacitance only). Worst is over the five corners,
+each at its own supply, and each limit is the one that the sign-off row
+holds. The tables are printed by `python3 doc/range_tables.py RUN` from the
+run's `report.json`, which holds each row's status and worst figure, and
+the `spec/values.csv` beside it, which holds every corner's figure. The
 dynamic range is full scale over the rms input noise from 10 Hz to
 40 kHz, and its limit follows from the noise limit. The active supply
 current is limited at tt alone, and its worst corner is read from the
-`supply` bench's printout at every corner of the same run.
-
-The run ended SIGNOFF FAIL, with 38 of its 39 binding rows met and the
-three planted faults caught. The failed row is `thd_mismatch`: in three of
-its eight samples ngspice ended with exit code -15 at 14:21 UTC, a few
-seconds after it started, because a `pkill ngspice` that stopped another
-set of runs on the same machine ended them too, so they gave no figure. The eight samples were then run alone on the
-same commit (`signoff sim signoff/humtia.toml thd --corner tt --at
-vdd=1.62 --samples 8 -j 3`, 14:48 to 14:51 UTC) and all met the row, and
-the five that had finished in the full run gave the same figures.
+`supply` bench's printout at every corner of the same run. An earlier
+sign-off run on cfebc5d, with the same circuits, gave the same figures,
+but for three THD mismatch samples that a `pkill ngspice` on the same
+machine stopped.
 
 ### Range 0
 
@@ -177,11 +171,9 @@ Range 0 over 8 fixed-seed mismatch samples at tt, from the same run.
 |---|---|---|---|
 | Supply current, active | 271.4 uA (sample 8) | 313.8 uA (sample 2) | at most 450 uA |
 | Wake-up | 14.78 us (sample 1) | 15.27 us (sample 3) | at most 50 us |
-| THD at 1.62 V | no figure (3 of 8 runs gave no value) | | at most -55 dBc |
+| THD at 1.62 V | -78.50 dBc (sample 2) | -76.91 dBc (sample 3) | at most -55 dBc |
 | Hold in power-down | 1.923 mV (sample 2) | 1.929 mV (sample 8) | at most 10 mV |
 | vref peak current | 42.1 uA (sample 6) | 42.8 uA (sample 2) | at most 100 uA |
-
-The THD samples, run alone as above, gave -78.50 to -76.91 dBc (sample 3).
 
 ## Changing range
 
@@ -426,6 +418,11 @@ theirs at four corners; at ss_hot the TIA block leaves half the charge of
 the other corners (1.31 pC) and the model passes its final value by 73
 against 136 mV.
 
-The model is linear between its limits, so it shows neither the THD nor
-out_amp's class-AB crossover, and its range change moves Cf at once with
-no charge. Those stay on the transistor records.
+The model is linear between its limits and fitted dark, with `out` at
+`vref`. It shows neither the THD nor out_amp's class-AB crossover, and its
+range change moves Cf at once with no charge. Those stay on the transistor
+records. With the output half way up, out_amp's output stage works at
+another point, and the transistors' bandwidth at half of full scale (the
+tables above) differs from the dark one that the model follows: at tt
+79.9 against 73.6 kHz in range 0, 285.6 against 227.5 kHz in range 1 and
+368.7 against 400.9 kHz in range 2.
