@@ -356,3 +356,17 @@ cost of a sign-off run, before the other blocks were drawn.
        the res_xhigh_po false branch.
      - the processor time before and after, per bench, and the figures
        side by side in the records document (Bench cost)
+   * - DR28
+     - The model is fitted and compared dark, with ``out`` at ``vref``. With
+       the output half way up, out_amp's output stage works at another
+       point, and the transistors' bandwidth at half of full scale (the
+       ``ac`` row) is 8.5% above the dark one in range 0, 25.5% above in
+       range 1 and 8.0% below in range 2 at tt, which the linear model
+       does not follow.
+     - moderate
+     - None yet. The datasheet gives the departure in every range. A
+       second rest point at half of full scale in every range would cost
+       more than the whole range-0 bench did; an out_amp whose poles
+       follow its output level, fitted at two levels, is the fix.
+     - the dark bandwidths of ``make model-records`` against the ``ac``
+       figures of the same CI run (datasheet, Model)

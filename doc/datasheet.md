@@ -425,4 +425,8 @@ records. With the output half way up, out_amp's output stage works at
 another point, and the transistors' bandwidth at half of full scale (the
 tables above) differs from the dark one that the model follows: at tt
 79.9 against 73.6 kHz in range 0, 285.6 against 227.5 kHz in range 1 and
-368.7 against 400.9 kHz in range 2.
+368.7 against 400.9 kHz in range 2. Set against the half-scale figures,
+the model's bandwidth would be 8% low in range 0, 20% low in range 1 and
+9% high in range 2. The model rows read the dark point alone, because one
+noise run there gives both figures, and a second rest point at half of
+full scale in every range would cost more than the range-0 bench did.
