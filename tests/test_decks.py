@@ -3,7 +3,7 @@ import pytest
 
 from measure import headroom, operating
 from measure.bench_io import RecordError, range_index
-from model import characterise
+from model import characterise, tables
 
 NETLIST = """* two cells under the open channel, and the top that wraps it
 .subckt inner a b vss
@@ -149,6 +149,22 @@ def test_a_block_starts_from_the_same_nodes_of_the_channel():
 def test_a_block_pin_missing_from_the_channel_fails():
     with pytest.raises(RecordError):
         characterise.block_start({"pd": 0.3}, characterise.TIA_RENAMES, {"tia_out": "tia_out"})
+
+
+def test_a_corner_card_takes_each_range_from_its_own_run(tmp_path):
+    values = {0: "rf = 250000\nout_f1 = 700000\nq_wake = 2.6e-12\n", 1: "rf_1 = 50000\nout_f1 = 700001\n",
+              2: "rf_2 = 10000\nout_f1 = 700002\n"}
+    for setting, text in values.items():
+        folder = tmp_path / f"range{setting}" / "tt" / "spec" / "model" / f"tt_range_{setting}.0"
+        folder.mkdir(parents=True)
+        (folder / "parameters.txt").write_text(text)
+    card = tables.corner_card(str(tmp_path), "tt")
+    assert card == {"rf": 250000, "rf_1": 50000, "rf_2": 10000, "out_f1": 700000, "q_wake": 2.6e-12}
+
+
+def test_a_corner_card_with_a_range_missing_fails(tmp_path):
+    with pytest.raises(RecordError):
+        tables.corner_card(str(tmp_path), "tt")
 
 
 def test_the_wake_up_lag_puts_the_peak_where_the_block_has_it():
