@@ -706,7 +706,7 @@ its ranges, in 20 min 22 s and 132.2 processor-minutes (16:31 to
 16:52 UTC), and on 4c4c906, with the model in every range, in 22 min 27 s
 and 143.8 processor-minutes (16:06 to 16:28 UTC), both SIGNOFF PASS on all
 five configurations. The configurations that this change left alone also
-took 16 to 34% longer in the second run (the `spec` check of `out_amp`
+took 16 to 34% longer in the run on 4c4c906 (the `spec` check of `out_amp`
 21.0 against 15.7 s and of `tia_opamp` 101.3 against 87.2 s of wall time),
 so the difference is within this machine's spread from run to run. The
 model bench's own cost, measured side by side, is in section Model
