@@ -24,9 +24,10 @@ SWING_FALL = (160e-6, 190e-6)
 # The dark channel settles within 150 us of the supply ramp. Its rest point
 # only starts the analysis, whose operating point must then stay within
 # 1 mV of it, so the transient takes its steps at a truncation tolerance
-# of 50 instead of 7. That took a quarter less time and moved no node by
-# more than 0.16 mV in four runs across the corners and ranges. A looser
-# reltol of 1e-3 was cheaper still, but put pd at 7.8 V in range 1 at tt.
+# of 50 instead of 7. That took a quarter less time on average and moved no
+# node by more than 0.16 mV in four runs across the corners and ranges. A
+# looser reltol of 1e-3 was cheaper still, but put pd at 7.8 V in range 1
+# at tt.
 REST_US = 150
 REST_TRTOL = 50
 
@@ -44,10 +45,6 @@ BLOCK_TOLERANCE = 0.02
 # its loop
 OUT_AMP_BAND = 1.2e6
 TIA_BAND = 5e6
-
-# Rf units and Cf units that each range uses
-RF_UNITS = (25, 5, 1)
-CF_UNITS = (4, 5, 10)
 
 # res_xhigh_po body law in the kit; its heads are under 2% of a unit and left out
 XHIGH_SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
@@ -184,8 +181,9 @@ def tia_block(folder, setting, channel):
     white, flicker, current = fit.fit_input_noise(frequency, column(columns, "inoise_spectrum", record),
                                                   admittance, 1.0, 1e5)
     end = suffix(setting)
-    return {f"rf{end}": rf, f"cf{end}": cf, f"cin{end}": cin, f"a0{end}": a0, f"f1{end}": f1, f"f2{end}": f2, f"fz{end}": fz,
-            f"vnoise_white{end}": white, f"vnoise_flicker{end}": flicker, f"inoise_white{end}": current}
+    return {f"rf{end}": rf, f"cf{end}": cf, f"cin{end}": cin, f"a0{end}": a0, f"f1{end}": f1, f"f2{end}": f2,
+            f"fz{end}": fz, f"vnoise_white{end}": white, f"vnoise_flicker{end}": flicker,
+            f"inoise_white{end}": current}
 
 
 def out_amp_block(folder, r1, channel):
