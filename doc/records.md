@@ -708,7 +708,10 @@ and 143.8 processor-minutes (16:06 to 16:28 UTC), both SIGNOFF PASS on all
 five configurations. The configurations that this change left alone also
 took 16 to 34% longer in the run on 4c4c906 (the `spec` check of `out_amp`
 21.0 against 15.7 s and of `tia_opamp` 101.3 against 87.2 s of wall time),
-so the difference is within this machine's spread from run to run. The
+so the difference is within this machine's spread from run to run. A
+third run, on 9a98c37 (the same benches and circuits as 4c4c906), took
+18 min 38 s and 119.7 processor-minutes (16:53:57 to 17:12:35 UTC) and
+ended SIGNOFF PASS on all five configurations with the same figures. The
 model bench's own cost, measured side by side, is in section Model
 records.
 
