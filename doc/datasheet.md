@@ -355,6 +355,8 @@ Those of range 0 have no suffix, those of ranges 1 and 2 end in `_1` and
 model takes code 10 as range 2. The circuit's code 10 has one Cf unit less
 (19.1 against 21.25 pF).
 
+The tt values below are the card of `make model-records` on 588ce2d.
+
 | Part | Equations | Parameters, tt, ranges 0 / 1 / 2 |
 |---|---|---|
 | Feedback network | Rf in parallel with Cf from `pd` to `tia_out`, with `white_noise(4kT/Rf)`; Rf includes the range switch | rf 250.1 / 50.02 / 10.01 kOhm, cf 8.76 / 10.85 / 21.65 pF |
@@ -397,7 +399,7 @@ noise of one noise run), its input noise with 4kT/R of Rf and R1 added as
 the `noise` bench adds them, and, in range 0, the `wakeup` deck's settling
 time. The noise of Rf and R1 is part of the model, and so is out_amp's
 own, which alone gives about 400 pA rms of the 630 pA that the model
-gives in range 2 at tt.
+gives in range 2 at tt (out_amp's terms of that card integrated by hand).
 
 | Model against the transistors | Range 0 | Range 1 | Range 2 | Limit |
 |---|---|---|---|---|

@@ -283,44 +283,49 @@ only when both see the same reference.
 **A single pole pair for out_amp left range 2 18% narrow.** Fitted up to
 300 kHz, which served range 0's 74 kHz, the pole pair missed out_amp's gain
 above 300 kHz, where range 2's 400 kHz lies: the model gave 326.7 against
-400.9 kHz at tt, dark (the `model` bench at range 2 on 255c30d's first
-cut). Fitted up to 1.2 MHz it was 13% high at 300 kHz and left range 1 12%
-wide. out_amp's AC-coupled path puts a zero below its poles, so no pole
+400.9 kHz at tt, dark (`signoff sim signoff/humtia.toml model --corner tt
+--at range=2` on the working tree before 255c30d). A pole pair fitted up to
+1.2 MHz was 13% high at 300 kHz, and a pole pair with a further pole,
+fitted the same way, still left range 1 12% wide (both fits set against
+that run's block records by hand). out_amp's AC-coupled path puts a zero below its poles, so no pole
 pair alone follows it. Fix: two pole pairs and a zero, fitted up to
 1.2 MHz, within 0.3% of out_amp's gain up to 1 MHz at tt, and the model's
 bandwidth came within 0.9% in every range and corner (`make
-model-records`, records document, section Model records).
+model-records` on 588ce2d, records document, section Model records).
 
 **Two poles missed the op-amp in range 2.** With range 2's Miller
 capacitance the loaded gain's phase comes back from -88 to -75 degrees
 between 100 kHz and 3 MHz, the zero of the nulling resistor, and a
 two-pole fit to 10 MHz set the TIA block's own bandwidth 5% high (864
-against 820 kHz at tt, from the fitted gain around the block's feedback).
+against 820 kHz at tt, from the fitted gain closed around the block's
+feedback by hand, on the records of the same range-2 run).
 Fix: the op-amp has that zero, fitted up to 5 MHz, which gave 802 kHz.
 
 **A wake-up fitted to the channel could not miss.** The first model woke
 through a lag whose time constant was stepped until its settling time
 equalled the channel's, so `wakeup_us` agreed by construction, and it had
 no overshoot where the transistors pass the final output by 0.14 to
-0.37 V. The overshoot comes from the TIA, which wakes with about 2 pC on Cf
-(in the TIA block alone `tia_out` peaks 0.38 V above its final value 2.3 us
-after `en` at tt and decays with Rf Cf), a little more that out_amp's
+0.37 V (`make model-records` on 588ce2d). The overshoot comes from the TIA,
+which wakes with about 2 pC on Cf (in the TIA block alone `tia_out` peaks
+0.38 V above its final value 2.3 us after `en` at tt and decays with Rf Cf,
+the bench's TIA wake-up run at tt on the working tree before 255c30d), a little more that out_amp's
 input pushes out as it wakes, and out_amp then slewing after it. Fix: the
 model takes the charge, its lag and out_amp's slew rates from the two block
 runs, and is then set against the channel's wake-up, within 7.4% at every
-corner.
+corner (the same 588ce2d run).
 
 **The steepest slope overstated out_amp's slew.** out_amp's steepest
 1 us slope on a 0.6 V overdrive, 0.27 V/us at tt, made the model's output
 rise twice as fast as the channel's at wake-up and overshoot by 320 against
-288 mV. The edge slows above 0.73 V, where the output PMOS works alone.
+288 mV (`make model-records` on 22d68b4). The edge slows above 0.73 V, where the output PMOS works alone.
 Fix: the slew rates are the edges' 20% to 80% rates, 0.16 V/us up and
-0.14 V/us down at tt, and the overshoot came to 287 mV.
+0.14 V/us down at tt, and the overshoot came to 287 mV (`make
+model-records` on 588ce2d).
 
 **The power-down rest point fell on the false branch.** The model's
 power-down current came from a Gear transient of the dark channel with `en`
 low from the start, which cost as much as the active one (13 to 19 s at
-each corner) and at ss_cold ended with `vref` at -0.22 V and 400 uA
+each corner, `make model-records` on 255c30d) and at ss_cold ended with `vref` at -0.22 V and 400 uA
 flowing back into the supply. Fix: `idd_off` is a design value, 0.23 nA, the
 `supply` bench's power-down current at tt in the sign-off run of e7f465a
 (records document, section Channel sign-off run), and no bench takes an
@@ -329,7 +334,7 @@ operating point of the channel in power-down.
 **A looser tolerance put pd on the false branch.** To cut the model
 bench's cost, the dark channel's rest transient ran at ngspice's own
 reltol of 1e-3, 40% cheaper at ss_cold with no node moved by more than
-0.1 mV there. In range 1 at tt it ended with `pd` at 7.8 V (`make
+0.1 mV there (its rest deck run by hand, 9.6 against 16 s). In range 1 at tt it ended with `pd` at 7.8 V (`make
 model-records` on a821f90), and only the new check in `rest_point`, which
 fails a rest point with any node outside -0.5 to 2.5 V, stopped the run.
 Fix: reltol stays at 1e-4 and the step is set by a truncation tolerance of
@@ -338,7 +343,8 @@ Fix: reltol stays at 1e-4 and the step is set by a truncation tolerance of
 **The model cost more in three ranges than it had in one.** The first cut
 ran a rest transient for each block deck and the channel in every range,
 and the bench's ngspice time came to 12% above the range-0 bench's, run
-side by side. Fix: the block decks start from the dark channel's rest
+side by side (537 against 481 s, 63a5897 against 8fd2648, 15:00 to
+15:14 UTC). Fix: the block decks start from the dark channel's rest
 point (most of a block run's cost was its own start-up), the power-down
 rest point went, and the channel's rest transient takes the looser time
 step above.
