@@ -344,7 +344,7 @@ Fix: reltol stays at 1e-4 and the step is set by a truncation tolerance of
 ran a rest transient for each block deck and the channel in every range,
 and the bench's ngspice time came to 12% above the range-0 bench's, run
 side by side (537 against 481 s, 63a5897 against 8fd2648, 14:57 to
-15:14 UTC). Fix: the block decks start from the dark channel's rest
+15:11 UTC). Fix: the block decks start from the dark channel's rest
 point (most of a block run's cost was its own start-up), the power-down
 rest point went, and the channel's rest transient takes the looser time
 step above.
