@@ -11,16 +11,29 @@ CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
 BLOCKS := bias tia_opamp tia_feedback out_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
+MACRO := build/gds/humtia.gds
+LEF := build/lef/humtia.lef
 OSDI := build/humtia.osdi
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tools run sim test pytest pending signoff crossings model-records sweeps ranges range-ratio plots clean
+.PHONY: all tools run sim test pytest pending signoff straps crossings model-records sweeps ranges range-ratio plots clean
 
-all: tools $(GDS) $(OSDI)
+all: tools $(GDS) $(MACRO) $(LEF) $(OSDI)
 
-# the drawn blocks, each written from its script
+# the drawn blocks, each written from its script, and the macro that places them
 build/gds/%.gds: layout/%.py layout/shapes.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/$*.py $@
+
+$(MACRO): $(GDS)
+
+# the macro's LEF, written by Magic from its GDS
+$(LEF): $(MACRO) layout/humtia_lef.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/humtia_lef.tcl > magic.log 2>&1 || \
+	  { cat magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see $(dir $@)magic.log" >&2; exit 1; }
 
 # the channel's model, compiled from source
 $(OSDI): model/humtia.va
@@ -28,7 +41,7 @@ $(OSDI): model/humtia.va
 	openvaf $< -o $@
 
 tools:
-	@for tool in ngspice openvaf signoff $(PYTHON); do \
+	@for tool in ngspice openvaf magic signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c "import numpy, scipy, klayout.db" || { echo "numpy, scipy and klayout are needed" >&2; exit 1; }
@@ -58,12 +71,23 @@ pytest:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# the capacitance that the macro's straps add to each net between the
+# blocks, from the extraction of the macro and of each block, for the wire
+# loads of humtia_open
+straps: all
+	@mkdir -p build/straps
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/straps/tree.txt
+	@for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block > build/straps/$$block.txt 2>&1 || \
+	  { cat build/straps/$$block.txt >&2; exit 1; }; done
+	@signoff extract signoff/macro.toml humtia > build/straps/humtia.txt 2>&1 || { cat build/straps/humtia.txt >&2; exit 1; }
+	$(PYTHON) -m measure.straps build/extracted/humtia.spice build/extracted | tee build/straps/straps.md
 
 # once, outside CI: block benches and channel rows at the crossing corners,
 # the three corners side by side

@@ -372,3 +372,26 @@ def top_plate(x0, y0, x1, y1):
     box("met4", x1 - PLATE_BAR, y0, x1, y1)
     box("met4", x0, y0, x1, y0 + PLATE_BAR)
     box("met4", x0, y1 - PLATE_BAR, x1, y1)
+
+
+# blocks and supply cuts of the assembled macro
+
+def place(gds, x, y, mirror_x=False, mirror_y=False):
+    """Read a block's GDS into the layout and place its cell at (x, y), mirrored in x (x to -x) or y."""
+    before = {cell.cell_index() for cell in layout.each_cell()}
+    layout.read(gds)
+    block = [cell for cell in layout.top_cells() if cell.cell_index() not in before]
+    if len(block) != 1:
+        raise ValueError(f"{gds} must hold one top cell")
+    rotation = db.Trans.M90 if mirror_x else db.Trans.M0 if mirror_y else db.Trans.R0
+    top.insert(db.CellInstArray(block[0].cell_index(), db.Trans(rotation, nm(x), nm(y))))
+    return block[0]
+
+
+def cuts3(x0, y0, x1, y1):
+    """A field of via3 cuts with their met3 and met4 over the box."""
+    box("met3", x0, y0, x1, y1)
+    box("met4", x0, y0, x1, y1)
+    for cx in spread(x0 + 0.065, x1 - 0.065, 0.2, 0.5):
+        for cy in spread(y0 + 0.065, y1 - 0.065, 0.2, 0.5):
+            box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)

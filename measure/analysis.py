@@ -100,7 +100,15 @@ def feedback_ac(folder):
     print_figure("bw_khz", min(widths))
 
 
-BENCHES = {"ac": transimpedance, "noise": input_noise, "tia_loop": tia_loop,
+def macro_ac(folder):
+    """The channel's transimpedance and bandwidth with the whole macro extracted, at half of full scale."""
+    deck, setting = bench("macro_ac"), range_index()
+    start = operating.rest_point(deck, folder, "mid", "0.5", range_index=setting)
+    operating.analyse(deck, folder, "ac", "0.5", start, {"ac.txt": "ac.txt"}, range_index=setting)
+    bandwidth.main()
+
+
+BENCHES = {"ac": transimpedance, "macro_ac": macro_ac, "noise": input_noise, "tia_loop": tia_loop,
            "tia_loop_code10": tia_loop_code10, "out_loop": out_loop, "out_amp_loop": out_amp_loop,
            "tia_opamp_loop": tia_opamp_loop, "feedback_ac": feedback_ac}
 

@@ -1,7 +1,13 @@
 * humtia photodiode transimpedance channel, top level
 
+* The macro as drawn: the four blocks and nothing else, because LVS
+* refuses ideal elements. out_amp's loops are closed here (fb to inn,
+* cm to out).
 .subckt humtia vdd vss en rng0 rng1 vref pd out
-xchannel vdd vss en rng0 rng1 vref pd out tia_out tia_out fb fb out humtia_open
+xbias vdd vss en vbp vbn sleep wake sleep_late wake_late bias
+xtia vdd vss vref pd tia_out vbp vbn sleep wake rng0 rng1 tia_opamp
+xfeedback pd tia_out vdd vss vref rng0 rng1 tia_feedback
+xout vdd vss tia_out fb fb out out vref vbp vbn sleep_late wake_late out_amp
 .ends humtia
 
 * The same channel with its three loops brought out, so that a loop bench
@@ -14,21 +20,24 @@ xtia vdd vss vref pd tia_drive vbp vbn sleep wake rng0 rng1 tia_opamp
 xfeedback pd tia_out vdd vss vref rng0 rng1 tia_feedback
 xout vdd vss tia_out inn fb out cm vref vbp vbn sleep_late wake_late out_amp
 
-* estimated wire loads between blocks, taken as about 0.15 fF a micron of
-* 1 um wide metal over the substrate, area and fringe together, and a
-* generous route length; they stay here once the blocks are drawn, with
-* values taken from the extracted macro, so every channel row keeps them
-Cw_pd pd vss 0.3p $ pin to the TIA input and Rf, about 2 mm with the pad route
-Cw_tia_out tia_out vss 0.2p $ TIA output to Rf, Cf and the out_amp input, about 1.3 mm
-Cw_out out vss 0.3p $ out_amp output to R2 and the pin, about 2 mm with the pad route
-Cw_vref vref vss 0.3p $ pin to the TIA, both holds and R1, about 2 mm
-Cw_vbp vbp vss 0.2p $ bias line to both amplifiers, about 1.3 mm
-Cw_vbn vbn vss 0.2p $ bias line to both amplifiers, about 1.3 mm
-Cw_sleep sleep vss 0.1p $ bias to the TIA only, about 0.7 mm
-Cw_wake wake vss 0.1p $ bias to the TIA only, about 0.7 mm
-Cw_sleep_late sleep_late vss 0.15p $ bias to out_amp, about 1 mm
-Cw_wake_late wake_late vss 0.15p $ bias to out_amp, about 1 mm
-Cw_rng0 rng0 vss 0.15p $ pin to tia_feedback and the TIA, about 1 mm
-Cw_rng1 rng1 vss 0.15p $ pin to tia_feedback and the TIA, about 1 mm
+* Wire loads of the straps between the blocks: what the extraction of the
+* whole macro holds beyond the four blocks' own, each net's share to every
+* other net taken to vss (make straps, records document, section Straps).
+* The routes from the pins to the pads are the chip's and are not here,
+* and vdd's share (mostly the 138 fF to vss) does nothing on a source.
+Cw_vref vref vss 54.1f
+Cw_vbn vbn vss 54.5f
+Cw_rng0 rng0 vss 48.6f
+Cw_vbp vbp vss 48.3f
+Cw_rng1 rng1 vss 47.9f
+Cw_tia_out tia_out vss 42.5f
+Cw_sleep sleep vss 41.1f
+Cw_wake wake vss 39.0f
+Cw_sleep_late sleep_late vss 20.1f
+Cw_wake_late wake_late vss 16.7f
+Cw_out out vss 15.3f
+Cw_fb fb vss 13.7f
+Cw_pd pd vss 4.4f
+Cw_en en vss 3.1f
 
 .ends humtia_open
