@@ -8,7 +8,8 @@ PYTHON ?= python3
 JOBS ?= 3
 
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step
+CROSSING_BENCHES := bias tia_block out_block function ac noise tia_loop out_loop startup wakeup supply thd step range_change
+CROSSING_RANGE_BENCHES := function ac noise tia_loop out_loop supply thd wakeup step
 BLOCKS := bias tia_opamp tia_feedback out_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 MACRO := build/gds/humtia.gds
@@ -90,18 +91,28 @@ straps: all
 	$(PYTHON) -m measure.straps build/extracted/humtia.spice build/extracted | tee build/straps/straps.md
 
 # once, outside CI: block benches and channel rows at the crossing corners,
-# the three corners side by side
+# and every channel bench that takes a range in ranges 1 and 2 too, JOBS
+# runs at a time
 # --samples 0 leaves out the mismatch rows, which belong at tt and would
-# otherwise run 8 samples on every core at each crossing corner.
+# otherwise run 8 samples at each crossing corner. In ranges 1 and 2
+# signoff sim also judges the locked range-0 rows that read the same
+# figures (the transimpedance row reads ac.zt_dbohm in every range), so the
+# exit codes are only listed and doc/crossing_tables.py reads every figure
+# against its row.
 crossings: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner-$$bench.txt 2>&1; \
-	    echo "$$corner $$bench: exit $$?"; \
-	  done & \
-	done; wait
+	@{ date -u; git rev-parse --short HEAD; git status --short; } > build/crossings/tree.txt
+	@{ for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do echo $$bench $$corner 0; done; \
+	    for range in 1 2; do for bench in $(CROSSING_RANGE_BENCHES); do echo $$bench $$corner $$range; done; done; \
+	  done; } | \
+	xargs -P $(JOBS) -L 1 sh -c 'bench=$$0 corner=$$1 range=$$2; at=; \
+	  [ "$$range" = 0 ] || at="--at range=$$range"; \
+	  out=build/crossings/$$corner/range$$range/$$bench; rm -rf $$out $$out.txt; mkdir -p $$(dirname $$out); \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner $$at --samples 0 -j 1 --out $$out > $$out.txt 2>&1; \
+	  echo "$$bench $$corner range $$range: exit $$?"'; \
+	date -u >> build/crossings/tree.txt; \
+	$(PYTHON) doc/crossing_tables.py build/crossings > build/crossings/tables.md && cat build/crossings/tables.md
 
 # once, outside CI: the model at every corner in every range, with its long
 # records, three runs at a time (JOBS=1 for one, to read its processor time)
@@ -188,8 +199,8 @@ range-ratio: all
 	cat build/ranges/ratio.md
 
 # the curves of doc/datasheet.md, from the runs of sweeps
-plots: $(GDS)
-	for block in $(BLOCKS); do $(PYTHON) doc/plots/layout.py build/gds/$$block.gds doc/plots/$${block}_layout.png; done
+plots: $(GDS) $(MACRO)
+	for block in $(BLOCKS) humtia; do $(PYTHON) doc/plots/layout.py build/gds/$$block.gds doc/plots/$${block}_layout.png; done
 	$(PYTHON) doc/plots/thd.py
 	$(PYTHON) doc/plots/transients.py
 	$(PYTHON) doc/plots/response.py

@@ -472,3 +472,18 @@ device taken out of a copy of the extracted bias, both copies of
 read 0.77, outside its band only because two leakage currents differ.
 Fix: a project row holds the current after the fast ramp at 50 uA or
 more, against 164 uA at the lowest corner.
+
+## Macro
+
+The macro was assembled by `layout/humtia.py`, checked while drawing with
+`signoff extract signoff/macro.toml humtia` and `signoff run
+signoff/macro.toml --only drc` on the working tree of 2026-12-21 before
+commit 1a4c211.
+
+**A via2 and via3 on one spot leave too little met3.** The straps reach
+each met2 pin (four of the TIA's, two of out_amp's, and out_amp's `fb`
+and `inn`) with a via2 and a via3 stacked, and each cut brought only its
+own 0.32 um pad of met3. KLayout reported m3.6 (0.24 um2 of met3 at
+least) and via3.5 at the eight stacks, and Magic the same as met3.6 and
+via3.5. The LVS match had passed, so only DRC showed it. Fix: each stack
+carries a 0.56 um square of met3.
