@@ -71,3 +71,13 @@ These are read by the tests and passed straight to the functions.
 
 The notch and conditional-loop records are piecewise straight on the scales
 the functions interpolate on, so their answers are exact rather than close.
+
+## Views
+
+`tests/test_views.py` reads these two inputs, which are written by hand and
+have no generator.
+
+| File | Contents |
+|---|---|
+| `humtia_pins.sch` | The xschem symbol with each pin on a port of its own name, so that its netlisted instance line can be set name by name against `.subckt humtia` |
+| `humtia_top.v` | A digital top that places the Verilog blackbox, with and without `USE_POWER_PINS` |
