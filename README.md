@@ -118,6 +118,108 @@ bench's was, run side by side (501 against 581 s over the five corners,
 records document, section Model records). The humtia datasheet (section
 Model) gives its equations, parameters and accuracy.
 
+## Using humtia in a design
+
+The macro is the subcircuit `humtia` with eight pins in the order `vdd vss
+en rng0 rng1 vref pd out` (humtia datasheet, section Pins). These are the
+views that a chip places.
+
+| View | Files |
+|---|---|
+| Layout and abstract | `build/gds/humtia.gds` and `build/lef/humtia.lef`, written by `make all` |
+| Transistors | `spice/bias.spice`, `spice/tia_opamp.spice`, `spice/tia_feedback.spice`, `spice/out_amp.spice` and `spice/humtia.spice`, or the extracted netlist of the macro in their place once there is one |
+| Schematic | `xschem/humtia.sym`, a symbol that netlists as an instance of `humtia` and has no schematic behind it, and the testbench `xschem/humtia_tb.sch` |
+| Digital top | `verilog/humtia.v`, a blackbox with `vdd` and `vss` under `USE_POWER_PINS` |
+| Model | `model/humtia.va`, compiled into `build/humtia.osdi` |
+
+xschem finds the symbol through `XSCHEM_LIBRARY_PATH`, so add the project's
+`xschem` folder to it, or start xschem in that folder as below. The
+testbench places the macro with the photodiode, the reference, the ADC load
+and the supply of the benches, includes the five SPICE files by their path
+from the schematic, and calls the kit's library through the kit's `corner`
+symbol. It steps the photocurrent to 1 uA at 100 us in range 0 and prints
+the output above `vref`. It must be netlisted with the kit's rcfile,
+because without it xschem writes every kit symbol as "IS MISSING" and still
+writes a netlist.
+
+```
+cd xschem
+xschem -q -n -s -x --no_x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o ../build/views humtia_tb.sch
+cd ../build/views && ngspice -b humtia_tb.spice
+```
+
+On 9c32aed (2026-12-21, 18:50 UTC) these commands printed `out_above_v`
+of 0.9951 V, `pd` 1.06 mV below `vref` and 276.6 uA from the supply in the
+dark, in 5.8 s of processor time. `tests/test_views.py` netlists and runs
+the testbench the same way and checks the symbol's and the blackbox's pins
+against `.subckt humtia`.
+
+### Model library
+
+A deck must call the kit's combined library,
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, with the corner as
+its section (`tt` for the typical one), as signoff does. The micro-binned
+library under `libs.tech/ngspice/` has no bin for out_amp's single 150 um
+`pfet_01v8_lvt` finger. The testbench's netlist with only its `.lib` line
+changed to that library stopped before the run, on 9c32aed (2026-12-21,
+18:50 UTC) in `build/views`,
+
+```
+sed 's#libs.tech/combined/#libs.tech/ngspice/#' humtia_tb.spice > humtia_tb_binned.spice
+ngspice -b humtia_tb_binned.spice
+```
+
+with
+
+```
+Error on line 1056 or its substitute:
+  m.x1.xchannel.xout.xm1pa.msky130_fd_pr__pfet_01v8_lvt ... l= 2.0e+00 w= 1.5e+02 ...
+could not find a valid modelname
+```
+
+### Transient settings
+
+Rf and out_amp's R1 are `res_xhigh_po`, whose behavioural law in ngspice
+has a false operating point with `pd` or the inner nodes of the Rf string
+at tens to hundreds of volts (Benches, section res_xhigh_po). The benches
+keep off it with these settings, and a chip-level deck should use them too.
+
+- Every transient starts from rest, with the supply ramped from zero in its
+  PWL and `uic` on the `tran` line, rather than from an `.op`.
+- `reltol` is `1e-4` or tighter.
+- Gear integration (`method=gear`) is used where the steps are a
+  microsecond or longer, because the trapezoidal rule at 1 to 5 us steps
+  rang the string's nodes onto the false branch.
+- An AC or noise analysis takes its operating point from the end of such a
+  transient, where `pd` and `out` must lie between the rails. `en` is high
+  in that transient, because one held in power-down from the start ended
+  on the false branch at ss_cold.
+
+The testbench runs `tran 1u 200u 0 1u uic` with `.options reltol=1e-4
+method=gear`, which gave the figures above. The other settings come from
+the benches and were not run again here.
+
+### Model in a deck
+
+ngspice must load `build/humtia.osdi` before it reads the netlist. Either
+write `pre_osdi build/humtia.osdi` in a `.control` block, or put `osdi
+build/humtia.osdi` in a `.spiceinit` in the folder where ngspice starts. A
+plain `osdi` line in the `.control` block comes too late, and ngspice stops
+with "Unknown model type humtia - ignored". The model is then placed as
+the model bench places it, with a corner's card on a `.model` line:
+
+```
+.model chan humtia rf=250.1k cf=8.76p cin=15.6p a0=15720 ...
+Nchan vdd vss en rng0 rng1 vref pd out chan
+```
+
+`python3 -m model.tables` prints the card of every corner from the runs of
+`make model-records`, and the humtia datasheet (section Model) gives the tt
+card. A plain deck of the testbench's circuit with `Nchan` and the model's default
+parameters in place of the transistors put out 1.0000 V above `vref` at
+1 uA, loaded either way, and stopped with the plain `osdi` line (ngspice-45
+on 9c32aed, 2026-12-21, 18:51 UTC).
+
 ## Commands
 
 | Command | What it does |
@@ -154,7 +256,8 @@ The channel is simulated with ngspice on the SKY130 models under
 scipy, and its tests need pytest. OpenVAF compiles the model, and the plots
 need matplotlib, which CI does not install because it draws no plot. The
 layout scripts and their pictures need the `klayout` Python module, and
-`signoff` runs Magic, netgen and KLayout on the drawn blocks.
+`signoff` runs Magic, netgen and KLayout on the drawn blocks. The tests of
+the views run xschem, ngspice, Icarus (`iverilog`) and Yosys.
 
 ## Layout of the project
 
@@ -163,6 +266,8 @@ layout scripts and their pictures need the `klayout` Python module, and
 | `spice/` | One subcircuit a block (`bias`, `tia_opamp`, `tia_feedback`, `out_amp`) and the top, `humtia` |
 | `layout/` | One script a drawn block and `shapes.py`, the layers, cuts and device shapes that they share |
 | `bench/` | One ngspice deck a bench, `fixtures.spice` with the channel set-up that every channel bench shares, the crossing configuration, and a README that gives each bench's figures and rows and the simulator's traps |
+| `xschem/` | The symbol of the macro and its testbench |
+| `verilog/` | The blackbox of the macro for a digital top |
 | `model/` | The Verilog-A model, its characterisation bench with the block decks it runs, and the table of its long records |
 | `measure/` | THD, settling, steps, range changes, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
 | `signoff/` | `humtia.toml` (the channel), one configuration a drawn block, the locked limits (the macro's is not included by any configuration until the macro is assembled) and the pending list |
