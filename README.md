@@ -127,7 +127,7 @@ views that a chip places.
 | View | Files |
 |---|---|
 | Layout and abstract | `build/gds/humtia.gds` and `build/lef/humtia.lef`, written by `make all` |
-| Transistors | `spice/bias.spice`, `spice/tia_opamp.spice`, `spice/tia_feedback.spice`, `spice/out_amp.spice` and `spice/humtia.spice`, or the extracted netlist of the macro in their place once there is one |
+| Transistors | `spice/bias.spice`, `spice/tia_opamp.spice`, `spice/tia_feedback.spice`, `spice/out_amp.spice` and `spice/humtia.spice`, or in their place the macro's extracted netlist `build/extracted/humtia.spice`, which `signoff extract signoff/macro.toml humtia` writes |
 | Schematic | `xschem/humtia.sym`, a symbol that netlists as an instance of `humtia` and has no schematic behind it, and the testbench `xschem/humtia_tb.sch` |
 | Digital top | `verilog/humtia.v`, a blackbox with `vdd` and `vss` under `USE_POWER_PINS` |
 | Model | `model/humtia.va`, compiled into `build/humtia.osdi` |
@@ -148,9 +148,9 @@ xschem -q -n -s -x --no_x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -
 cd ../build/views && ngspice -b humtia_tb.spice
 ```
 
-On 9c32aed (2026-12-21, 18:50 UTC) these commands printed `out_above_v`
+On fb5855a (2026-12-21, 18:52 UTC) these commands printed `out_above_v`
 of 0.9951 V, `pd` 1.06 mV below `vref` and 276.6 uA from the supply in the
-dark, in 5.8 s of processor time. `tests/test_views.py` netlists and runs
+dark, in 6.3 s of processor time. `tests/test_views.py` netlists and runs
 the testbench the same way and checks the symbol's and the blackbox's pins
 against `.subckt humtia`.
 
@@ -161,8 +161,8 @@ A deck must call the kit's combined library,
 its section (`tt` for the typical one), as signoff does. The micro-binned
 library under `libs.tech/ngspice/` has no bin for out_amp's single 150 um
 `pfet_01v8_lvt` finger. The testbench's netlist with only its `.lib` line
-changed to that library stopped before the run, on 9c32aed (2026-12-21,
-18:50 UTC) in `build/views`,
+changed to that library stopped before the run, on fb5855a (2026-12-21,
+18:52 UTC) in `build/views`,
 
 ```
 sed 's#libs.tech/combined/#libs.tech/ngspice/#' humtia_tb.spice > humtia_tb_binned.spice
@@ -173,7 +173,7 @@ with
 
 ```
 Error on line 1056 or its substitute:
-  m.x1.xchannel.xout.xm1pa.msky130_fd_pr__pfet_01v8_lvt ... l= 2.0e+00 w= 1.5e+02 ...
+  m.x1.xout.xm1pa.msky130_fd_pr__pfet_01v8_lvt ... l= 2.0e+00 w= 1.5e+02 ...
 could not find a valid modelname
 ```
 
