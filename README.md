@@ -224,15 +224,16 @@ on 9c32aed, 2026-12-21, 18:51 UTC).
 
 | Command | What it does |
 |---|---|
-| `make all` | Checks the tools, writes each block's GDS from its script in `layout/` and compiles the model into `build/humtia.osdi` |
+| `make all` | Checks the tools, writes each block's GDS from its script in `layout/`, the macro's GDS and, with Magic, its LEF (`build/lef/humtia.lef`), and compiles the model into `build/humtia.osdi` |
 | `make run` | Simulates the channel at the typical corner, every row that its benches read (range rows too) without the mismatch samples, as many benches at a time as there are cores, and prints its figures (`CORNER=ss_cold` for another) |
 | `make test` | Builds, runs pytest, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=ac CORNER=tt` | One bench at one corner, while designing (`signoff sim signoff/humtia.toml ac --corner tt --at range=2` for another range) |
-| `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, outside CI |
+| `make crossings` | Block benches and channel rows at the crossing corners of `bench/crossings.toml`, in all three ranges, outside CI, three runs at a time into `build/crossings/` (`JOBS=1` for one) |
 | `make model-records` | The model bench at every corner in every range, with its spectra, response and wake-up, and its card at each corner, outside CI, three runs at a time into `build/records/model/` (`JOBS=1` for one) |
 | `make sweeps` | The other long records outside CI, after `make model-records`: THD against level, the overload step, and the wake-up and power-on waveforms, three runs at a time into `build/records/` |
 | `make ranges` | The transimpedance of every range at every corner and over 8 mismatch samples (`make range-ratio`), the wake-up and steps of ranges 1 and 2 at every corner, and the TIA loop and the power-down hold at code 10, outside CI, three runs at a time into `build/ranges/` |
 | `make plots` | Redraws the plots in `doc/plots/` from the GDS files and the runs of `make model-records`, `make ranges` and `make sweeps` (needs matplotlib) |
+| `make straps` | Extracts the macro and each block, and prints the capacitance that the straps add to each net between the blocks, from which `humtia_open` takes its wire loads |
 | `signoff extract signoff/BLOCK.toml BLOCK` | The LVS match of a drawn block in seconds, while drawing |
 
 The channel is judged by `signoff`, the sign-off command that this project
@@ -264,12 +265,12 @@ the views run xschem, ngspice, Icarus (`iverilog`) and Yosys.
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block (`bias`, `tia_opamp`, `tia_feedback`, `out_amp`) and the top, `humtia` |
-| `layout/` | One script a drawn block and `shapes.py`, the layers, cuts and device shapes that they share |
+| `layout/` | One script a drawn block, `humtia.py` that places the four blocks and draws the straps of the macro, `humtia_lef.tcl` that writes its LEF, and `shapes.py`, the layers, cuts and device shapes that they share |
 | `bench/` | One ngspice deck a bench, `fixtures.spice` with the channel set-up that every channel bench shares, the crossing configuration, and a README that gives each bench's figures and rows and the simulator's traps |
 | `xschem/` | The symbol of the macro and its testbench |
 | `verilog/` | The blackbox of the macro for a digital top |
 | `model/` | The Verilog-A model, its characterisation bench with the block decks it runs, and the table of its long records |
 | `measure/` | THD, settling, steps, range changes, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
-| `signoff/` | `humtia.toml` (the channel), one configuration a drawn block, the locked limits (the macro's is not included by any configuration until the macro is assembled) and the pending list |
+| `signoff/` | `humtia.toml` (the channel), one configuration a drawn block, `macro.toml` (the assembled macro), the locked limits and the pending list |
 | `tests/` | pytest cases of the measurement code, their records in `cases/` with the script that writes them, and the planted faults in `faults/` |
 | `doc/` | The datasheet, the records, the design review, the design failures, the crossing run, the plots with their scripts, and two scripts that read sign-off runs (`compare_values.py`, two runs' figures side by side, and `bench_cost.py`, each bench's processor time) |
