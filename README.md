@@ -41,6 +41,34 @@ amplifiers and sequences power-down. The humtia datasheet (section
 Design) describes the blocks and their power-down sequence, and the design
 review and the design failures give the reasons behind them.
 
+## Macro
+
+The four drawn blocks are placed and joined by `layout/humtia.py` in a
+macro of 428.3 x 352.0 um (0.151 mm2). The TIA sits at the lower left
+with its input pair along the left edge, and the feedback network lies
+above it, so that Cf's top plate (`pd`) is over the pair and `pd` runs
+36 um straight up from the TIA's inverting input. out_amp is mirrored, so
+that its output devices and `out` lie at the right edge, and bias lies
+upside down beside the feedback network. The lines between the blocks run
+in a channel between the two rows, in met3 with met4 risers, and the
+supplies come up from two 6 um met4 straps along the bottom edge.
+
+| Pin | Edge | Metal |
+|---|---|---|
+| pd, vref | left | met4, met3 |
+| out | right | met3 |
+| en, rng0, rng1 | top | met4 |
+| vdd, vss | bottom, both ends of their straps | met4 |
+
+![Macro layout](doc/plots/humtia_layout.png)
+
+`make all` writes the GDS and, with Magic, the LEF. `signoff/macro.toml`
+checks the whole macro (DRC, LVS against the four blocks' netlists, LEF)
+and holds `macro_bandwidth`, the bandwidth of the whole extracted macro in
+range 0. The straps add 4.4 fF to `pd`, 42.5 fF to `tia_out` and 15.3 fF
+to `out` (`make straps`, records document, section Macro), which the
+benches' channel `humtia_open` carries as its wire loads.
+
 ## Results
 
 Every figure below comes from the sign-off in CI, `.ci/run` on a clean

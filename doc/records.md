@@ -181,6 +181,61 @@ drawn, and every MOSFET's junction areas are those of its drawn diffusion.
 A MIM top plate is reached by a met4 frame and a few strips over its via
 columns, not by a whole met4 plate (design failures, Drawn blocks).
 
+## Macro
+
+`layout/humtia.py` places the four block GDS files as instances and draws
+only straps, vias and the pins in the top cell. `signoff run
+signoff/macro.toml` on the tree of 1a4c211 (2026-12-21, 18:46 UTC, 26 s)
+ended SIGNOFF PASS: no error in KLayout's deck or Magic's full rules, an
+LVS match of 152 devices and 74 nets against `humtia` with its four
+blocks, a LEF whose pins lie on their own nets' metal with every other
+shape under an obstruction, and `macro_bandwidth` met at every corner.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `macro_ac.bw_khz` (kHz) | 79.83 | 59.32 | 60.26 | 102.58 | 99.60 |
+
+The macro's bandwidth is that of the channel's `ac` bench to within 0.05%
+at tt (79.83 kHz both), because `humtia_open` carries the straps'
+capacitance that the macro's extraction holds.
+
+### Straps
+
+`make straps` extracts each block and the macro, and `measure/straps.py`
+sets the macro's capacitance on each net between the blocks against the
+sum of the blocks' own: what is left is the straps', to ground and to
+every other net. It ran on 1a4c211 (2026-12-21, 18:48 UTC). `humtia_open`
+carries each net's whole share as a capacitor to `vss`, in place of the
+estimates that it held while the blocks were apart. The estimates had
+counted about 2 mm of route for `pd`, `out` and `vref`, with the pad route
+that is the chip's and not the macro's.
+
+| Net | Estimate (fF) | Extracted (fF) | Largest share to another net of the top |
+|---|---|---|---|
+| vref | 300 | 54.1 | vss, 32.1 fF |
+| vbn | 200 | 54.5 | vss, 22.0 fF |
+| rng0 | 150 | 48.6 | vss, 21.6 fF |
+| vbp | 200 | 48.3 | vss, 17.6 fF |
+| rng1 | 150 | 47.9 | rng0, 15.0 fF |
+| tia_out | 200 | 42.5 | vss, 19.3 fF |
+| sleep | 100 | 41.1 | vss, 14.2 fF |
+| wake | 100 | 39.0 | vss, 16.8 fF |
+| sleep_late | 150 | 20.1 | vss, 8.0 fF |
+| wake_late | 150 | 16.7 | vss, 8.8 fF |
+| out | 300 | 15.3 | vdd, 7.7 fF |
+| fb | none | 13.7 | vss, 4.2 fF |
+| pd | 300 | 4.4 | vss, 3.2 fF |
+| en | none | 3.1 | vss, 2.5 fF |
+
+`pd` couples 0.45 fF to `vref`, 0.13 fF to `rng0` and 0.09 fF to
+`tia_out`, so the straps add nothing that matters to Cf. The largest
+shares between two signals are `tia_out` to `vref` (11.6 fF) and to `rng0`
+(6.3 fF), neighbours in the channel, and `fb` to `sleep_late` (2.3 fF),
+whose risers run 3 um apart over out_amp. `vdd` and `vss` share 138 fF.
+By the kit's sheet resistance of met3 and met4 (about 47 mOhm a square)
+the supply path from the pins to out_amp is about 5 Ohm, 1.5 mV at
+out_amp's 0.3 mA.
+
 ## Long records
 
 The channel's model carries the long noise spectra, the frequency response
