@@ -52,11 +52,16 @@ for unit, side in ((units[0], -1.2), (units[26], 1.2)):
     riser(unit, "bottom", unit.cx + side, res_rail[0] + 1.0)
 
 
-def tap(node, net):
-    # the string node this many units from pd, down to its track in met3
+def joint(node):
+    # middle of the strap that joins the units on either side of a string node
     first, second = string[node - 1], string[node]
     pad = first.bottom if node % 2 else first.top
-    x, y = (first.cx + second.cx) / 2, (pad[0] + pad[1]) / 2
+    return (first.cx + second.cx) / 2, (pad[0] + pad[1]) / 2
+
+
+def tap(node, net):
+    # the string node this many units from pd, down to its track in met3
+    x, y = joint(node)
     via1(x, y)
     via2(x, y)
     box("met3", x - 0.2, n_up[net] - 0.2, x + 0.2, y + 0.2)
@@ -135,5 +140,10 @@ label("met3", VSS_X, 20.0, "vss")
 label("met3", 29.5, 1.0, "vdd")
 for net, x in (("vref", 18.3), ("rng1", 25.0), ("rng0", 26.0)):
     label("met3", x, 1.0, net)
+
+# inner nodes of Rf, named so that the benches can probe them for a false
+# operating point of res_xhigh_po
+for node in range(1, 25):
+    label("met1", *joint(node), f"r{node}")
 
 write(sys.argv[1])
