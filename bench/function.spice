@@ -17,10 +17,17 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 .control
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4
-save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference)
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference) v(xchannel.xpins.xdut.xout.r1_mid)
+* inner nodes of Rf for the rail check after the run (Benches, section res_xhigh_po)
+foreach node r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
+  save v(xchannel.xpins.xdut.xfeedback.$node)
+end
 * 200 ns steps: the vref peaks at the mode changes are narrow, and 500 ns
 * moved them by up to 2%; the source edges are breakpoints
 tran 200n 420u 0 200n uic
+wrdata rails.txt all
 let out_above = v(out) - v(vref)
 let pd_above = v(pd) - v(vref)
 

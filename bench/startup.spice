@@ -23,14 +23,20 @@ Iph_off pd_off 0 {0.3*full_scale}
 .control
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4
-save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off)
-save i(v.xslow.xpins.vsupply) i(v.xfast.xpins.vsupply) i(v.xoff.xpins.vsupply)
-* the figures are settled averages, so the largest step follows the slow ramp
-tran 2u 1.4m 0 2u uic
-
-* the power-on record, en low
 set wr_singlescale
 set wr_vecnames
+save v(out_slow) v(vref_slow) v(out_off) v(vref_off) v(vdd_off)
+save i(v.xslow.xpins.vsupply) i(v.xfast.xpins.vsupply) i(v.xoff.xpins.vsupply)
+save v(xslow.xpins.xdut.xout.r1_mid) v(xfast.xpins.xdut.xout.r1_mid) v(xoff.xpins.xdut.xout.r1_mid)
+* inner nodes of Rf for the rail check after the run (Benches, section res_xhigh_po)
+foreach node r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
+  save v(xslow.xpins.xdut.xfeedback.$node) v(xfast.xpins.xdut.xfeedback.$node) v(xoff.xpins.xdut.xfeedback.$node)
+end
+* the figures are settled averages, so the largest step follows the slow ramp
+tran 2u 1.4m 0 2u uic
+wrdata rails.txt all
+
+* the power-on record, en low
 wrdata power_on.txt v(vdd_off) v(out_off) v(vref_off)
 let slow_above = v(out_slow) - v(vref_slow)
 let off_above = v(out_off) - v(vref_off)

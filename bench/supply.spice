@@ -10,9 +10,16 @@ Iph pd 0 0
 .control
 * tight tolerance, Gear and a start from rest (Benches, section res_xhigh_po)
 .options num_threads=1 reltol=1e-4 method=gear
-save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late)
+set wr_singlescale
+set wr_vecnames
+save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late) v(xchannel.xpins.xdut.xout.r1_mid)
+* inner nodes of Rf for the rail check after the run (Benches, section res_xhigh_po)
+foreach node r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
+  save v(xchannel.xpins.xdut.xfeedback.$node)
+end
 * the currents are averages, so the largest step follows the supply ramp
 tran 5u 2.2m 0 5u uic
+wrdata rails.txt all
 
 meas tran idd_active avg i(v.xchannel.xpins.vsupply) from=120u to=150u
 let active_ua = -1e6*idd_active

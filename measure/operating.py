@@ -16,8 +16,8 @@ range is written again after the netlist.
 
 import os
 
-from . import spice
-from .bench_io import RecordError, read_wrdata
+from . import rails, spice
+from .bench_io import RecordError
 
 # Only the end point is kept, so Gear integration serves. With the
 # trapezoidal rule at 1 us steps the model's TIA block run stopped at ff_cold
@@ -52,13 +52,7 @@ def write_deck(path, title, netlist, control):
 
 def node_voltages(path, last=True):
     """Node voltages of a record, at its last row."""
-    values = read_wrdata(path)
-    row = -1 if last else 0
-    voltages = {name: float(value[row]) for name, value in values.items()
-                if "#" not in name and not name.startswith("i(") and name not in ("time", "index")}
-    if not voltages:
-        raise RecordError(f"{path} holds no node voltages")
-    return voltages
+    return rails.node_voltages(path, last)
 
 
 def settings(parameter, value, range_index, code=None):
@@ -70,12 +64,6 @@ def settings(parameter, value, range_index, code=None):
     return lines
 
 
-# No node of a channel or block deck lies outside these in a true operating
-# point, while a false point of the res_xhigh_po law puts nodes at tens of
-# volts.
-RAILS = (-0.5, 2.5)
-
-
 def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="light", range_index=None,
                code=None, extra="", trtol=7):
     """Final node voltages of a transient from rest of the deck's netlist.
@@ -83,7 +71,7 @@ def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="ligh
     `extra` lines go after signoff's cells, for the schematics of blocks
     that a block's own configuration does not supply. `trtol` scales the
     truncation error that sets the time step, 7 by ngspice's default. A node
-    outside RAILS fails the run.
+    outside rails.RAILS fails the run.
     """
     title, netlist, _ = split_deck(deck)
     netlist = netlist + settings(parameter, light, range_index, code)
@@ -94,10 +82,7 @@ def rest_point(deck, folder, tag, light, stop_us=300, base=None, parameter="ligh
     record = os.path.join(folder, f"rest_{tag}.txt")
     os.replace(os.path.join(folder, "rest.txt"), record)
     voltages = node_voltages(record)
-    outside = sorted(name for name, value in voltages.items() if not RAILS[0] <= value <= RAILS[1])
-    if outside:
-        raise RecordError(f"{tag}: the transient from rest ended with {outside[0]} at "
-                          f"{voltages[outside[0]]:.4g} V, on a false point of the res_xhigh_po law")
+    rails.check_voltages(voltages, f"rest point {tag}")
     return voltages
 
 

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+from . import rails
 from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
@@ -24,7 +25,10 @@ def held_from(supply, out, reference, band):
 
 
 def main():
-    path = os.path.join(run_folder(), "power_on.txt")
+    # the start-up deck holds three channels
+    folder = run_folder()
+    rails.check_record(os.path.join(folder, rails.RECORD), strings=3)
+    path = os.path.join(folder, "power_on.txt")
     columns = read_wrdata(path)
     supply = column(columns, "v(vdd_off)", path)
     out = column(columns, "v(out_off)", path)

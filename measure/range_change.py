@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+from . import rails
 from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 from .settle import settling_time
 from .step import step_edges
@@ -90,7 +91,9 @@ def peak_current(time, current, changes, others, lead):
 
 
 def main():
-    path = os.path.join(run_folder(), "range_change.txt")
+    folder = run_folder()
+    rails.check_record(os.path.join(folder, rails.RECORD))
+    path = os.path.join(folder, "range_change.txt")
     columns = read_wrdata(path)
     time = column(columns, "time", path)
     out = column(columns, "v(out)", path)

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+from . import rails
 from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
@@ -69,7 +70,9 @@ def overshoot(time, signal, start, final):
 
 
 def main():
-    path = os.path.join(run_folder(), "wakeup.txt")
+    folder = run_folder()
+    rails.check_record(os.path.join(folder, rails.RECORD))
+    path = os.path.join(folder, "wakeup.txt")
     columns = read_wrdata(path)
     time = column(columns, "time", path)
     out = column(columns, "v(out)", path)

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+from . import rails
 from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 from .settle import settling_time
 
@@ -81,7 +82,9 @@ def overload(time, signal, rise, fall, hold, fraction=0.1):
 
 
 def main():
-    path = os.path.join(run_folder(), "step.txt")
+    folder = run_folder()
+    rails.check_record(os.path.join(folder, rails.RECORD))
+    path = os.path.join(folder, "step.txt")
     columns = read_wrdata(path)
     time = column(columns, "time", path)
     out = column(columns, "v(out)", path)

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+from . import rails
 from .bench_io import RecordError, column, main_guard, print_figure, read_wrdata, run_folder
 
 
@@ -37,7 +38,9 @@ def thd_dbc(time, signal, frequency, periods, harmonics=9, points_per_period=256
 
 
 def main():
-    path = os.path.join(run_folder(), "thd.txt")
+    folder = run_folder()
+    rails.check_record(os.path.join(folder, rails.RECORD))
+    path = os.path.join(folder, "thd.txt")
     columns = read_wrdata(path)
     time = column(columns, "time", path)
     out = column(columns, "v(out)", path)

@@ -7,7 +7,7 @@ tagged by their photocurrent in range 0.
 import os
 import re
 
-from . import spice
+from . import rails, spice
 from .bench_io import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 from .thd import thd_dbc
 
@@ -44,6 +44,9 @@ def run_level(deck, folder, tag, share, setting):
         handle.write(level_deck(deck, share, setting))
     path = spice.corner_deck(source, folder, f"thd_{tag}.sp", base=os.path.dirname(deck))
     spice.run(path, folder)
+    ends = os.path.join(folder, f"thd_{tag}_rails.txt")
+    os.replace(os.path.join(folder, rails.RECORD), ends)
+    rails.check_record(ends)
 
     record = os.path.join(folder, f"thd_{tag}.txt")
     os.replace(os.path.join(folder, "thd.txt"), record)

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from measure import bandwidth, fit, noise, operating, settle, spice
+from measure import bandwidth, fit, noise, operating, rails, settle, spice
 from measure.bench_io import RecordError, column, main_guard, print_figure, range_index, read_wrdata, run_folder
 
 ROOT = os.getcwd()
@@ -129,6 +129,13 @@ def kick_lag(peak_time, tau_wake, tau):
     return math.sqrt(low * high)
 
 
+def kept_rails(folder, tag, strings=1):
+    """Rail check of a transistor run's rails.txt, kept under the run's name."""
+    record = os.path.join(folder, f"{tag}_rails.txt")
+    os.replace(os.path.join(folder, rails.RECORD), record)
+    rails.check_record(record, strings)
+
+
 # block runs
 
 def block_start(channel, renames, pins):
@@ -215,6 +222,7 @@ def out_amp_transients(folder):
     """out_amp waking at the wake-up bench's level, then overdriven both ways."""
     path = spice.corner_deck(deck("model", "out_amp_swing.spice"), folder, "out_amp_swing.sp")
     spice.run(path, folder)
+    kept_rails(folder, "out_amp_swing", strings=0)
     record = os.path.join(folder, "out_amp_swing.txt")
     columns = read_wrdata(record)
     time, out = column(columns, "time", record), column(columns, "v(out)", record)
@@ -263,6 +271,7 @@ def tia_wake(folder, cf, tau_wake):
     leaves on Cf, and its lag behind the enable state."""
     path = spice.corner_deck(deck("model", "tia_wake.spice"), folder, "tia_wake.sp")
     spice.run(path, folder)
+    kept_rails(folder, "tia_wake")
     record = os.path.join(folder, "tia_wake.txt")
     columns = read_wrdata(record)
     time, tia_out = column(columns, "time", record), column(columns, "v(tia_out)", record)
@@ -308,14 +317,16 @@ def channel_wakeup(folder):
     with open(source, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     path = spice.corner_deck(source, folder, "channel_wakeup.sp", base=deck("bench"))
-    return wake_up(folder, os.path.basename(path))
+    return wake_up(folder, os.path.basename(path), transistors=True)
 
 
-def wake_up(folder, name):
+def wake_up(folder, name, transistors=False):
     """Settling time and overshoot of out from the rising edge of en."""
     path = os.path.join(folder, name)
     record = os.path.join(folder, "wakeup.txt")
     spice.run(path, folder)
+    if transistors:
+        kept_rails(folder, name.replace(".sp", ""))
     columns = read_wrdata(record)
     time = column(columns, "time", record)
     enable = column(columns, "v(en)", record)

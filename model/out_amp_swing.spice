@@ -29,10 +29,12 @@ Cw_wake_late wake_late 0 0.15p
 .options num_threads=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vin)
+* R1's middle for the rail check after the run (Benches, section res_xhigh_po)
+save v(out) i(vin) v(xdut.r1_mid)
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
 * The largest step is a small part of the wake-up and of the slewing edges.
 tran 200n 190u 0 200n uic
+wrdata rails.txt all
 wrdata out_amp_swing.txt v(out) i(vin)
 .endc
 .end

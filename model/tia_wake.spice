@@ -34,9 +34,14 @@ Cw_rng1 rng1 0 0.15p
 set wr_singlescale
 set wr_vecnames
 save v(tia_out)
+* inner nodes of Rf for the rail check after the run (Benches, section res_xhigh_po)
+foreach node r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
+  save v(xfeedback.$node)
+end
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
 * The largest step is a small part of the wake-up peak and of Rf Cf.
 tran 200n 125u 0 200n uic
+wrdata rails.txt all
 wrdata tia_wake.txt v(tia_out)
 .endc
 .end

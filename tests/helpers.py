@@ -1,6 +1,7 @@
 """Shared pieces of the measurement tests."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -12,6 +13,11 @@ def write_record(path, names, rows):
         handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def good_rails(folder):
+    """A rails.txt with every node of one channel inside the rails, for a post that checks it first."""
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "rails_run", "rails.txt"), folder)
 
 
 def run_post(module, folder, *arguments, temperature="27", timeout=60, setting=None):

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from measure import bandwidth, loop, noise, settle, step, thd
 from measure.bench_io import RecordError, read_wrdata
 
-from helpers import figures, run_post, write_record
+from helpers import figures, good_rails, run_post, write_record
 
 
 # records
@@ -69,6 +69,7 @@ def test_thd_post_reads_the_run(tmp_path):
     time = np.linspace(0, 3e-3, 30001)
     out = 0.8 + 0.5 * np.sin(2 * np.pi * 1e3 * time) + 0.0025 * np.sin(4 * np.pi * 1e3 * time)
     write_record(tmp_path / "thd.txt", ["time", "v(out)"], np.column_stack([time, out]))
+    good_rails(tmp_path)
     result = run_post("measure.thd", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["thd_dbc"] == pytest.approx(-46.02, abs=0.05)
@@ -117,6 +118,7 @@ def test_settle_post_measures_from_the_enable_edge(tmp_path):
     enable = np.where(time < 20e-6, 0.0, 1.8)
     out = np.where(time < 20e-6, 0.3, 0.6 - 0.3 * np.exp(-(time - 20e-6) / 5e-6))
     write_record(tmp_path / "wakeup.txt", ["time", "v(out)", "v(en)"], np.column_stack([time, out, enable]))
+    good_rails(tmp_path)
     result = run_post("measure.settle", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["settle_us"] == pytest.approx(5 * math.log(100), rel=5e-3)
@@ -124,6 +126,7 @@ def test_settle_post_measures_from_the_enable_edge(tmp_path):
 
 def test_settle_post_fails_on_a_missing_column(tmp_path):
     write_record(tmp_path / "wakeup.txt", ["time", "v(out)"], [[0, 0.3], [1e-6, 0.3]])
+    good_rails(tmp_path)
     result = run_post("measure.settle", tmp_path)
     assert result.returncode != 0
 
@@ -167,6 +170,7 @@ def test_step_settling_of_each_edge():
 def test_step_post_takes_the_slowest_edge_in_either_order(tmp_path, taus):
     time, out, light = stepped_record(taus)
     write_record(tmp_path / "step.txt", ["time", "v(out)", "light"], np.column_stack([time, out, light]))
+    good_rails(tmp_path)
     result = run_post("measure.step", tmp_path)
     assert result.returncode == 0, result.stderr
     slowest = max(tau * math.log(swing / 3e-3) for tau, swing in zip(taus, (1.0, 1.0, 2.0, 2.0)))
@@ -177,6 +181,7 @@ def test_step_post_fails_when_an_edge_is_missing(tmp_path):
     time, out, light = stepped_record((2e-6, 2e-6, 2e-6, 2e-6))
     light[time >= 300e-6] = 0.0
     write_record(tmp_path / "step.txt", ["time", "v(out)", "light"], np.column_stack([time, out, light]))
+    good_rails(tmp_path)
     assert run_post("measure.step", tmp_path).returncode != 0
 
 
@@ -406,6 +411,7 @@ RANGE_HEADER = ["time", "v(out)", "v(vdd)", "v(rng0)", "v(rng1)", "light", "refe
 @pytest.mark.parametrize("taus", [(2e-6, 2e-6, 2e-6, 5e-6), (5e-6, 2e-6, 2e-6, 2e-6)])
 def test_range_change_takes_the_slowest_change_in_either_order(tmp_path, taus):
     write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record(taus, (10e-6,) * 4))
+    good_rails(tmp_path)
     result = run_post("measure.range_change", tmp_path)
     assert result.returncode == 0, result.stderr
     # each change is timed from its pin's crossing, 5 ns before the sample where it moved
@@ -415,6 +421,7 @@ def test_range_change_takes_the_slowest_change_in_either_order(tmp_path, taus):
 @pytest.mark.parametrize("spikes", [(10e-6, -20e-6, 30e-6, -60e-6), (-60e-6, 30e-6, -20e-6, 10e-6)])
 def test_range_change_takes_the_largest_vref_current_either_way(tmp_path, spikes):
     write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record((2e-6,) * 4, spikes))
+    good_rails(tmp_path)
     result = run_post("measure.range_change", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["vref_peak_ua"] == pytest.approx(60.0)
@@ -423,6 +430,7 @@ def test_range_change_takes_the_largest_vref_current_either_way(tmp_path, spikes
 def test_range_change_with_a_change_missing_fails(tmp_path):
     write_record(tmp_path / "range_change.txt", RANGE_HEADER,
                  range_record((2e-6,) * 4, (10e-6,) * 4, rng1_falls=False))
+    good_rails(tmp_path)
     result = run_post("measure.range_change", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -430,6 +438,7 @@ def test_range_change_with_a_change_missing_fails(tmp_path):
 
 def test_range_change_that_never_settles_fails(tmp_path):
     write_record(tmp_path / "range_change.txt", RANGE_HEADER, range_record((2e-6,) * 4, (10e-6,) * 4, ring=True))
+    good_rails(tmp_path)
     result = run_post("measure.range_change", tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout

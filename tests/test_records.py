@@ -9,7 +9,7 @@ import pytest
 from measure import power_on, settle, step, thd_level
 from measure.bench_io import RecordError
 
-from helpers import ROOT, figures, write_record
+from helpers import ROOT, figures, good_rails, write_record
 
 THD_DECK = os.path.join(ROOT, "bench", "thd.spice")
 
@@ -66,6 +66,7 @@ def test_overload_edges_outside_the_record_fail():
 def test_step_post_prints_the_overload(tmp_path):
     time, out, light = clipped_record(clip=1.6, delay=3e-6, tau=2e-6)
     write_record(tmp_path / "step.txt", ["time", "v(out)", "light"], np.column_stack([time, out, light]))
+    good_rails(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "measure.step"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)

@@ -260,6 +260,52 @@ def thd_records(folder):
            np.full_like(time, 0.8)])
 
 
+def rails_record(folder, name, prefixes=("xchannel.xpins.xdut",), spoil=None, rows=None):
+    """A rails.txt as `wrdata rails.txt all` writes it: the scale, then every
+    saved vector by name, the scale and a branch current among them. The
+    nodes start at zero and end at a settled point of the channel, and
+    `spoil` sets some of them at the end."""
+    time = np.array([0.0, 1e-6, 300e-6])
+    ends = {"out": 0.8, "vref": 0.3}
+    for prefix in prefixes:
+        ends[f"{prefix}.xout.r1_mid"] = 0.3
+        ends.update({f"{prefix}.xfeedback.r{node}": 0.3 + 0.02 * node for node in range(1, 25)})
+    ends.update(spoil or {})
+    vectors = {vector: np.array([0.0, 0.0, value]) for vector, value in ends.items()}
+    vectors.update({"time": time, "v.xchannel.xpins.vsupply#branch": np.array([0.0, -1e-6, -2.7e-4])})
+    names = sorted(vectors)
+    write(folder, f"{name}/rails.txt", ["time"] + names, [time] + [vectors[key] for key in names], rows)
+
+
+def post_rails(folder):
+    # every case folder of a post that checks rails.txt gets a good one,
+    # so that each case fails by its own fault alone
+    for run in ("wakeup_run", "wakeup_garbled", "wakeup_no_edge", "wakeup_restart", "step_run", "step_garbled",
+                "step_no_light", "step_restart", "thd_run", "thd_garbled", "thd_no_out"):
+        rails_record(folder, run)
+    for run in ("range_change_run", "range_change_garbled", "range_change_no_reference"):
+        rails_record(folder, run, prefixes=("xchannel.xdut",))
+
+    # the rail check's own cases: the supply run's false branch (5.7 GV on an
+    # Rf node), a node tens of volts below ground, out above the rails, a
+    # missing node, and a cut line; three channels as the start-up deck has
+    rails_record(folder, "rails_run")
+    rails_record(folder, "rails_false", spoil={"xchannel.xpins.xdut.xfeedback.r12": 5.7e9})
+    rails_record(folder, "rails_negative", spoil={"xchannel.xpins.xdut.xfeedback.r3": -41.2})
+    rails_record(folder, "rails_out", spoil={"out": 2.6})
+    rails_record(folder, "rails_two_off", spoil={"xchannel.xpins.xdut.xfeedback.r2": 47.5,
+                                                 "xchannel.xpins.xdut.xfeedback.r20": -312.0})
+    rails_record(folder, "rails_garbled", rows=truncate_last)
+    rails_record(folder, "rails_startup", prefixes=("xfast.xpins.xdut", "xoff.xpins.xdut", "xslow.xpins.xdut"))
+    missing = os.path.join(folder, "rails_missing", "rails.txt")
+    rails_record(folder, "rails_missing")
+    with open(missing) as handle:
+        lines = [line.split() for line in handle]
+    drop = lines[0].index("xchannel.xpins.xdut.xfeedback.r17")
+    with open(missing, "w") as handle:
+        handle.write("\n".join(" ".join(words[:drop] + words[drop + 1:]) for words in lines) + "\n")
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else HERE
     noise_records(folder)
@@ -269,6 +315,7 @@ def main():
     step_records(folder)
     range_change_records(folder)
     thd_records(folder)
+    post_rails(folder)
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ These are the benches of `signoff/humtia.toml` that CI runs at every corner.
 
 | Bench | Deck | Measured by | Figures | Rows |
 |---|---|---|---|---|
-| `function` | `function.spice` | the deck | `fullscale_v`, `hold_mv`, `vref_peak_ua` | `function_typical`, `function`, `hold`, `vref_peak`, `range_hold`, `range_vref_peak`, `hold_mismatch`, `vref_peak_mismatch` |
+| `function` | `function.spice` | the deck, and `measure/rails.py` as its post | `fullscale_v`, `hold_mv`, `vref_peak_ua` | `function_typical`, `function`, `hold`, `vref_peak`, `range_hold`, `range_vref_peak`, `hold_mismatch`, `vref_peak_mismatch` |
 | `ac` | `ac.spice` at half of full scale | `measure/bandwidth.py` | `zt_dbohm`, `zt_error_db`, `bw_khz` | `transimpedance`, `bandwidth`, `range_transimpedance`, `range_bandwidth` |
 | `noise` | `noise.spice`, dark | `measure/noise.py` | `in_sim_pa`, `in_added_fa`, `in_rms_pa` | `noise`, `range1_noise`, `range2_noise` |
 | `tia_loop` | `tia_loop.spice`, dark and at full scale | `measure/loop.py` | `pm_deg`, `gm_db`, and `pm_`, `fc_`, `gm_` of `loop0` and `loop1` | `tia_phase_margin`, `range_tia_phase_margin` |
@@ -40,7 +40,7 @@ These are the benches of `signoff/humtia.toml` that CI runs at every corner.
 | `startup` | `startup.spice` | the deck and `measure/power_on.py` | `out_mv`, `idd_ratio`, `off_hold_mv`, `off_idd_na`, `held_from_v`, `unheld_out_mv` | `startup_output`, `startup_bias`, `lowen_hold` |
 | `bias` | `bias.spice` | the deck | `iref_low_ua`, `iref_high_ua`, `line_ratio` | `bias_line` |
 | `wakeup` | `wakeup.spice` | `measure/settle.py` | `settle_us`, `overshoot_mv` | `wakeup`, `wakeup_mismatch` |
-| `supply` | `supply.spice` | the deck | `active_ua`, `powerdown_na`, `relapse_mv` | `supply_active`, `supply_powerdown`, `supply_active_mismatch`, `range_supply_active`, `range_supply_powerdown`, `relapse` |
+| `supply` | `supply.spice` | the deck, and `measure/rails.py` as its post | `active_ua`, `powerdown_na`, `relapse_mv` | `supply_active`, `supply_powerdown`, `supply_active_mismatch`, `range_supply_active`, `range_supply_powerdown`, `relapse` |
 | `thd` | `thd.spice` | `measure/thd.py` | `thd_dbc` | `thd`, `thd_stretch`, `thd_mismatch`, `range_thd` |
 | `step` | `step.spice` | `measure/step.py` | `settle_rise_full_us`, `settle_fall_full_us`, `settle_rise_over_us`, `settle_fall_over_us`, `settle_us`, `clip_over_v`, `release_over_us` | `step` |
 | `range_change` | `range_change.spice` | `measure/range_change.py` | `settle_01_00_us` and the other three changes, `settle_us`, `vref_peak_ua` | `range_change_settling`, `range_change_vref_peak` |
@@ -106,6 +106,27 @@ channel held in power-down from the start, at 1 us steps, ended on the
 false branch at ss_cold (`vref` at -0.22 V and 400 uA flowing back into the
 supply after 150 us), so no bench takes an operating point of the channel
 in power-down.
+
+A transient can also end on the false branch with every figure still inside
+its row. Three `supply` runs with the trapezoidal rule at 1 to 5 us steps
+ended with Rf's inner nodes at -26 V to 5.7 GV and wrong supply currents
+that met their limits (design failures, section Bench cost). Every transient deck that
+reads a current or a settled level therefore saves the inner nodes `r1` to
+`r24` of each Rf string that it holds (they are labelled in tia_feedback's
+drawing, so the extracted netlist keeps their names) and out_amp's
+`r1_mid`, and writes everything it saved with `wrdata rails.txt all` right
+after its `tran`, before any `let`. `measure/rails.py` then fails the run if
+a node of that record ends outside -0.5 to 2.5 V, and names the node and its
+voltage. This is the band that `rest_point` holds the analysis benches'
+start to. It does not follow the corner's supply, because a true point
+stays within a junction drop of the rails and a false one lies tens of
+volts or more away. A bench's post script runs the check before it prints a
+figure, the `function` and `supply` decks (which print their own figures)
+have it as their post, and the model bench checks its transistor
+transients (`tia_wake`, `out_amp_swing` and the `wakeup` deck) and
+`thd_level` each of its levels the same way. The `bias` deck holds no
+`res_xhigh_po`, and the block decks (`tia_block`, `out_block`,
+`bias_sequence`), which feed no row, are left out.
 
 It makes no thermal noise in `.noise`, which the `xhigh_noise` deck shows
 against `res_high_po` and an ideal resistor of the same value (records

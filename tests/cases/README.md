@@ -22,7 +22,10 @@ record differs or is missing from the generator.
 
 A folder named after a bench holds the records that bench's post script reads
 from `SIGNOFF_DIR`. The `_run` folder of each is the good case, and the others
-carry one fault each, which must make the script exit non-zero.
+carry one fault each, which must make the script exit non-zero. The folders
+of `measure.settle`, `measure.step`, `measure.range_change` and `measure.thd`
+also hold the `rails.txt` of `rails_run` (with the range change's own paths),
+because those scripts check it first, so each case fails by its own fault.
 
 | Folder | Script | Contents |
 |---|---|---|
@@ -51,6 +54,14 @@ carry one fault each, which must make the script exit non-zero.
 | `loop_garbled` | `measure.loop` | `weak_gain` with its last line cut short |
 | `loop_no_t` | `measure.loop` | `weak_gain` under the name `v(t)` |
 | `loop_real` | `measure.loop` | The magnitude of `weak_gain` alone, in one real column |
+| `rails_run` | `measure.rails` | The vectors of `wrdata rails.txt all` (the scale twice, a branch current, `out`, `vref`, `r1_mid` and `r1` to `r24` of one channel), every node at zero and then inside the rails at the end |
+| `rails_false` | `measure.rails` | The same with `r12` at 5.7 GV at the end |
+| `rails_negative` | `measure.rails` | The same with `r3` at -41.2 V at the end |
+| `rails_out` | `measure.rails` | The same with `out` at 2.6 V at the end |
+| `rails_two_off` | `measure.rails` | The same with `r2` at 47.5 V and `r20` at -312 V at the end |
+| `rails_missing` | `measure.rails` | The same without `r17` |
+| `rails_garbled` | `measure.rails` | The same with its last line cut short |
+| `rails_startup` | `measure.rails` | Three channels, as the start-up deck holds them, all inside the rails |
 
 ## Single records
 
