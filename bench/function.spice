@@ -16,7 +16,12 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 
 .control
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
-.options num_threads=1 reltol=1e-4
+* The vref spike as the out hold closes comes from the bias cell's own delay,
+* 15 to 28 us after en falls, where no source edge cuts the step, and at
+* ngspice's trtol of 7 the step grew across it (ss_hot, range 2, 2% off a
+* 10 ns run). trtol=1 keeps the step fine wherever the circuit moves, so
+* every peak reads within 0.2% of a 10 ns run (records, vref peak step).
+.options num_threads=1 reltol=1e-4 trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference) v(xchannel.xpins.xdut.xout.r1_mid)
@@ -24,8 +29,7 @@ save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference) v(xchannel.xpins.xdut.x
 foreach node r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
   save v(xchannel.xpins.xdut.xfeedback.$node)
 end
-* 200 ns steps: the vref peaks at the mode changes are narrow, and 500 ns
-* moved them by up to 2%; the source edges are breakpoints
+* largest step 200 ns in the quiet stretches; the source edges are breakpoints
 tran 200n 420u 0 200n uic
 wrdata rails.txt all
 let out_above = v(out) - v(vref)
