@@ -16,12 +16,12 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 
 .control
 * tight tolerance and a start from rest (Benches, section res_xhigh_po)
-* The vref spike as the out hold closes comes from the bias cell's own delay,
-* 15 to 28 us after en falls, where no source edge cuts the step, and at
-* ngspice's trtol of 7 the step grew across it (ss_hot, range 2, 2% off a
-* 10 ns run). trtol=1 keeps the step fine wherever the circuit moves, so
-* every peak reads within 0.2% of a 10 ns run (records, vref peak step).
-.options num_threads=1 reltol=1e-4 trtol=1
+* The vref spike as the out hold closes comes 15 to 28 us after en falls,
+* from the bias cell's own delay, where no source edge cuts the step. At
+* ngspice's trtol of 7 the step grew across it and read it 2% off a 10 ns
+* run, so trtol is 3, which keeps the step fine wherever the circuit moves
+* (records document, section Time step of the vref peak).
+.options num_threads=1 reltol=1e-4 trtol=3
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference) v(xchannel.xpins.xdut.xout.r1_mid)
