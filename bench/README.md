@@ -110,23 +110,23 @@ in power-down.
 A transient can also end on the false branch with every figure still inside
 its row. Three `supply` runs with the trapezoidal rule at 1 to 5 us steps
 ended with Rf's inner nodes at -26 V to 5.7 GV and wrong supply currents
-that met their limits (design failures, section Bench cost). Every transient deck that
-reads a current or a settled level therefore saves the inner nodes `r1` to
-`r24` of each Rf string that it holds (they are labelled in tia_feedback's
-drawing, so the extracted netlist keeps their names) and out_amp's
-`r1_mid`, and writes everything it saved with `wrdata rails.txt all` right
-after its `tran`, before any `let`. `measure/rails.py` then fails the run if
-a node of that record ends outside -0.5 to 2.5 V, and names the node and its
-voltage. This is the band that `rest_point` holds the analysis benches'
-start to. It does not follow the corner's supply, because a true point
-stays within a junction drop of the rails and a false one lies tens of
+that met their limits (design failures, section Bench cost). Every transient
+deck that reads a current or a settled level therefore saves the inner nodes
+`r1` to `r24` of each Rf string that it holds (they are labelled in
+tia_feedback's drawing, so the extracted netlist keeps their names) and
+out_amp's `r1_mid`, and writes everything it saved with `wrdata rails.txt
+all` right after its `tran`, before any `let`. `measure/rails.py` then fails
+the run if a node of that record ends outside -0.5 to 2.5 V, and names the
+node and its voltage. This is the band that `rest_point` holds the analysis
+benches' start to. It does not follow the corner's supply, because a true
+point stays within a junction drop of the rails and a false one lies tens of
 volts or more away. A bench's post script runs the check before it prints a
 figure, the `function` and `supply` decks (which print their own figures)
-have it as their post, and the model bench checks its transistor
-transients (`tia_wake`, `out_amp_swing` and the `wakeup` deck) and
-`thd_level` each of its levels the same way. The `bias` deck holds no
-`res_xhigh_po`, and the block decks (`tia_block`, `out_block`,
-`bias_sequence`), which feed no row, are left out.
+have it as their post, and the model bench checks its transistor transients
+(`tia_wake`, `out_amp_swing` and the `wakeup` deck) and `thd_level` each of
+its levels the same way. The `bias` deck holds no `res_xhigh_po`, and the
+block decks (`tia_block`, `out_block`, `bias_sequence`), which feed no row,
+are left out.
 
 It makes no thermal noise in `.noise`, which the `xhigh_noise` deck shows
 against `res_high_po` and an ideal resistor of the same value (records

@@ -387,6 +387,15 @@ ss_hot range 2 deck of the sign-off run, run on its own at each step). e9e225e's
 figure is thus about 4% low there. The function bench takes 200 ns, which
 keeps every vref peak within 0.75% of e9e225e's.
 
+**vref peak read 2% high once every block was drawn** (`function`,
+ss_hot, range 2, 200 ns on commit 751802e: 60.57 against 59.39 uA at
+10 ns). The spike as the out hold closes comes where no source edge cuts
+the step, and the 200 ns step crossed it. The same deck read 54.20 uA on
+87a4204, whose extracted netlist differs only in the names of the Rf
+nodes, so the reading depended on where the steps happened to fall. The
+deck now sets `trtol` to 3 and reads every peak within 0.45% of a 10 ns
+run (records document, section Time step of the vref peak).
+
 **relapse moves at the microvolt level.** `supply.relapse_mv` is the
 largest sag of sleep_late below vdd, and it read 0.5 to 15 uV in every
 trapezoidal run and 2 to 21 nV with Gear, against the 100 mV limit. It

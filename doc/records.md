@@ -2,8 +2,8 @@
 
 These are the records of the project's runs. The channel's sign-off run,
 its planted faults and the drawn blocks' own runs come first, then the
-records too long for CI, the runs made by hand outside CI, and the cost of
-each bench in a sign-off run.
+records too long for CI, the runs made by hand outside CI, the cost of
+each bench in a sign-off run, and the time step that reads the vref peak.
 
 ## Channel sign-off run
 
@@ -1019,3 +1019,63 @@ other figure is within 0.77%, 0.015 dB and 0.001 deg.
 | vref_peak_mismatch | tt sample 8 | 55.5589 | 55.6173 | +0.11% | uA |  |
 
 238 figures, 5 moved beyond the tolerance.
+
+## Time step of the vref peak
+
+The `vref_peak_ua` figures of `function` and `range_change` are the
+largest current through the reference's 100 Ohm at a mode or range change,
+and the spike can be narrower than a bench's largest step. Each is set
+below beside a run with a 10 ns largest step, at the worst corner of each
+row that reads it. The 10 ns runs are the decks of commit 751802e with
+their tran line set to `tran 10n 420u 0 10n uic` (`function`) and `tran
+10n 650u 0 10n uic` (`range_change`), run on 2026-12-21 from 18:45 to
+18:58 UTC. Before is commit 751802e as it stands (19:00 to 19:04 UTC),
+after is commit f0a6849 (19:21 to 19:23 UTC, and for `range_change`,
+whose deck has not changed since 2365f3d, 27c0c0b at 19:09 UTC). Every
+run is
+
+```
+signoff sim signoff/humtia.toml BENCH --corner CORNER --at range=RANGE -j 1 --samples 0 --out build/NAME
+```
+
+without `--at` for `range_change`, on the extracted blocks. Processor time
+is the user and system time of the bench's ngspice run, read through a
+wrapper on `PATH` as in section Bench cost. Because the machine ran other
+work, before and after were run again two at a time side by side for it
+(19:23 to 19:25 UTC), and the 10 ns runs once more (19:11 to 19:15 UTC).
+The `range_change` times are from the runs of the table.
+Time points are the rows that ngspice reports for the run.
+
+| Row | Corner | 10 ns (uA) | Before (uA) | After (uA) | After against 10 ns | Processor time before / after / 10 ns (s) | Time points before / after / 10 ns |
+|---|---|---|---|---|---|---|---|
+| `vref_peak` | ff_cold, range 0 | 60.48 | 60.42 | 60.50 | +0.04% | 9.0 / 10.4 / 67.7 | 2941 / 3345 / 42544 |
+| `range_vref_peak` | ss_hot, range 2 | 59.39 | 60.57 | 59.44 | +0.09% | 8.7 / 10.0 / 63.5 | 2775 / 3052 / 42411 |
+| `range_vref_peak` | ff_cold, range 1 | 57.25 | 57.23 | 57.21 | -0.05% | 8.8 / 10.6 / 67.8 | 2934 / 3256 / 42540 |
+| `range_change_vref_peak` | ff_cold | 31.03 | 30.89 | 30.89 | -0.47% | 8.6 / 8.9 / 109.4 | 3949 / 3949 / 65307 |
+
+The `function` spike that the old step missed comes as the out hold closes
+with `sleep_late`, which the bias cell delays by 15.4 us (ff_hot) to
+27.7 us (ss_cold) after `en` falls. No source edge lies there to cut the
+step, and at ngspice's default truncation tolerance (`trtol` of 7) the
+200 ns step read ss_hot in range 2 1.99% high. The same deck on commit
+87a4204, whose extracted tia_feedback has the same devices and
+capacitances and differs only in the names of the Rf nodes, read 54.20 uA
+there (18:40 UTC), which is the level that range 2 holds in power-down
+without the spike. The function deck now keeps its 200 ns largest step and
+sets `trtol` to 3, so the step shrinks wherever the circuit moves. Over
+all five corners and three ranges every `vref_peak_ua` of the new deck is
+within 0.45% of the 10 ns run (ss_hot in range 1 the most), where the old
+step read ss_hot in range 2 1.99% high and the rest within 0.22%. The 15
+runs took 47995 time points against 43158 before. A `trtol` of 1 read
+every peak within 0.40% for 57138 time points (commit 27c0c0b).
+
+`range_change` keeps its deck. Its spikes come 6 to 10 ns after its own
+code edges, where ngspice cuts the step at each breakpoint, and at 200 ns
+its figure is within 0.75% of the 10 ns run at every corner.
+
+No other figure of either bench moved by more than 0.34% between the old
+step and the 10 ns run at any corner (`fullscale_v`, `hold_mv` and the
+four settling times of `range_change`), and with `trtol` at 3 the
+`fullscale_v` and `hold_mv` figures are unchanged to five digits. With
+the step settled, the worst `range_vref_peak` is ss_hot in range 2
+(59.44 uA), no longer ff_cold in range 1.
