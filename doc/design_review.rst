@@ -370,3 +370,67 @@ cost of a sign-off run, before the other blocks were drawn.
        follow its output level, fitted at two levels, is the fix.
      - the dark bandwidths of ``make model-records`` against the ``ac``
        figures of the same CI run (datasheet, Model)
+
+Repairs found in the drawing work and for the macro
+---------------------------------------------------
+
+Three findings came from drawing the blocks and from simulating the
+macro as a chip's designer would, before the macro was assembled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - A transient can settle on a false branch of ``res_xhigh_po``.
+       Three ``supply`` runs with the trapezoidal rule at 1 to 5 us steps
+       ended with Rf's inner nodes between -26 V and 5.7 GV, and read
+       172 instead of 274 uA active and 0.45 instead of 0.18 nA in
+       power-down, while every row still met. ``rest_point`` guarded only
+       the start of the analysis benches.
+     - serious
+     - Rf's inner nodes r1 to r24 are labelled in tia_feedback's drawing.
+       Every transient deck that reads a current or a settled level saves
+       them and out_amp's ``r1_mid``, and ``measure/rails.py`` fails the
+       run, naming the node and its voltage, when a saved node ends
+       outside -0.5 to 2.5 V. The posts of ``settle``, ``step``, ``thd``,
+       ``range_change`` and ``power_on`` call it first, ``function`` and
+       ``supply`` have it as their post, and the model bench and
+       ``thd_level`` call it on their transients.
+     - ``tests/test_rails.py`` (a 5.7 GV node, -41 V, a missing node, a
+       cut line, no record), and every such bench in CI; a band narrowed
+       in a copy made signoff void the rows of ``function`` and ``wakeup``
+   * - DR30
+     - The ``function`` bench's largest step of 200 ns stepped across the
+       spike in ``vref`` as the out hold closes, 15 to 28 us after ``en``
+       falls, where no source edge cuts the step. At ss_hot in range 2 it
+       read 60.57 against 59.39 uA with 10 ns steps, and 54.20 uA on a
+       netlist that differed only in its node names.
+     - moderate
+     - The deck keeps its 200 ns largest step and sets ``trtol`` to 3, so
+       the step shrinks wherever the circuit moves. ``range_change``
+       keeps its deck, because its spikes follow its own code edges,
+       which are breakpoints.
+     - every peak within 1% of a 10 ns run at each row's worst corner,
+       records document, section Time step of the vref peak
+   * - DR31
+     - A plain ngspice deck that includes the five SPICE files and calls
+       the kit's micro-binned library (``libs.tech/ngspice``) stops before
+       the run with "could not find a valid modelname" on out_amp's single
+       150 um ``pfet_01v8_lvt`` finger, which that library has no bin for.
+       The same deck with the combined library runs, and puts ``out``
+       0.9951 V above ``vref`` at 1 uA in range 0.
+     - serious
+     - The README (Using humtia in a design) names the combined library
+       with the corner as its section, and the transient settings that
+       keep a run off the false branch. The xschem testbench calls that
+       library through the kit's corner symbol, and the symbol and the
+       Verilog blackbox give the other views that a chip places.
+     - ``tests/test_views.py``: the testbench netlisted by xschem, its
+       instance pins and library line checked, and its run at tt at 1 uA;
+       the micro-binned run of the README

@@ -298,7 +298,7 @@ the views run xschem, ngspice, Icarus (`iverilog`) and Yosys.
 | `xschem/` | The symbol of the macro and its testbench |
 | `verilog/` | The blackbox of the macro for a digital top |
 | `model/` | The Verilog-A model, its characterisation bench with the block decks it runs, and the table of its long records |
-| `measure/` | THD, settling, steps, range changes, loop margins, noise and bandwidth, the fits of the model's parameters, and the bench scripts that settle operating points |
+| `measure/` | THD, settling, steps, range changes, loop margins, noise and bandwidth, the fits of the model's parameters, the bench scripts that settle operating points, the rail check (`rails.py`) that fails a transient whose saved nodes end off the rails, and the straps' capacitance (`straps.py`) |
 | `signoff/` | `humtia.toml` (the channel), one configuration a drawn block, `macro.toml` (the assembled macro), the locked limits and the pending list |
 | `tests/` | pytest cases of the measurement code, their records in `cases/` with the script that writes them, and the planted faults in `faults/` |
 | `doc/` | The datasheet, the records, the design review, the design failures, the crossing run, the plots with their scripts, and two scripts that read sign-off runs (`compare_values.py`, two runs' figures side by side, and `bench_cost.py`, each bench's processor time) |

@@ -44,7 +44,7 @@ These are the benches of `signoff/humtia.toml` that CI runs at every corner.
 | `thd` | `thd.spice` | `measure/thd.py` | `thd_dbc` | `thd`, `thd_stretch`, `thd_mismatch`, `range_thd` |
 | `step` | `step.spice` | `measure/step.py` | `settle_rise_full_us`, `settle_fall_full_us`, `settle_rise_over_us`, `settle_fall_over_us`, `settle_us`, `clip_over_v`, `release_over_us` | `step` |
 | `range_change` | `range_change.spice` | `measure/range_change.py` | `settle_01_00_us` and the other three changes, `settle_us`, `vref_peak_ua` | `range_change_settling`, `range_change_vref_peak` |
-| `model` | `model/tia_ac.spice`, `model/out_amp_ac.spice` and `noise` from here in the range asked for; in range 0 also `model/tia_wake.spice`, `model/out_amp_swing.spice`, `model/powerdown.spice` and `wakeup` from here, ended at 160 us | `model/characterise.py` | `bw_error_pct`, `bw_khz`, `noise_error_pct`, in range 0 `wakeup_error_pct` and `wakeup_us`, their `reference_` figures from the transistors, and `silicon_zt_dbohm`, `silicon_bw_khz`, `silicon_noise_pa` | `model_bandwidth`, `model_noise`, `model_own_bandwidth`, `model_wakeup`, `range_model_bandwidth`, `range_model_noise` |
+| `model` | `model/tia_ac.spice`, `model/out_amp_ac.spice` and `noise` from here in the range asked for; in range 0 also `model/tia_wake.spice`, `model/out_amp_swing.spice` and `wakeup` from here, ended at 160 us | `model/characterise.py` | `bw_error_pct`, `bw_khz`, `noise_error_pct`, in range 0 `wakeup_error_pct` and `wakeup_us`, their `reference_` figures from the transistors, and `silicon_zt_dbohm`, `silicon_bw_khz`, `silicon_noise_pa` | `model_bandwidth`, `model_noise`, `model_own_bandwidth`, `model_wakeup`, `range_model_bandwidth`, `range_model_noise` |
 
 The model bench sets the model against the dark channel of the `noise`
 deck, whose transimpedance it reads as the output noise over the input
