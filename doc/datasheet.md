@@ -25,8 +25,8 @@ R2/R1 = 3. Its R1 is two units of the same resistor as Rf, so a sheet that
 runs high raises Rf and lowers the gain of out_amp, and the transimpedance
 moves less than Rf does. out_amp has three stages with AC-boosting
 compensation and a class-AB output, which swings to within 10 mV of either
-rail into 10 kOhm. It is drawn in 258.3 x 178.0 um, and the other three
-blocks are drawn too.
+rail into 10 kOhm. Every block is drawn, and the four are assembled into
+one macro (see Macro).
 
 A constant-gm bias cell feeds both amplifiers and sequences power-down.
 When `en` falls, `sleep` holds `pd` to `vref` with a switch in the TIA and
@@ -35,7 +35,6 @@ and the bias and closes a switch from `out` to `vref`. At wake-up the pd
 hold opens only once the TIA input pair conducts, and a latch in out_amp
 brings its output stage up in order.
 
-![out_amp layout](plots/out_amp_layout.png)
 
 ## Ranges
 
@@ -72,6 +71,48 @@ Code 10 is not a valid range (see Code 10).
 | vref | input | 0.3 V | Reference, sinks or sources up to 80 uA steady (range 2 in power-down at overload) and 100 uA peak at a mode change |
 | pd | analog input | 0.3 V | Photodiode cathode, photocurrent flows out of this pin |
 | out | analog output | 0.3 to 1.3 V | To the ADC pin and filter |
+
+## Macro
+
+The macro measures 428.3 x 352.0 um (0.151 mm2). The TIA sits at the lower
+left with its input pair along the left edge, and the feedback network
+lies above it, so Cf's top plate, which is `pd`, covers the pair and `pd`
+runs 36 um straight up from the TIA's inverting input. out_amp is mirrored
+so that its output devices and `out` are at the right edge. The nearest
+metal on `out`, the lower plate of out_amp's Miller capacitor, lies more
+than 80 um from `pd`. bias lies upside down beside the feedback network, with its
+supply trunks away from Rf. The lines between the blocks run in a channel
+between the two rows, in 0.8 um met3 tracks with met4 risers, and the
+range lines rise to the top edge 10 um beside the output end of Rf and
+55 um from its `pd` end.
+
+![Macro layout](plots/humtia_layout.png)
+
+| Pin | Edge | Metal | Place (um from the lower left corner) |
+|---|---|---|---|
+| vdd | left and right | met4 | y 8 to 14, a strap along the bottom |
+| vss | left and right | met4 | y 0 to 6, a strap along the bottom edge |
+| en | top | met4 | x 283.6 to 284.4 |
+| rng0 | top | met4 | x 239.1 to 239.9 |
+| rng1 | top | met4 | x 241.1 to 241.9 |
+| vref | left | met3 | y 236.2 to 237.0 |
+| pd | left | met4 | y 300 to 302 |
+| out | right | met3 | y 104.8 to 193.8 |
+
+The supplies come from two 6 um met4 straps along the bottom edge, with
+met3 risers of 2 to 3.5 um to each block. By the kit's sheet resistance
+of met3 and met4 the path to out_amp is about 5 Ohm, 1.5 mV at its
+0.3 mA. Every other shape of the LEF, `build/lef/humtia.lef`, is an
+obstruction on its layer, and metal 5 is free. The straps add little
+capacitance to the nets between the blocks (4.4 fF on `pd`, 42.5 fF on
+`tia_out`, 15.3 fF on `out`), where the estimates used before the macro
+was assembled were 0.2 to 0.3 pF with the routes to the pads (records
+document, section Macro). The route from `pd` to the photodiode's pad is
+the chip's, and it adds to the photodiode's 50 pF.
+
+With the whole macro extracted as one cell, its bandwidth in range 0 is
+59.32 kHz at ss_cold against the specification's 40 kHz, and 79.83 kHz at
+tt (`macro_bandwidth`).
 
 ## Operating conditions
 
