@@ -70,7 +70,22 @@ XRp rep_drain_p rep_gate_p rep_supply rep_supply sky130_fd_pr__pfet_01v8 w=40 l=
 .options num_threads=1
 
 * operating points from a 300 us transient (Benches, section res_xhigh_po)
-optran 0 0 0 1u 300u 0
+* At ff_passives_high the first point put R1 on the false branch (fb at
+* 382 V), so it is tried again with a finer step, as the loop points below
+* are, and a point that stays false voids the gain and bandwidth.
+set gain_valid = 0
+foreach op_step 1u 0.7u 0.5u
+  if $gain_valid = 0
+    optran 0 0 0 $op_step 300u 0
+    op
+    let valid = abs(v(fb) - v(inp)) lt 0.01
+    set gain_valid = "$&valid"
+  end
+end
+if $gain_valid = 0
+  echo "out_block: no true operating point for the gain"
+  quit 1
+end
 
 * closed-loop gain at out = vref
 alter Vin acmag=1
@@ -197,7 +212,20 @@ foreach point 1 2
   end
 end
 
-* active, power-down at 20 us, wake-up at 100 us
+* active, power-down at 20 us, wake-up at 100 us, from a true point again
+set tran_valid = 0
+foreach op_step 1u 0.7u 0.5u
+  if $tran_valid = 0
+    optran 0 0 0 $op_step 300u 0
+    op
+    let valid = abs(v(fb) - v(inp)) lt 0.01
+    set tran_valid = "$&valid"
+  end
+end
+if $tran_valid = 0
+  echo "out_block: no true operating point for the transient"
+  quit 1
+end
 tran 0.1u 130u 0 20n
 let out_error = v(out) - v(vref)
 let supply = -i(Vdd)

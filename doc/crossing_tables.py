@@ -20,9 +20,22 @@ class RunError(Exception):
     pass
 
 
+class Span(tuple):
+    """A figure that one run printed more than once, from its least to its greatest value."""
+
+    def __format__(self, spec):
+        return f"{self[0]:{spec}}..{self[1]:{spec}}"
+
+
+def number(text):
+    if ".." in text:
+        return Span(float(part) for part in text.split(".."))
+    return float(text)
+
+
 def read_printouts(folder):
-    """Every printed figure, keyed by (corner, range, bench, figure), and the runs that printed none."""
-    figures, silent = {}, []
+    """Every printed figure, keyed by (corner, range, bench, figure), the runs that printed none and those that failed."""
+    figures, silent, failed = {}, [], []
     for corner in CORNERS:
         for setting in (0, 1, 2):
             path = os.path.join(folder, corner, f"range{setting}")
@@ -38,13 +51,20 @@ def read_printouts(folder):
                         match = FIGURES.match(line.strip())
                         if not match or match.group(1) != bench or match.group(2) != corner:
                             continue
+                        if "=" not in match.group(4):
+                            failed.append(f"{corner} range {setting} {bench}: {match.group(4)}")
+                            continue
+                        # A run without --at also prints the ranges that its
+                        # bench's range rows ask for, each on its own line.
+                        settings = dict(item.split("=") for item in match.group(3).split())
+                        printed_range = int(float(settings.get("range", setting)))
                         for item in match.group(4).split(", "):
                             figure, value = item.split("=")
-                            figures[(corner, setting, bench, figure)] = float(value)
+                            figures[(corner, printed_range, bench, figure)] = number(value)
                             printed += 1
                 if not printed:
                     silent.append(f"{corner} range {setting} {bench}")
-    return figures, silent
+    return figures, silent, failed
 
 
 def rows():
@@ -59,7 +79,8 @@ def rows():
             continue
         # a row held at fewer corners whose figure another row holds at every corner
         if row.get("corners") and any(other["figure"] == row["figure"] and not other.get("corners")
-                                      and other.get("at") == row.get("at") for other in found):
+                                      and not other.get("samples") and other.get("at") == row.get("at")
+                                      for other in found):
             continue
         ranges = row.get("at", {}).get("range", 0)
         kept.append(dict(row, ranges=ranges if isinstance(ranges, list) else [ranges]))
@@ -74,6 +95,8 @@ def limit(row):
 
 
 def judge(row, value):
+    if isinstance(value, Span):
+        return all(judge(row, end) for end in value)
     if value is None or math.isnan(value):
         return False
     return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
@@ -84,14 +107,15 @@ def applies(row, setting):
         return True
     if setting == 0:
         return row["ranges"] == [0]
-    ranged = any(other["figure"] == row["figure"] and other["ranges"] != [0] for other in rows())
+    # a range-0 row stands in for a range that no row of its figure holds
+    ranged = any(other["figure"] == row["figure"] and setting in other["ranges"] for other in rows())
     return row["ranges"] == [0] and not ranged and row["name"] not in RANGE_ZERO_ONLY
 
 
 def main():
     if len(sys.argv) != 2:
         raise RunError("give the folder of make crossings")
-    figures, silent = read_printouts(sys.argv[1])
+    figures, silent, failed = read_printouts(sys.argv[1])
     missing, missed = [], []
 
     for setting in (0, 1, 2):
@@ -137,11 +161,13 @@ def main():
 
     for run in silent:
         print(f"printed no figure: {run}")
+    for run in failed:
+        print(f"failed: {run}")
     for row in missed:
         print(f"missed: {row}")
-    if silent or missing:
-        raise RunError(f"{len(silent)} runs printed no figure and {len(missing)} figures are missing: "
-                       + "; ".join(missing[:5]))
+    if silent or missing or failed:
+        raise RunError(f"{len(silent)} runs printed no figure, {len(failed)} failed and {len(missing)} figures "
+                       "are missing: " + "; ".join(missing[:5]))
 
 
 if __name__ == "__main__":
