@@ -496,3 +496,16 @@ own 0.32 um pad of met3. KLayout reported m3.6 (0.24 um2 of met3 at
 least) and via3.5 at the eight stacks, and Magic the same as met3.6 and
 via3.5. The LVS match had passed, so only DRC showed it. Fix: each stack
 carries a 0.56 um square of met3.
+
+**out_block took the false branch at a crossing.** In `make crossings`
+on 47b522a the out_amp block bench at ff_passives_high read a closed-loop
+gain of 1.7e-10, left its bandwidth unmeasured and printed an offset of
+593 mV. Its first transient operating point, found from zero start
+values, had R1 on the false branch of `res_xhigh_po` (`fb` at 382 V,
+`r1_mid` at 191 V, with signoff's `.spiceinit`; without `ngbehavior=hsa`
+the same deck found the true point). The bench already retried its loop
+points with finer steps, but not the gain's point or the transient's.
+Fix: both are tried again at 1, 0.7 and 0.5 us steps until `fb` lies
+within 10 mV of `inp`, and a point that stays false ends the run with
+exit 1. At ff_passives_high the gain then read 4.087, the bandwidth
+298.7 kHz and the offset 0.198 mV (6d22508).
