@@ -9,7 +9,10 @@ Iph pd 0 0
 
 .control
 * tight tolerance, Gear and a start from rest (Benches, section res_xhigh_po)
-.options num_threads=1 reltol=1e-4 method=gear
+* With ngspice's trtol of 7 the power-down at ss_cold in range 1 ended on
+* the false branch (r4 at 100.8 V, 0.297 instead of 0.183 nA), which the
+* rail check caught; trtol 1 keeps every corner and range on the true one.
+.options num_threads=1 reltol=1e-4 method=gear trtol=1
 set wr_singlescale
 set wr_vecnames
 save i(v.xchannel.xpins.vsupply) v(vdd) v(xchannel.xpins.xdut.sleep_late) v(xchannel.xpins.xdut.xout.r1_mid)

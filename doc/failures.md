@@ -509,3 +509,19 @@ Fix: both are tried again at 1, 0.7 and 0.5 us steps until `fb` lies
 within 10 mV of `inp`, and a point that stays false ends the run with
 exit 1. At ff_passives_high the gain then read 4.087, the bandwidth
 298.7 kHz and the offset 0.198 mV (6d22508).
+
+**The supply bench's power-down took the false branch at ss_cold.** The
+first CI run with the rail check (`.ci/run` on b387abb, 2026-12-21 from
+19:53 to 20:05 UTC) failed `range_supply_powerdown`: at ss_cold in range
+1 the supply bench ended with Rf's r1 to r4 between 3.2 and 100.8 V and
+r5 to r24 at -0.68 V, from 172 us on, about when `sleep_late` turns the
+TIA and out_amp off. Its power-down current read 0.297 nA against 0.183
+nA on the true point, still far inside its limit, so without the check
+the row would have met. Rf's string in range 1 runs from `pd`, held at
+`vref`, through four units to the range switch, whose other side is the
+TIA output left floating in power-down. Fix: the bench keeps Gear and
+its 5 us largest step and sets `trtol` to 1. All 15 corner and range runs
+then ended on the true point with every other figure unchanged to five
+digits, for 16.5 against 15.1 s of processor time at ss_cold in range 1
+(signoff sim on b387abb with the deck changed, 20:08 to 20:12 UTC). A
+largest step of 1 us mended it too, at 17.2 s.
