@@ -512,7 +512,7 @@ exit 1. At ff_passives_high the gain then read 4.087, the bandwidth
 
 **The supply bench's power-down took the false branch at ss_cold.** The
 first CI run with the rail check (`.ci/run` on b387abb, 2026-12-21 from
-19:53 to 20:05 UTC) failed `range_supply_powerdown`: at ss_cold in range
+19:39 to 19:52 UTC) failed `range_supply_powerdown`: at ss_cold in range
 1 the supply bench ended with Rf's r1 to r4 between 3.2 and 100.8 V and
 r5 to r24 at -0.68 V, from 172 us on, about when `sleep_late` turns the
 TIA and out_amp off. Its power-down current read 0.297 nA against 0.183
@@ -523,5 +523,5 @@ TIA output left floating in power-down. Fix: the bench keeps Gear and
 its 5 us largest step and sets `trtol` to 1. All 15 corner and range runs
 then ended on the true point with every other figure unchanged to five
 digits, for 16.5 against 15.1 s of processor time at ss_cold in range 1
-(signoff sim on b387abb with the deck changed, 20:08 to 20:12 UTC). A
+(signoff sim on b387abb with the deck changed, 19:53 to 19:55 UTC). A
 largest step of 1 us mended it too, at 17.2 s.
