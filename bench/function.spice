@@ -19,9 +19,10 @@ Iph pd 0 PWL(0 0 150u 0 150.01u {full_scale})
 * The vref spike as the out hold closes comes 15 to 28 us after en falls,
 * from the bias cell's own delay, where no source edge cuts the step. At
 * ngspice's trtol of 7 the step grew across it and read it 2% off a 10 ns
-* run, so trtol is 3, which keeps the step fine wherever the circuit moves
-* (records document, section Time step of the vref peak).
-.options num_threads=1 reltol=1e-4 trtol=3
+* run, and at 3 it read 7.7% low at ss_hot in range 2 once the wire loads
+* came from the macro, so trtol is 1 (records document, section Time step
+* of the vref peak).
+.options num_threads=1 reltol=1e-4 trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(pd) i(v.xchannel.xpins.vreference) v(xchannel.xpins.xdut.xout.r1_mid)

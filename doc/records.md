@@ -1134,3 +1134,36 @@ four settling times of `range_change`), and with `trtol` at 3 the
 `fullscale_v` and `hold_mv` figures are unchanged to five digits. With
 the step settled, the worst `range_vref_peak` is ss_hot in range 2
 (59.44 uA), no longer ff_cold in range 1.
+
+### With the macro's wire loads
+
+Once `humtia_open` took its wire loads from the macro's extraction, the
+first CI run (`.ci/run` on a clean clone of b387abb, 2026-12-21 from 19:39
+to 19:52 UTC) read the function bench's peak at ss_hot in range 2 as
+54.91 uA, where a 10 ns run of the same circuit gives 59.48 uA, 7.7% low,
+so `range_vref_peak` showed its worst at ff_cold in range 1 (57.80 uA)
+instead. The deck now sets `trtol` to 1. The 10 ns runs are the function
+deck with its tran line set to `tran 10n 420u 0 10n uic`, on 47b522a
+(19:27 to 19:30 UTC, ff_cold in ranges 0 and 1 and ss_hot in range 2) and
+on 04d3d1c (19:58 to 20:08 UTC, the other twelve and the 8 mismatch
+samples at tt), whose function bench and circuit are the same. The
+`trtol` 1 runs are 04d3d1c with that one option changed (19:56 to 20:03
+UTC). Each is `signoff sim signoff/humtia.toml function --corner CORNER
+--at range=RANGE --samples 0` (`--samples 8` at tt).
+
+| Corner | Range 0: 10 ns / trtol 1 (uA) | Range 1 | Range 2 |
+|---|---|---|---|
+| tt | 42.82 / 42.84 | 46.29 / 46.31 | 54.30 / 54.30 |
+| ss_cold | 37.39 / 37.39 | 42.42 / 42.44 | 54.67 / 54.69 |
+| ss_hot | 37.26 / 37.30 | 43.27 / 43.26 | 59.48 / 59.45 |
+| ff_cold | 61.17 / 61.18 | 57.80 / 57.88 | 54.37 / 54.38 |
+| ff_hot | 57.78 / 57.78 | 54.60 / 54.60 | 54.32 / 54.33 |
+
+Every one of the 15 is within 0.15% of its 10 ns run, and the worst of
+the 8 mismatch samples (sample 2) reads 43.33 against 43.31 uA. The worst
+of `vref_peak` is ff_cold (61.18 uA) and that of `range_vref_peak` is
+ss_hot in range 2 (59.45 uA). `trtol` 1 takes 3638, 4040 and 3951 time
+points at ss_hot in range 2 and ff_cold in ranges 0 and 1, against 3044,
+3227 and 3466 at 3, 15 to 25% more. `range_change` at ff_cold, its worst
+corner, reads 31.04 uA in the same CI run against 31.18 uA at 10 ns
+(04d3d1c's deck, 19:27 UTC), 0.45% low, so its deck stays as it is.
