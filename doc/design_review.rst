@@ -412,11 +412,12 @@ macro as a chip's designer would, before the macro was assembled.
        read 60.57 against 59.39 uA with 10 ns steps, and 54.20 uA on a
        netlist that differed only in its node names.
      - moderate
-     - The deck keeps its 200 ns largest step and sets ``trtol`` to 3, so
-       the step shrinks wherever the circuit moves. ``range_change``
-       keeps its deck, because its spikes follow its own code edges,
-       which are breakpoints.
-     - every peak within 1% of a 10 ns run at each row's worst corner,
+     - The deck keeps its 200 ns largest step and sets ``trtol`` to 1, so
+       the step shrinks wherever the circuit moves (3 served until the
+       wire loads came from the macro, and then read ss_hot in range 2
+       7.7% low). ``range_change`` keeps its deck, because its spikes
+       follow its own code edges, which are breakpoints.
+     - every peak within 0.15% of a 10 ns run at every corner and range,
        records document, section Time step of the vref peak
    * - DR31
      - A plain ngspice deck that includes the five SPICE files and calls

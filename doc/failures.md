@@ -393,8 +393,11 @@ ss_hot, range 2, 200 ns on commit 751802e: 60.57 against 59.39 uA at
 the step, and the 200 ns step crossed it. The same deck read 54.20 uA on
 87a4204, whose extracted netlist differs only in the names of the Rf
 nodes, so the reading depended on where the steps happened to fall. The
-deck now sets `trtol` to 3 and reads every peak within 0.45% of a 10 ns
-run (records document, section Time step of the vref peak).
+deck then set `trtol` to 3 and read every peak within 0.45% of a 10 ns
+run. With the wire loads of the assembled macro, `trtol` 3 read the same
+case 7.7% low (54.91 against 59.48 uA in the CI run on b387abb), so the
+deck now sets 1, within 0.15% at every corner and range (records
+document, section Time step of the vref peak).
 
 **relapse moves at the microvolt level.** `supply.relapse_mv` is the
 largest sag of sleep_late below vdd, and it read 0.5 to 15 uV in every
