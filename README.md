@@ -72,68 +72,70 @@ benches' channel `humtia_open` carries as its wire loads.
 ## Results
 
 Every figure below comes from the sign-off in CI, `.ci/run` on a clean
-clone of commit 4c4c906, run on 2026-12-21 from 16:06:01 to 16:28:28 UTC.
-It ended SIGNOFF PASS with 42 of 42 rows met and the three planted faults
-caught, and every configuration of the drawn blocks passed too. Every
-channel row simulated the four drawn blocks as their extracted netlists
-(capacitance only), joined by the top `humtia_open` with estimated wire
-loads between them, which stay until the macro is assembled and
-extracted. Worst is over the five corners (tt at 1.8 V and 27 C, ss at
-1.62 V and ff at 1.98 V, each at -20 and 85 C), or over 8 fixed-seed
-mismatch samples at tt for the mismatch rows. A range row names the range
-of its worst figure. The model rows are figures of the `model` bench in the
-same run.
+clone of commit 6529742, run on 2026-12-21 from 20:10:21 to 20:22:52 UTC.
+It ended SIGNOFF PASS on all six configurations, with the 42 rows of the
+channel and the macro's own row met and the three planted faults caught.
+Every channel row simulated the four drawn blocks as their extracted
+netlists (capacitance only), joined by the top `humtia_open` with the
+wire loads that the macro's extraction gives its straps, and
+`macro_bandwidth` simulated the whole macro extracted as one cell. Worst
+is over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
+1.98 V, each at -20 and 85 C), or over 8 fixed-seed mismatch samples at
+tt for the mismatch rows. A range row names the range of its worst
+figure. The model rows are figures of the `model` bench in the same run.
 
 | Row | Figure | Limit | Worst | Status |
 |---|---|---|---|---|
 | `function_typical` | Output above the reference for 1 uA, at tt | 0.708 to 1.4125 V | 0.9951 V (tt) | met |
 | `function` | Output above the reference for 1 uA | 0.708 to 1.4125 V | 0.8400 V (ff_cold) | met |
 | `transimpedance` | Transimpedance at 1 kHz, untrimmed | 117 to 123 dBOhm | 118.53 dBOhm (ff_cold) | met |
-| `bandwidth` | -3 dB bandwidth into 500 pF and 10 kOhm | at least 40 kHz | 59.34 kHz (ss_cold) | met |
-| `noise` | Input-referred noise, 10 Hz to 40 kHz | at most 120 pA | 77.81 pA (ff_hot) | met |
-| `tia_phase_margin` | Phase margin of the TIA loop | at least 50 deg | 75.10 deg (ff_cold) | met |
+| `bandwidth` | -3 dB bandwidth into 500 pF and 10 kOhm | at least 40 kHz | 59.32 kHz (ss_cold) | met |
+| `noise` | Input-referred noise, 10 Hz to 40 kHz | at most 120 pA | 77.78 pA (ff_hot) | met |
+| `tia_phase_margin` | Phase margin of the TIA loop | at least 50 deg | 75.31 deg (ff_cold) | met |
 | `output_phase_margin` | Phase margin of the output amplifier loop | at least 50 deg | 56.16 deg (ff_hot) | met |
 | `startup_output` | Output above the reference for 0.3 uA after a slow supply ramp | 212.4 to 423.7 mV | 250.0 mV (ff_cold) | met |
 | `startup_bias` | Supply current after a slow supply ramp over that after a fast one | 0.95 to 1.05 | 1.000 (every corner) | met |
-| `wakeup` | Enable to within 3 mV of final output, 0.3 uA | at most 50 us | 19.73 us (ss_cold) | met |
+| `wakeup` | Enable to within 3 mV of final output, 0.3 uA | at most 50 us | 19.90 us (ss_cold) | met |
 | `supply_active` | Supply current, active, no photocurrent, at tt | at most 450 uA | 282.6 uA (tt) | met |
 | `supply_powerdown` | Supply current in power-down | at most 500 nA | 0.7099 nA (ff_hot) | met |
 | `thd` | THD, 0.5 uA DC plus 0.5 uA at 1 kHz, 1.62 V | at most -55 dBc | -75.40 dBc (ss_hot) | met |
 | `thd_stretch` | THD stretch goal, same conditions | at most -70 dBc | -75.40 dBc (ss_hot) | met (stretch) |
 | `supply_active_mismatch` | Supply current, active, over mismatch | at most 450 uA | 313.8 uA (sample 2) | met |
-| `thd_mismatch` | THD at 1.62 V over mismatch | at most -55 dBc | -76.91 dBc (sample 3) | met |
-| `vref_peak` | Peak current into or out of vref at a mode change | at most 100 uA | 60.49 uA (ff_cold) | met |
+| `thd_mismatch` | THD at 1.62 V over mismatch | at most -55 dBc | -76.92 dBc (sample 3) | met |
+| `vref_peak` | Peak current into or out of vref at a mode change | at most 100 uA | 61.18 uA (ff_cold) | met |
 | `hold` | Larger settled deviation of pd or out from vref in power-down | at most 10 mV | 3.065 mV (ss_hot) | met |
 | `bias_line` | Bias current at 1.98 V over that at 1.62 V | 0.95 to 1.05 | 1.014 (ss_cold) | met |
 | `relapse` | Largest sag of sleep_late below vdd over 2 ms of power-down | at most 100 mV | 2.1e-05 mV (ff_hot) | met |
 | `lowen_hold` | Output deviation from vref after a 1 ms supply ramp with en low | at most 10 mV | 3.064 mV (ss_hot) | met |
 | `step` | Settling to 3 mV after steps of 1 uA and of a 2 uA overload, each way | at most 50 us | 17.87 us (ss_cold) | met |
-| `wakeup_mismatch` | Wake-up over mismatch | at most 50 us | 15.27 us (sample 3) | met |
+| `wakeup_mismatch` | Wake-up over mismatch | at most 50 us | 15.33 us (sample 3) | met |
 | `hold_mismatch` | Power-down hold over mismatch | at most 10 mV | 1.929 mV (sample 8) | met |
-| `vref_peak_mismatch` | vref peak at a mode change over mismatch | at most 100 uA | 42.75 uA (sample 2) | met |
+| `vref_peak_mismatch` | vref peak at a mode change over mismatch | at most 100 uA | 43.33 uA (sample 2) | met |
 | `range_transimpedance` | Transimpedance at 1 kHz against 106.02 and 92.04 dBOhm | -3 to +3 dB | -1.47 dB (ff_cold, range 2) | met |
 | `range_bandwidth` | -3 dB bandwidth, ranges 1 and 2 | at least 40 kHz | 200.2 kHz (ss_cold, range 1) | met |
-| `range_tia_phase_margin` | TIA loop phase margin dark and at full scale, ranges 1 and 2 | at least 50 deg | 64.52 deg (ff_cold, range 1) | met |
+| `range_tia_phase_margin` | TIA loop phase margin dark and at full scale, ranges 1 and 2 | at least 50 deg | 64.75 deg (ff_cold, range 1) | met |
 | `range1_noise` | Input-referred noise, 10 Hz to 40 kHz, range 1 | at most 300 pA | 201.2 pA (ff_hot) | met |
 | `range2_noise` | Input-referred noise, 10 Hz to 40 kHz, range 2 | at most 1200 pA | 767.5 pA (ff_hot) | met |
-| `range_thd` | THD at 1.62 V, half of full scale DC plus half of full scale at 1 kHz | at most -55 dBc | -71.59 dBc (ss_cold, range 2) | met |
+| `range_thd` | THD at 1.62 V, half of full scale DC plus half of full scale at 1 kHz | at most -55 dBc | -71.60 dBc (ss_cold, range 2) | met |
 | `range_hold` | Power-down hold at full scale, ranges 1 and 2 | at most 10 mV | 3.065 mV (ss_hot, range 1) | met |
-| `range_vref_peak` | vref peak at a mode change at full scale, ranges 1 and 2 | at most 100 uA | 57.23 uA (ff_cold, range 1) | met |
+| `range_vref_peak` | vref peak at a mode change at full scale, ranges 1 and 2 | at most 100 uA | 59.45 uA (ss_hot, range 2) | met |
 | `range_supply_active` | Supply current, active, no photocurrent, range 2 at tt | at most 450 uA | 333.8 uA (tt) | met |
 | `range_supply_powerdown` | Supply current in power-down, ranges 1 and 2 | at most 500 nA | 0.7067 nA (ff_hot, range 1) | met |
 | `range_change_settling` | Settling to 3 mV after the code changes 00 to 01 and back at 0.8 uA and 01 to 11 and back at 4 uA | at most 50 us | 15.19 us (ss_hot) | met |
-| `range_change_vref_peak` | vref peak at a range change | at most 100 uA | 30.89 uA (ff_cold) | met |
-| `model_bandwidth` | Model -3 dB bandwidth against the transistors, dark | at most 10 % | 0.5019 % (ss_cold) | met |
-| `model_noise` | Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added | at most 10 % | 3.674 % (ss_cold) | met |
+| `range_change_vref_peak` | vref peak at a range change | at most 100 uA | 31.04 uA (ff_cold) | met |
+| `model_bandwidth` | Model -3 dB bandwidth against the transistors, dark | at most 10 % | 0.4818 % (ss_cold) | met |
+| `model_noise` | Model input noise, 10 Hz to 40 kHz, against the transistors' with Rf and R1 added | at most 10 % | 3.617 % (ss_cold) | met |
 | `model_own_bandwidth` | The model's own -3 dB bandwidth | at least 40 kHz | 56.63 kHz (ss_hot) | met |
-| `model_wakeup` | Model settling time from `en`, 0.3 uA, against the transistors' | at most 20 % | 7.389 % (ff_hot) | met |
-| `range_model_bandwidth` | Model -3 dB bandwidth against the transistors, ranges 1 and 2 | at most 10 % | 0.8977 % (ff_hot, range 1) | met |
+| `model_wakeup` | Model settling time from `en`, 0.3 uA, against the transistors' | at most 20 % | 5.001 % (ff_hot) | met |
+| `range_model_bandwidth` | Model -3 dB bandwidth against the transistors, ranges 1 and 2 | at most 10 % | 0.9190 % (ff_hot, range 1) | met |
 | `range_model_noise` | Model input noise against the transistors', ranges 1 and 2 | at most 10 % | 2.304 % (ff_cold, range 2) | met |
+| `macro_bandwidth` | -3 dB bandwidth with the whole macro drawn and extracted as one cell, range 0 | at least 40 kHz | 59.32 kHz (ss_cold) | met |
 
-The records document gives the same run's typical figures beside those of
-the schematic (section Channel sign-off run), the planted faults (section
-Planted faults), and the drawn blocks with their own sign-off runs, each
-of which ended SIGNOFF PASS on the same tree (section Drawn blocks).
+The records document gives the typical figures of the drawn blocks beside
+those of the schematic from runs on e7f465a (section Channel sign-off
+run), the planted faults (section Planted faults), the drawn blocks with
+their own sign-off runs (section Drawn blocks) and the macro with its
+straps (section Macro).
 
 ## Model
 

@@ -112,7 +112,7 @@ the chip's, and it adds to the photodiode's 50 pF.
 
 With the whole macro extracted as one cell, its bandwidth in range 0 is
 59.32 kHz at ss_cold against the specification's 40 kHz, and 79.83 kHz at
-tt (`macro_bandwidth`).
+tt (`macro_bandwidth`, in the CI run on 6529742).
 
 ## Operating conditions
 
@@ -131,21 +131,19 @@ Every figure below was simulated under these conditions.
 ## Electrical characteristics
 
 Every figure in this section comes from the sign-off of the channel in
-CI, `.ci/run` on a clean clone of commit 4c4c906 on 2026-12-21 from
-16:06:01 to 16:28:28 UTC, which ended SIGNOFF PASS with 42 of 42 rows met
+CI, `.ci/run` on a clean clone of commit 6529742 on 2026-12-21 from
+20:10:21 to 20:22:52 UTC, which ended SIGNOFF PASS with 42 of 42 rows met
 and the three planted faults caught. Every block is simulated as its
-extracted netlist (capacitance only). Worst is over the five corners,
-each at its own supply, and each limit is the one that the sign-off row
-holds. The tables are printed by `python3 doc/range_tables.py RUN` from the
-run's `report.json`, which holds each row's status and worst figure, and
-the `spec/values.csv` beside it, which holds every corner's figure. The
+extracted netlist (capacitance only), joined with the wire loads of the
+macro's straps. Worst is over the five corners, each at its own supply,
+and each limit is the one that the sign-off row holds. The tables are
+printed by `python3 doc/range_tables.py RUN` from the run's
+`report.json`, which holds each row's status and worst figure, and the
+`spec/values.csv` beside it, which holds every corner's figure. The
 dynamic range is full scale over the rms input noise from 10 Hz to
 40 kHz, and its limit follows from the noise limit. The active supply
 current is limited at tt alone, and its worst corner is read from the
-`supply` bench's printout at every corner of the same run. An earlier
-sign-off run on cfebc5d, with the same circuits, gave the same figures,
-but for three THD mismatch samples that a `pkill ngspice` on the same
-machine stopped.
+`supply` bench's printout at every corner of the same run.
 
 ### Range 0
 
@@ -153,16 +151,16 @@ machine stopped.
 |---|---|---|---|---|
 | Output above vref at full scale | 1 uA | 0.9951 V | 0.8400 V (ff_cold), 1.1554 V (ss_hot) | 0.708 to 1.4125 V |
 | Transimpedance | 1 kHz | 120.00 dBOhm | 118.53 dBOhm (ff_cold), 121.30 dBOhm (ss_hot) | 117 to 123 dBOhm |
-| -3 dB bandwidth | 0.5 uA | 79.9 kHz | 59.3 kHz (ss_cold) | at least 40 kHz |
+| -3 dB bandwidth | 0.5 uA | 79.8 kHz | 59.3 kHz (ss_cold) | at least 40 kHz |
 | Input noise | 10 Hz to 40 kHz, dark | 67.8 pA | 77.8 pA (ff_hot) | at most 120 pA |
 | Dynamic range | 1 uA full scale over the rms noise | 83.4 dB | 82.2 dB (ff_hot) | at least 78.4 dB, from the noise limit |
-| Phase margin, TIA loop | 0 and 1 uA | 78.1 deg | 75.1 deg (ff_cold) | at least 50 deg |
+| Phase margin, TIA loop | 0 and 1 uA | 78.3 deg | 75.3 deg (ff_cold) | at least 50 deg |
 | Phase margin, output loop | 0 and 1 uA | 64.6 deg | 56.2 deg (ff_hot) | at least 50 deg |
-| Wake-up | en to 3 mV of final, 0.3 uA | 14.96 us | 19.73 us (ss_cold) | at most 50 us |
-| Settling after a step | 1 uA and 2 uA overload, both ways, to 3 mV | 14.79 us | 17.87 us (ss_cold) | at most 50 us |
+| Wake-up | en to 3 mV of final, 0.3 uA | 15.00 us | 19.90 us (ss_cold) | at most 50 us |
+| Settling after a step | 1 uA and 2 uA overload, both ways, to 3 mV | 14.80 us | 17.87 us (ss_cold) | at most 50 us |
 | THD | 0.5 uA DC and 0.5 uA at 1 kHz, 1.62 V | -77.49 dBc | -75.40 dBc (ss_hot) | at most -55 dBc |
 | Hold in power-down | pd and out from vref, 1 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
-| vref peak current | at a mode change, 1 uA | 42.2 uA | 60.5 uA (ff_cold) | at most 100 uA |
+| vref peak current | at a mode change, 1 uA | 42.8 uA | 61.2 uA (ff_cold) | at most 100 uA |
 | Supply current, active | dark | 282.6 uA | 383.3 uA (ff_hot) | at most 450 uA at tt |
 | Supply current, power-down |  | 0.231 nA | 0.710 nA (ff_hot) | at most 500 nA |
 
@@ -174,12 +172,12 @@ machine stopped.
 | -3 dB bandwidth | 2.5 uA | 285.6 kHz | 200.2 kHz (ss_cold) | at least 40 kHz |
 | Input noise | 10 Hz to 40 kHz, dark | 169.6 pA | 201.2 pA (ff_hot) | at most 300 pA |
 | Dynamic range | 5 uA full scale over the rms noise | 89.4 dB | 87.9 dB (ff_hot) | at least 84.4 dB, from the noise limit |
-| Phase margin, TIA loop | 0 and 5 uA | 67.5 deg | 64.5 deg (ff_cold) | at least 50 deg |
-| THD | 2.5 uA DC and 2.5 uA at 1 kHz, 1.62 V | -76.52 dBc | -73.92 dBc (ss_hot) | at most -55 dBc |
+| Phase margin, TIA loop | 0 and 5 uA | 67.8 deg | 64.8 deg (ff_cold) | at least 50 deg |
+| THD | 2.5 uA DC and 2.5 uA at 1 kHz, 1.62 V | -76.53 dBc | -73.92 dBc (ss_hot) | at most -55 dBc |
 | Hold in power-down | pd and out from vref, 5 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
-| vref peak current | at a mode change, 5 uA | 42.5 uA | 57.2 uA (ff_cold) | at most 100 uA |
+| vref peak current | at a mode change, 5 uA | 46.3 uA | 57.9 uA (ff_cold) | at most 100 uA |
 | Supply current, active | dark | 282.6 uA | 383.3 uA (ff_hot) | at most 450 uA at tt |
-| Supply current, power-down |  | 0.232 nA | 0.707 nA (ff_hot) | at most 500 nA |
+| Supply current, power-down |  | 0.231 nA | 0.707 nA (ff_hot) | at most 500 nA |
 
 ### Range 2
 
@@ -189,17 +187,20 @@ machine stopped.
 | -3 dB bandwidth | 12.5 uA | 368.7 kHz | 286.9 kHz (ss_cold) | at least 40 kHz |
 | Input noise | 10 Hz to 40 kHz, dark | 639.2 pA | 767.5 pA (ff_hot) | at most 1200 pA |
 | Dynamic range | 25 uA full scale over the rms noise | 91.8 dB | 90.3 dB (ff_hot) | at least 86.4 dB, from the noise limit |
-| Phase margin, TIA loop | 0 and 25 uA | 97.0 deg | 92.5 deg (ff_cold) | at least 50 deg |
-| THD | 12.5 uA DC and 12.5 uA at 1 kHz, 1.62 V | -75.63 dBc | -71.59 dBc (ss_cold) | at most -55 dBc |
+| Phase margin, TIA loop | 0 and 25 uA | 97.3 deg | 92.8 deg (ff_cold) | at least 50 deg |
+| THD | 12.5 uA DC and 12.5 uA at 1 kHz, 1.62 V | -75.63 dBc | -71.60 dBc (ss_cold) | at most -55 dBc |
 | Hold in power-down | pd and out from vref, 25 uA | 1.925 mV | 3.065 mV (ss_hot) | at most 10 mV |
-| vref peak current | at a mode change, 25 uA | 54.3 uA | 54.4 uA (ss_cold) | at most 100 uA |
+| vref peak current | at a mode change, 25 uA | 54.3 uA | 59.5 uA (ss_hot) | at most 100 uA |
 | Supply current, active | dark | 333.8 uA | 453.2 uA (ff_hot) | at most 450 uA at tt |
 | Supply current, power-down |  | 0.232 nA | 0.700 nA (ff_hot) | at most 500 nA |
 
 The lower ranges have more input noise but a wider dynamic range,
-because their noise grows less than their full scale. Range 2
-draws slightly more than 450 uA at ff_hot, a corner at which the
-specification sets no limit on the active current. The wake-up and the
+because their noise grows less than their full scale. The largest active
+current over every corner, range and crossing corner is 453.2 uA, in
+range 2 at ff_hot, a corner at which the specification sets no limit on
+the active current. At the crossing corners it reaches 445.5 uA, in
+range 2 at ff_hot_low (ff_hot at 1.62 V, Crossing corners, on 47b522a),
+and ranges 0 and 1 draw at most 383.3 uA (ff_hot). The wake-up and the
 steps of ranges 1 and 2 are in the Records (Ranges 1 and 2): both ranges
 wake within 9 us and settle within 17.6 us of a full-scale step or an
 overload.
@@ -211,10 +212,10 @@ Range 0 over 8 fixed-seed mismatch samples at tt, from the same run.
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
 | Supply current, active | 271.4 uA (sample 8) | 313.8 uA (sample 2) | at most 450 uA |
-| Wake-up | 14.78 us (sample 1) | 15.27 us (sample 3) | at most 50 us |
-| THD at 1.62 V | -78.50 dBc (sample 2) | -76.91 dBc (sample 3) | at most -55 dBc |
+| Wake-up | 14.82 us (sample 1) | 15.33 us (sample 3) | at most 50 us |
+| THD at 1.62 V | -78.50 dBc (sample 2) | -76.92 dBc (sample 3) | at most -55 dBc |
 | Hold in power-down | 1.923 mV (sample 2) | 1.929 mV (sample 8) | at most 10 mV |
-| vref peak current | 42.1 uA (sample 6) | 42.8 uA (sample 2) | at most 100 uA |
+| vref peak current | 42.7 uA (sample 6) | 43.3 uA (sample 2) | at most 100 uA |
 
 ## Changing range
 
@@ -247,7 +248,7 @@ makes the four changes below, 100 us apart. From the same sign-off run:
 | Figure | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
 | Range change settling | 00 to 01 and back at 0.8 uA, 01 to 11 and back at 4 uA, to 3 mV | 11.37 us | 15.19 us (ss_hot) | at most 50 us |
-| vref peak current | at a range change | 27.7 uA | 30.9 uA (ff_cold) | at most 100 uA |
+| vref peak current | at a range change | 27.9 uA | 31.0 uA (ff_cold) | at most 100 uA |
 
 ### Code 10
 
@@ -450,7 +451,10 @@ gives in range 2 at tt (out_amp's terms of that card integrated by hand).
 | Wake-up overshoot | 73 to 420 mV, transistors 136 to 374 mV | | | none |
 
 The ranges are over the five corners, from `make model-records` on
-588ce2d (records document, section Model records). The model is 0.13 to
+588ce2d (records document, section Model records). The CI run on
+6529742, with the wire loads of the assembled macro, gives the worst of
+the same rows as 0.48% (bandwidth), 3.62% (noise) and 5.00% (wake-up) in
+range 0 and 0.92% and 2.30% in ranges 1 and 2. The model is 0.13 to
 0.50% narrower than the transistors in range 0 and up to 0.90% wider in
 range 1, and its noise is 0.6 to 3.7% low. Its density lies within 7% of
 the transistors' from 10 Hz to 30 kHz at tt in range 0, and within 11% in

@@ -197,7 +197,10 @@ shape under an obstruction, and `macro_bandwidth` met at every corner.
 
 The macro's bandwidth is that of the channel's `ac` bench to within 0.05%
 at tt (79.83 kHz both), because `humtia_open` carries the straps'
-capacitance that the macro's extraction holds.
+capacitance that the macro's extraction holds. The CI run on a clean
+clone of 6529742 (2026-12-21, 20:10 to 20:23 UTC) ran the same
+configuration after the tia_feedback labels and the bench repairs, and
+gave the same five figures to the printed digit with SIGNOFF PASS.
 
 ### Straps
 
@@ -811,6 +814,15 @@ rows and its three faults caught). Its channel figures equal those of the
 extracted run in section Channel sign-off run. On a 2-core machine the
 same processor time would take about an hour. Later commits changed
 documents only.
+
+With the macro's configuration added, `.ci/run` on a clean clone of
+commit 6529742 with an empty HOME ran from 20:10:21 to 20:22:52 UTC on
+2026-12-21, 12 min 31 s on 8 cores with 78.1 min of processor time (75.6
+user and 2.5 system, read from `time`), beside no other work. It passed
+343 pytest cases and ended SIGNOFF PASS on all six configurations. The
+macro's own run took 30 s. The run on ace397d had shared its machine, so
+the two times are not set side by side here. On a 2-core machine 78 min
+of processor time would take about 40 minutes.
 
 ### Figures before and after
 
