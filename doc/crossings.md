@@ -57,7 +57,7 @@ and 5.3 mA in the output NMOS replica. We mended the bench (design
 failures, Macro): its operating point is tried again with a finer step
 before the gain and before the transient, as its loop points already
 were, and a point that stays false ends the run with exit 1. `out_block`
-ran again on commit 6d22508 at all three corners from 19:38 to 19:40
+ran again with the deck of commit 6d22508 at all three corners from 19:38 to 19:40
 UTC, each with exit 0, and its table below is that run. The channel's
 own rows at ff_passives_high were met in the first run, because every
 channel bench starts from rest and checks its points.

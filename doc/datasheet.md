@@ -100,9 +100,10 @@ range lines rise to the top edge 10 um beside the output end of Rf and
 | out | right | met3 | y 104.8 to 193.8 |
 
 The supplies come from two 6 um met4 straps along the bottom edge, with
-met3 risers of 2 to 3.5 um to each block. By the kit's sheet resistance
-of met3 and met4 the path to out_amp is about 5 Ohm, 1.5 mV at its
-0.3 mA. Every other shape of the LEF, `build/lef/humtia.lef`, is an
+met3 risers of 2 to 3.5 um to each block. A hand estimate from the kit's
+sheet resistance of met3 and met4 (about 47 mOhm a square) puts the path
+to out_amp at about 5 Ohm, 1.5 mV at 0.3 mA (its 155 uA and the load's
+current at full scale); it was not simulated. Every other shape of the LEF, `build/lef/humtia.lef`, is an
 obstruction on its layer, and metal 5 is free. The straps add little
 capacitance to the nets between the blocks (4.4 fF on `pd`, 42.5 fF on
 `tia_out`, 15.3 fF on `out`), where the estimates used before the macro

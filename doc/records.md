@@ -185,7 +185,8 @@ columns, not by a whole met4 plate (design failures, Drawn blocks).
 
 `layout/humtia.py` places the four block GDS files as instances and draws
 only straps, vias and the pins in the top cell. `signoff run
-signoff/macro.toml` on the tree of 1a4c211 (2026-12-21, 18:46 UTC, 26 s)
+signoff/macro.toml` on the working tree then committed as 1a4c211
+(2026-12-21, 18:46 UTC, 26 s)
 ended SIGNOFF PASS: no error in KLayout's deck or Magic's full rules, an
 LVS match of 152 devices and 74 nets against `humtia` with its four
 blocks, a LEF whose pins lie on their own nets' metal with every other
@@ -237,7 +238,7 @@ shares between two signals are `tia_out` to `vref` (11.6 fF) and to `rng0`
 whose risers run 3 um apart over out_amp. `vdd` and `vss` share 138 fF.
 By the kit's sheet resistance of met3 and met4 (about 47 mOhm a square)
 the supply path from the pins to out_amp is about 5 Ohm, 1.5 mV at
-out_amp's 0.3 mA.
+0.3 mA, a hand estimate that was not simulated.
 
 ## Long records
 
@@ -1178,4 +1179,5 @@ ss_hot in range 2 (59.45 uA). `trtol` 1 takes 3638, 4040 and 3951 time
 points at ss_hot in range 2 and ff_cold in ranges 0 and 1, against 3044,
 3227 and 3466 at 3, 15 to 25% more. `range_change` at ff_cold, its worst
 corner, reads 31.04 uA in the same CI run against 31.18 uA at 10 ns
-(04d3d1c's deck, 19:27 UTC), 0.45% low, so its deck stays as it is.
+(47b522a's deck, 19:27 to 19:30 UTC), 0.45% low, so its deck stays as
+it is.
