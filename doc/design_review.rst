@@ -435,3 +435,9 @@ macro as a chip's designer would, before the macro was assembled.
      - ``tests/test_views.py``: the testbench netlisted by xschem, its
        instance pins and library line checked, and its run at tt at 1 uA;
        the micro-binned run of the README
+   * - DR32
+     - The datasheet allowed an ADC filter up to 500 pF; a bare ADC pin
+       leaves out_amp's loop under 50 deg.
+     - moderate
+     - The datasheet states the load that every figure assumes.
+     - none; the benches load ``out`` only so

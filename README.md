@@ -56,9 +56,9 @@ supplies come up from two 6 um met4 straps along the bottom edge.
 | Pin | Edge | Metal |
 |---|---|---|
 | pd, vref | left | met4, met3 |
-| out | right | met3 |
+| out | right, y 149.34 to 163.06 | met3 |
 | en, rng0, rng1 | top | met4 |
-| vdd, vss | bottom, both ends of their straps | met4 |
+| vdd, vss | left, the left end of their straps along the bottom (vdd x 0 to 109.255, y 8 to 14; vss x 0 to 112.055, y 0 to 6) | met4 |
 
 ![Macro layout](doc/plots/humtia_layout.png)
 
@@ -70,6 +70,12 @@ to `out` (`make straps`, records document, section Macro), which the
 benches' channel `humtia_open` carries as its wire loads.
 
 ## Results
+
+Rf and R1 are simulated at their 27 C value at every corner, because
+ngspice drops the temperature coefficient of `res_xhigh_po`, so the
+figures at -20 and 85 C that Rf sets (bandwidth, noise, THD, settling and
+wake-up) move on silicon (humtia datasheet, section Temperature with the
+resistor's own coefficient).
 
 Every figure below comes from the sign-off in CI, `.ci/run` on a clean
 clone of commit 6529742, run on 2026-12-21 from 20:10:21 to 20:22:52 UTC.

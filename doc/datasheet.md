@@ -90,21 +90,22 @@ range lines rise to the top edge 10 um beside the output end of Rf and
 
 | Pin | Edge | Metal | Place (um from the lower left corner) |
 |---|---|---|---|
-| vdd | left and right | met4 | y 8 to 14, a strap along the bottom |
-| vss | left and right | met4 | y 0 to 6, a strap along the bottom edge |
+| vdd | left, the left end of its strap | met4 | x 0 to 109.255, y 8 to 14 |
+| vss | left, the left end of its strap | met4 | x 0 to 112.055, y 0 to 6 |
 | en | top | met4 | x 283.6 to 284.4 |
 | rng0 | top | met4 | x 239.1 to 239.9 |
 | rng1 | top | met4 | x 241.1 to 241.9 |
 | vref | left | met3 | y 236.2 to 237.0 |
 | pd | left | met4 | y 300 to 302 |
-| out | right | met3 | y 104.8 to 193.8 |
+| out | right | met3 | y 149.34 to 163.06 |
 
 The supplies come from two 6 um met4 straps along the bottom edge, with
 met3 risers of 2 to 3.5 um to each block. A hand estimate from the kit's
 sheet resistance of met3 and met4 (about 47 mOhm a square) puts the path
 to out_amp at about 5 Ohm, 1.5 mV at 0.3 mA (its 155 uA and the load's
-current at full scale); it was not simulated. Every other shape of the LEF, `build/lef/humtia.lef`, is an
-obstruction on its layer, and metal 5 is free. The straps add little
+current at full scale); it was not simulated. Every other shape of the
+LEF, `build/lef/humtia.lef`, the rest of both supply straps included, is
+an obstruction on its layer, and metal 5 is free. The straps add little
 capacitance to the nets between the blocks (4.4 fF on `pd`, 42.5 fF on
 `tia_out`, 15.3 fF on `out`), where the estimates used before the macro
 was assembled were 0.2 to 0.3 pF with the routes to the pads (records
@@ -130,6 +131,12 @@ Every figure below was simulated under these conditions.
 | Load | 500 pF in parallel with 10 kOhm, the ADC pin and filter |
 
 ## Electrical characteristics
+
+Rf and R1 are simulated at their 27 C value at every corner, because
+ngspice drops the temperature coefficient of `res_xhigh_po`, so the
+figures at -20 and 85 C that Rf sets (bandwidth, noise, THD, settling and
+wake-up) move on silicon (section Temperature with the resistor's own
+coefficient).
 
 Every figure in this section comes from the sign-off of the channel in
 CI, `.ci/run` on a clean clone of commit 6529742 on 2026-12-21 from
@@ -202,9 +209,9 @@ range 2 at ff_hot, a corner at which the specification sets no limit on
 the active current. At the crossing corners it reaches 445.5 uA, in
 range 2 at ff_hot_low (ff_hot at 1.62 V, Crossing corners, on 47b522a),
 and ranges 0 and 1 draw at most 383.3 uA (ff_hot). The wake-up and the
-steps of ranges 1 and 2 are in the Records (Ranges 1 and 2): both ranges
-wake within 9 us and settle within 17.6 us of a full-scale step or an
-overload.
+steps of ranges 1 and 2 are in the Records (Ranges 1 and 2): with Rf at
+its 27 C value at every corner, both ranges wake within 9 us and settle
+within 17.6 us of a full-scale step or an overload.
 
 ### Over mismatch
 
@@ -244,7 +251,8 @@ must measure the ratio on each part.
 
 A code change while active moves `tia_out`, and the switch channels inject
 charge into the string. The `range_change` bench powers up at code 01 and
-makes the four changes below, 100 us apart. From the same sign-off run:
+makes the four changes below, 100 us apart. From the same sign-off run,
+with Rf at its 27 C value at every corner:
 
 | Figure | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
@@ -329,7 +337,8 @@ are estimates and are not held to any limit.
 | ff_hot | 85 C | 118.60 dBOhm, 111.7 kHz, 81.1 pA | 104.63 dBOhm, 313.8 kHz, 220.5 pA | 90.65 dBOhm, 488.7 kHz, 846 pA |
 
 Each entry is the transimpedance at 1 kHz, the dark -3 dB bandwidth and
-the input noise from 10 Hz to 40 kHz. Every figure still meets the
+the input noise from 10 Hz to 40 kHz. THD, settling and wake-up were not
+estimated with the coefficient. Every figure still meets the
 specification's limits (noise at most 120, 300 and 1200 pA). The
 transimpedance moves by about 0.3 dB at most, because R1 follows Rf and
 the gain of out_amp falls as Rf rises. In range 0 the bandwidth follows
@@ -351,7 +360,9 @@ and out_amp's slew rate, both from block runs (Model).
 With `en` low, `out` stays at 30 to 38 mV while the supply ramps, until
 the supply passes 0.7 to 1.0 V. It then reaches `vref` as the output hold
 closes, and stays within 10 mV of it once the supply is above 1.15 V at
-tt, ss_cold and ff_hot (the same records).
+tt, ss_cold and ff_hot, with the reference at 0.3 V from the start of the
+ramp (the same records). A reference that rises with the supply keeps
+`out` further from it until a higher supply.
 
 ![Power-on](plots/power_on.png)
 
@@ -375,8 +386,10 @@ a much stiffer reference narrows the bandwidth slightly (99.1 against
 104.3 kHz at ff_cold with 1 mOhm instead of 100 Ohm).
 
 The photodiode must present about 50 pF. A larger one raises the noise
-above 10 kHz, where the op-amp's voltage noise drives current into it. The ADC filter
-may be up to 500 pF in parallel with 10 kOhm. `en` is a CMOS input
+above 10 kHz, where the op-amp's voltage noise drives current into it.
+Every figure of this datasheet is for an ADC load of 500 pF in parallel with 10 kOhm.
+A much lighter load, such as an ADC pin with no filter, leaves out_amp's
+loop with less than 50 deg of phase margin. `en` is a CMOS input
 referred to `vdd`, and it may be tied high.
 
 ## Model
