@@ -436,8 +436,8 @@ macro as a chip's designer would, before the macro was assembled.
        instance pins and library line checked, and its run at tt at 1 uA;
        the micro-binned run of the README
    * - DR32
-     - The datasheet allowed an ADC filter up to 500 pF; a bare ADC pin
-       leaves out_amp's loop under 50 deg.
+     - The datasheet allowed an ADC filter up to 500 pF. A bare ADC pin
+       leaves out_amp's loop under 50 deg (runs outside the project).
      - moderate
-     - The datasheet states the load that every figure assumes.
-     - none; the benches load ``out`` only so
+     - The datasheet states the load every figure assumes.
+     - none: the benches use only that load

@@ -53,7 +53,7 @@ upside down beside the feedback network. The lines between the blocks run
 in a channel between the two rows, in met3 with met4 risers, and the
 supplies come up from two 6 um met4 straps along the bottom edge.
 
-| Pin | Edge | Metal |
+| Pin | Edge (place as in the LEF that `make all` writes) | Metal |
 |---|---|---|
 | pd, vref | left | met4, met3 |
 | out | right, y 149.34 to 163.06 | met3 |

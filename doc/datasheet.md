@@ -88,7 +88,7 @@ range lines rise to the top edge 10 um beside the output end of Rf and
 
 ![Macro layout](plots/humtia_layout.png)
 
-| Pin | Edge | Metal | Place (um from the lower left corner) |
+| Pin | Edge | Metal | Place in the LEF that `make all` writes (um from the lower left corner) |
 |---|---|---|---|
 | vdd | left, the left end of its strap | met4 | x 0 to 109.255, y 8 to 14 |
 | vss | left, the left end of its strap | met4 | x 0 to 112.055, y 0 to 6 |
